@@ -1,0 +1,33 @@
+cold start from 0 V into 100 nF, no load, V_P 2.0 V, 100 Hz
+
+.include cells/rectifier.spice
+.param freq=100 cp=20n vp=2.0 ip={2*3.14159265359*freq*cp*vp}
+
+* transducer
+itrans tn tp sin(0 {ip} {freq})
+cpiezo tp tn {cp}
+rpiezo tp tn 10meg
+vinp tp inp 0
+vinn tn inn 0
+
+xdut inp inn vout vdd mode 0 rectifier
+
+* storage alone, empty at the start
+vvout vout store 0
+vvdd store vdd 0
+cstore store 0 100n
+
+vmode modedrive 0 0
+rmode modedrive mode 10k
+
+.control
+tran 5u 120m 0 20u uic
+meas tran storage when v(store)=1.2 rise=1
+meas tran closed when v(store,xdut.xswitch.gate)=0.6 rise=1 td=$&storage
+meas tran reopened when v(store,xdut.xswitch.gate)=0.6 fall=1 td=$&closed
+let storage_ms = 1e3*storage
+let switching_ms = 1e3*closed
+let reopened_ms = 1e3*reopened
+print storage_ms switching_ms reopened_ms
+.endc
+.end

@@ -1,0 +1,239 @@
+"""Efficiency, reverse charge and diode drop of the rectifier from the waveforms a bench writes."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_CYCLES = 5
+WINDOW_CYCLES = 10
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give a trustworthy figure."""
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {header}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite sample")
+
+    columns = {name: table[:, header.index(name)] for name in header}
+    time = columns[header[0]]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    columns["time"] = time
+    return columns
+
+
+def window(time, frequency):
+    """Start and end of the ten cycles after the first five."""
+    start = SETTLE_CYCLES / frequency
+    end = (SETTLE_CYCLES + WINDOW_CYCLES) / frequency
+    if time[0] > start or time[-1] < end * (1 - 1e-9):
+        raise MeasureError(
+            f"waveform covers {time[0]:.6g} s to {time[-1]:.6g} s, the window needs {start:.6g} s to {end:.6g} s")
+    return start, end
+
+
+def clip(time, values, start, end):
+    """Samples inside [start, end], with the ends interpolated."""
+    inside = (time > start) & (time < end)
+    clipped_time = np.concatenate(([start], time[inside], [end]))
+    clipped = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return clipped_time, clipped
+
+
+def integral(time, values, start, end):
+    clipped_time, clipped = clip(time, values, start, end)
+    return float(np.sum(0.5 * (clipped[1:] + clipped[:-1]) * np.diff(clipped_time)))
+
+
+def mean(time, values, start, end):
+    return integral(time, values, start, end) / (end - start)
+
+
+def positive_integral(time, values, start, end):
+    """Integral of max(values, 0), with zero crossings placed by interpolation."""
+    clipped_time, clipped = clip(time, values, start, end)
+    total = 0.0
+    for left, right, t_left, t_right in zip(clipped[:-1], clipped[1:], clipped_time[:-1], clipped_time[1:]):
+        step = t_right - t_left
+        if left >= 0 and right >= 0:
+            total += 0.5 * (left + right) * step
+        elif left > 0 or right > 0:
+            high = max(left, right)
+            total += 0.5 * high * step * high / (abs(left) + abs(right))
+    return total
+
+
+def rising_edges(time, values, level, start, end):
+    """Times at which values rise through level inside the window."""
+    above = values >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for i in index:
+        fraction = (level - values[i]) / (values[i + 1] - values[i])
+        crossing = time[i] + fraction * (time[i + 1] - time[i])
+        if start <= crossing < end:
+            edges.append(crossing)
+    return np.array(edges)
+
+
+def efficiency(waves, frequency):
+    """Power conversion efficiency and reverse charge over the window.
+
+    P_in  = mean(v_inp i_inp + v_inn i_inn)
+    P_out = mean(v_store (i_vout - i_vdd))
+    """
+    time = waves["time"]
+    start, end = window(time, frequency)
+
+    power_in = mean(time, waves["inp"] * waves["i_inp"] + waves["inn"] * waves["i_inn"], start, end)
+    if not power_in > 0:
+        raise MeasureError(f"mean input power is {power_in:.4g} W: the terminal currents flow the wrong way")
+    power_out = mean(time, waves["store"] * (waves["i_vout"] - waves["i_vdd"]), start, end)
+
+    charge_in = positive_integral(time, waves["i_vout"], start, end)
+    charge_back = positive_integral(time, -waves["i_vout"], start, end)
+    if not charge_in > charge_back:
+        raise MeasureError(
+            f"charge into storage {charge_in:.4g} C is not above the charge returned {charge_back:.4g} C: "
+            "the output current flows the wrong way")
+
+    return {
+        "efficiency_pct": 100 * power_out / power_in,
+        "reverse_charge_pct": 100 * charge_back / charge_in,
+        "input_uw": 1e6 * power_in,
+        "output_uw": 1e6 * power_out,
+    }
+
+
+def switching(waves, frequency, vdd):
+    """Toggles, charge from vdd per toggle and the peaks that bound device stress."""
+    time = waves["time"]
+    start, end = window(time, frequency)
+    edges = rising_edges(time, waves["cmp"], vdd / 2, start, end)
+    drop = waves["vrect"] - waves["store"]
+    charge_vdd = integral(time, waves["i_vdd"], start, end)
+    inside = (time >= start) & (time <= end)
+    figures = {
+        "toggles_per_s": len(edges) / (end - start),
+        "peak_terminal_v": float(np.max(np.abs(waves["inp"] - waves["inn"])[inside])),
+        "peak_vrect_v": float(np.max(waves["vrect"][inside])),
+        "peak_switch_ma": 1e3 * float(np.max(waves["i_vout"][inside])),
+    }
+    if len(edges):
+        figures["vdd_charge_per_toggle_pc"] = 1e12 * charge_vdd / len(edges)
+        figures["closure_drop_mv"] = 1e3 * float(np.max(np.interp(edges, time, drop)))
+    return figures
+
+
+def diode_drop(voltage, current, at):
+    """Drop of a diode at current `at`, read off its conducting samples."""
+    conducting = current > 0
+    if not np.any(conducting):
+        raise MeasureError("the diode never conducts")
+    order = np.argsort(current[conducting])
+    sorted_current = current[conducting][order]
+    sorted_voltage = voltage[conducting][order]
+    if not sorted_current[0] <= at <= sorted_current[-1]:
+        raise MeasureError(f"{at:.4g} A lies outside the conducted range {sorted_current[0]:.4g} to {sorted_current[-1]:.4g} A")
+    return float(np.interp(at, sorted_current, sorted_voltage))
+
+
+def passive_bridge(waves, frequency, amplitude, capacitance):
+    """Passive bridge power against P = 4 C_P V_RECT f (V_P - V_RECT - 2 V_d).
+
+    2 V_d is one lower and one upper diode, each at its mean current over the window,
+    which is half the bridge's mean output current.
+    """
+    time = waves["time"]
+    start, end = window(time, frequency)
+    inside = (time >= start) & (time <= end)
+
+    v_rect = mean(time, waves["store"], start, end)
+    output_current = mean(time, waves["i_vout"], start, end)
+    if not output_current > 0:
+        raise MeasureError(f"mean output current is {output_current:.4g} A: the bridge delivers nothing")
+    power = mean(time, waves["store"] * waves["i_vout"], start, end)
+    diode_current = output_current / 2
+
+    # inp half-wave: the upper inp diode and the lower inn diode carry i_inp
+    current = waves["i_inp"][inside]
+    lower = diode_drop(-waves["inn"][inside], current, diode_current)
+    upper = diode_drop((waves["inp"] - waves["vrect"])[inside], current, diode_current)
+
+    formula = 4 * capacitance * v_rect * frequency * (amplitude - v_rect - lower - upper)
+    if not formula > 0:
+        raise MeasureError(f"formula power {formula:.4g} W is not positive")
+    return {
+        "error_pct": 100 * abs(power - formula) / formula,
+        "power_uw": 1e6 * power,
+        "formula_uw": 1e6 * formula,
+        "lower_drop_mv": 1e3 * lower,
+        "upper_drop_mv": 1e3 * upper,
+        "diode_current_ua": 1e6 * diode_current,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["efficiency", "passive_bridge"])
+    parser.add_argument("--frequency", type=float, required=True)
+    parser.add_argument("--amplitude", type=float, help="V_P of the transducer, passive bridge only")
+    parser.add_argument("--capacitance", type=float, default=20e-9, help="C_P of the transducer")
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.kind == "efficiency":
+            names = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
+            waves = read_waves(arguments.file, names)
+            vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(np.median(waves["store"]))
+            figures = efficiency(waves, arguments.frequency)
+            figures.update(switching(waves, arguments.frequency, vdd))
+        else:
+            if arguments.amplitude is None:
+                raise MeasureError("the passive bridge needs --amplitude")
+            names = ["store", "i_vout", "inp", "inn", "i_inp", "vrect"]
+            waves = read_waves(arguments.file, names)
+            figures = passive_bridge(waves, arguments.frequency, arguments.amplitude, arguments.capacitance)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure error: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

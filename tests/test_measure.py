@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from rectifier import measure
+from rectifier.measure import MeasureError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+NAMES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
+FREQUENCY = 100.0
+
+
+def sine_into_resistor(cycles=15, points=4000, amplitude=1e-3, resistance=3183.0, storage=2.0, draw=1e-6):
+    """A sine current through a known resistor, its full-wave rectified copy into a known source."""
+    time = np.linspace(0, cycles / FREQUENCY, cycles * points + 1)
+    current = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    return {
+        "time": time,
+        "inp": resistance * current / 2,
+        "inn": -resistance * current / 2,
+        "i_inp": current,
+        "i_inn": -current,
+        "store": np.full_like(time, storage),
+        "i_vout": np.abs(current),
+        "i_vdd": np.full_like(time, draw),
+        "vrect": np.full_like(time, storage),
+        "cmp": np.zeros_like(time),
+    }
+
+
+def write(path, waves):
+    columns = ["time"] + NAMES
+    table = np.column_stack([waves[name] for name in columns])
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in table) + "\n")
+
+
+def test_sine_into_resistor_and_source():
+    amplitude, resistance, storage, draw = 1e-3, 3183.0, 2.0, 1e-6
+    figures = measure.efficiency(sine_into_resistor(), FREQUENCY)
+    power_in = amplitude**2 * resistance / 2
+    power_out = storage * (2 * amplitude / math.pi - draw)
+    assert figures["efficiency_pct"] == pytest.approx(100 * power_out / power_in, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(79.92, abs=0.05)
+    assert figures["reverse_charge_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_efficiency_scales_with_resistor():
+    low = measure.efficiency(sine_into_resistor(resistance=3183.0), FREQUENCY)["efficiency_pct"]
+    high = measure.efficiency(sine_into_resistor(resistance=6366.0), FREQUENCY)["efficiency_pct"]
+    assert low / high == pytest.approx(2, rel=1e-3)
+
+
+def test_reverse_charge_known_answer():
+    waves = sine_into_resistor()
+    phase = 2 * np.pi * FREQUENCY * waves["time"]
+    waves["i_vout"] = 1e-3 * (0.5 + np.sin(phase))
+    figures = measure.efficiency(waves, FREQUENCY)
+    expected = (math.sqrt(3) - math.pi / 3) / (2 * math.pi / 3 + math.sqrt(3))
+    assert figures["reverse_charge_pct"] == pytest.approx(100 * expected, rel=1e-3)
+
+
+def test_swapped_input_current_fails():
+    waves = sine_into_resistor()
+    waves["i_inp"], waves["i_inn"] = -waves["i_inp"], -waves["i_inn"]
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.efficiency(waves, FREQUENCY)
+
+
+def test_swapped_output_current_fails():
+    waves = sine_into_resistor()
+    waves["i_vout"] = -waves["i_vout"]
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.efficiency(waves, FREQUENCY)
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(MeasureError, match="window"):
+        measure.efficiency(sine_into_resistor(cycles=14), FREQUENCY)
+
+
+def test_window_takes_cycles_five_to_fifteen_in_both_orders():
+    base = measure.efficiency(sine_into_resistor(), FREQUENCY)["efficiency_pct"]
+    early = sine_into_resistor()
+    late = sine_into_resistor()
+    settling = early["time"] < 5 / FREQUENCY
+    early["i_vout"][settling] *= 0.5
+    late["i_vout"][~settling] *= 0.5
+    assert measure.efficiency(early, FREQUENCY)["efficiency_pct"] == pytest.approx(base, rel=1e-3)
+    halved = measure.efficiency(late, FREQUENCY)["efficiency_pct"]
+    assert halved == pytest.approx(100 * 2.0 * (1e-3 / math.pi - 1e-6) / (1e-6 * 3183.0 / 2), rel=1e-3)
+
+
+def test_closure_drop_and_peaks_take_the_worst_in_both_orders():
+    for first, second in ((0.03, 0.05), (0.05, 0.03)):
+        waves = sine_into_resistor()
+        time = waves["time"]
+        waves["cmp"] = np.where(((time > 0.06) & (time < 0.07)) | ((time > 0.10) & (time < 0.11)), 2.0, 0.0)
+        waves["vrect"] = 2.0 + np.where(time < 0.08, first, second)
+        figures = measure.switching(waves, FREQUENCY, 2.0)
+        assert figures["closure_drop_mv"] == pytest.approx(50, abs=0.1)
+        assert figures["toggles_per_s"] == pytest.approx(2 / 0.1)
+        assert figures["peak_vrect_v"] == pytest.approx(2.05)
+
+
+def test_vdd_charge_per_toggle():
+    waves = sine_into_resistor(draw=2e-6)
+    time = waves["time"]
+    waves["cmp"] = np.where(np.sin(2 * np.pi * 200 * time + 1.0) > 0, 2.0, 0.0)
+    figures = measure.switching(waves, FREQUENCY, 2.0)
+    assert figures["toggles_per_s"] == pytest.approx(200, rel=0.01)
+    assert figures["vdd_charge_per_toggle_pc"] == pytest.approx(1e12 * 2e-6 / 200, rel=0.01)
+
+
+def test_diode_drop_on_exponential_diode():
+    saturation, slope = 1e-12, 0.035
+    time = np.linspace(0, 0.01, 20001)
+    current = 50e-6 * np.abs(np.sin(2 * np.pi * 100 * time))
+    voltage = slope * np.log(current / saturation + 1)
+    for at in (2e-6, 10e-6, 40e-6):
+        assert measure.diode_drop(voltage, current, at) == pytest.approx(slope * math.log(at / saturation + 1), abs=2e-4)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.diode_drop(voltage, current, 80e-6)
+    with pytest.raises(MeasureError, match="never conducts"):
+        measure.diode_drop(voltage, -current, 10e-6)
+
+
+def test_passive_bridge_formula_on_known_diodes():
+    amplitude, storage, capacitance = 4.0, 2.0, 20e-9
+    waves = sine_into_resistor(storage=storage)
+    current = waves["i_inp"]
+    lower = 0.030 * np.log(np.abs(current) / 1e-12 + 1)
+    upper = 0.045 * np.log(np.abs(current) / 1e-12 + 1)
+    waves["inn"] = np.where(current > 0, -lower, storage + upper)
+    waves["inp"] = np.where(current > 0, storage + upper, -lower)
+    waves["vrect"] = np.full_like(current, storage)
+    figures = measure.passive_bridge(waves, FREQUENCY, amplitude, capacitance)
+    mean_current = 2e-3 / math.pi / 2
+    expected_lower = 0.030 * math.log(mean_current / 1e-12 + 1)
+    expected_upper = 0.045 * math.log(mean_current / 1e-12 + 1)
+    assert figures["lower_drop_mv"] == pytest.approx(1e3 * expected_lower, abs=0.5)
+    assert figures["upper_drop_mv"] == pytest.approx(1e3 * expected_upper, abs=0.5)
+    formula = 4 * capacitance * storage * FREQUENCY * (amplitude - storage - expected_lower - expected_upper)
+    power = storage * 2e-3 / math.pi
+    assert figures["error_pct"] == pytest.approx(100 * abs(power - formula) / formula, rel=2e-3)
+
+
+def test_reads_written_file(tmp_path):
+    path = tmp_path / "waves.txt"
+    write(path, sine_into_resistor())
+    waves = measure.read_waves(path, NAMES)
+    assert measure.efficiency(waves, FREQUENCY)["efficiency_pct"] == pytest.approx(79.92, abs=0.05)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.txt", "could not convert"),
+    ("nan.txt", "NaN"),
+    ("missing_column.txt", "no column"),
+    ("short_row.txt", "values where the header has"),
+    ("absent.txt", "no such waveform file"),
+])
+def test_bad_files_fail(case, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_waves(CASES / case, NAMES)
+
+
+def test_command_prints_nothing_on_bad_file(capsys):
+    assert measure.main(["efficiency", "--frequency", "100", "--file", str(CASES / "nan.txt")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "NaN" in captured.err
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    write(path, sine_into_resistor())
+    assert measure.main(["efficiency", "--frequency", "100", "--file", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["efficiency_pct"]) == pytest.approx(79.92, abs=0.05)
