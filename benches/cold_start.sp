@@ -22,9 +22,10 @@ rmode modedrive mode 10k
 
 .control
 tran 5u 120m 0 20u uic
+let drive = v(store)-v(xdut.xswitch.gate)
 meas tran storage when v(store)=1.2 rise=1
-meas tran closed when v(store,xdut.xswitch.gate)=0.6 rise=1 td=$&storage
-meas tran reopened when v(store,xdut.xswitch.gate)=0.6 fall=1 td=$&closed
+meas tran closed when drive=0.6 rise=1 td=$&storage
+meas tran reopened when drive=0.6 fall=1 td=$&closed
 let storage_ms = 1e3*storage
 let switching_ms = 1e3*closed
 let reopened_ms = 1e3*reopened

@@ -23,8 +23,9 @@ rmode modedrive mode 10k
 .control
 tran 1u 6m 0 5u
 let half = 0.5*v(store)[0]
-meas tran turn_on find v(vrect,store) when v(cmp)=$&half rise=1 td=1m
-meas tran turn_off find v(vrect,store) when v(cmp)=$&half fall=1 td=3m
+let drop = v(vrect)-v(store)
+meas tran turn_on find drop when v(cmp)=$&half rise=1 td=1m
+meas tran turn_off find drop when v(cmp)=$&half fall=1 td=3m
 let threshold_mv = 1e3*turn_off
 let offset_mv = threshold_mv - 13
 let turn_on_mv = 1e3*turn_on

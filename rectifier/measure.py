@@ -201,22 +201,67 @@ def passive_bridge(waves, frequency, amplitude, capacitance):
     }
 
 
+def settle_time(time, current, ready, reference, ramp_end, vdd, band=0.1):
+    """Time from the end of a supply ramp until the current stays within band of the
+    conducting reference and ready is high; zero when both already hold at the ramp's end."""
+    if not reference > 0:
+        raise MeasureError(f"reference current {reference:.4g} A is not a conducting loop's")
+    if time[-1] <= ramp_end:
+        raise MeasureError(f"waveform ends at {time[-1]:.6g} s, before the ramp ends at {ramp_end:.6g} s")
+    after = time >= ramp_end
+    outside = np.abs(current / reference - 1) > band
+    low = ready < vdd / 2
+    if outside[-1]:
+        raise MeasureError(
+            f"current ends at {current[-1]:.4g} A, outside {100 * band:g}% of the conducting {reference:.4g} A")
+    if low[-1]:
+        raise MeasureError("ready is low at the end of the run")
+    late = np.nonzero((outside | low) & after)[0]
+    if len(late) == 0:
+        return 0.0
+    return float(time[late[-1] + 1] - ramp_end)
+
+
+def bias_start(waves, vdd, fast_ramp=10e-3, slow_ramp=1.0, average=1e-3):
+    """Settle times after the 10 ms and 1 s storage ramps, against the forced reference copy."""
+    if not vdd > 0:
+        raise MeasureError(f"storage voltage {vdd} is not a corner's")
+    time = waves["time"]
+    last = time >= time[-1] - average
+    if not np.all(waves["ready_reference"][last] > vdd / 2):
+        raise MeasureError("the forced reference copy ends with ready low")
+    reference = float(np.mean(waves["i_reference"][last]))
+    fast = settle_time(time, waves["i_fast"], waves["ready_fast"], reference, fast_ramp, vdd)
+    slow = settle_time(time, waves["i_slow"], waves["ready_slow"], reference, slow_ramp, vdd)
+    return {
+        "settle_ms": 1e3 * max(fast, slow),
+        "settle_fast_ramp_ms": 1e3 * fast,
+        "settle_slow_ramp_ms": 1e3 * slow,
+        "reference_na": 1e9 * reference,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["efficiency", "passive_bridge"])
-    parser.add_argument("--frequency", type=float, required=True)
+    parser.add_argument("kind", choices=["efficiency", "passive_bridge", "bias_start"])
+    parser.add_argument("--frequency", type=float, help="transducer frequency, efficiency and passive bridge")
     parser.add_argument("--amplitude", type=float, help="V_P of the transducer, passive bridge only")
     parser.add_argument("--capacitance", type=float, default=20e-9, help="C_P of the transducer")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.kind != "bias_start" and not (arguments.frequency or 0) > 0:
+            raise MeasureError(f"{arguments.kind} needs a positive --frequency")
         if arguments.kind == "efficiency":
             names = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
             waves = read_waves(arguments.file, names)
             vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(np.median(waves["store"]))
             figures = efficiency(waves, arguments.frequency)
             figures.update(switching(waves, arguments.frequency, vdd))
+        elif arguments.kind == "bias_start":
+            names = ["i_reference", "i_fast", "i_slow", "ready_reference", "ready_fast", "ready_slow"]
+            figures = bias_start(read_waves(arguments.file, names), float(os.environ.get("SIGNOFF_VDD", "nan")))
         else:
             if arguments.amplitude is None:
                 raise MeasureError("the passive bridge needs --amplitude")

@@ -177,3 +177,88 @@ def test_command_prints_figures(tmp_path, capsys):
     assert measure.main(["efficiency", "--frequency", "100", "--file", str(path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["efficiency_pct"]) == pytest.approx(79.92, abs=0.05)
+
+
+def exponential_start(delay, tau=0.2e-3, reference=20e-9, end=20e-3, ramp_end=10e-3):
+    time = np.linspace(0, end, 200001)
+    started = time >= ramp_end + delay
+    current = np.where(started, reference * (1 - np.exp(-(time - ramp_end - delay) / tau)), 1e-12)
+    ready = np.where(current > reference / 2, 2.0, 0.0)
+    return time, current, ready
+
+
+def test_settle_time_known_answer():
+    tau, delay = 0.2e-3, 0.3e-3
+    time, current, ready = exponential_start(delay, tau)
+    expected = delay + tau * math.log(10)
+    assert measure.settle_time(time, current, ready, 20e-9, 10e-3, 2.0) == pytest.approx(expected, abs=2e-6)
+
+
+def test_settle_time_zero_when_already_settled():
+    time = np.linspace(0, 20e-3, 2001)
+    current = np.full_like(time, 20e-9)
+    ready = np.full_like(time, 2.0)
+    assert measure.settle_time(time, current, ready, 20e-9, 10e-3, 2.0) == 0.0
+
+
+def test_settle_time_takes_the_later_of_current_and_ready_in_both_orders():
+    time = np.linspace(0, 20e-3, 20001)
+    current = np.where(time > 11e-3, 20e-9, 0.0)
+    late_ready = np.where(time > 12e-3, 2.0, 0.0)
+    assert measure.settle_time(time, current, late_ready, 20e-9, 10e-3, 2.0) == pytest.approx(2e-3, abs=2e-6)
+    current = np.where(time > 12e-3, 20e-9, 0.0)
+    early_ready = np.where(time > 11e-3, 2.0, 0.0)
+    assert measure.settle_time(time, current, early_ready, 20e-9, 10e-3, 2.0) == pytest.approx(2e-3, abs=2e-6)
+
+
+def test_settle_fails_on_a_loop_that_stays_off():
+    time = np.linspace(0, 20e-3, 2001)
+    leakage = np.full_like(time, 1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settle_time(time, leakage, np.full_like(time, 2.0), 20e-9, 10e-3, 2.0)
+    with pytest.raises(MeasureError, match="conducting"):
+        measure.settle_time(time, leakage, np.zeros_like(time), 0.0, 10e-3, 2.0)
+
+
+def test_settle_fails_with_ready_low():
+    time, current, _ = exponential_start(0.3e-3)
+    with pytest.raises(MeasureError, match="ready"):
+        measure.settle_time(time, current, np.zeros_like(time), 20e-9, 10e-3, 2.0)
+
+
+def bias_waves(slow_start):
+    time = np.linspace(0, 1.005, 100501)
+    reference = np.where(time > 1e-4, 20e-9, 0.0)
+    fast = np.where(time > 10.2e-3, 20e-9, 0.0)
+    slow = np.where(time > slow_start, 20e-9, 0.0)
+    return {
+        "time": time,
+        "i_reference": reference,
+        "i_fast": fast,
+        "i_slow": slow,
+        "ready_reference": np.where(reference > 0, 2.0, 0.0),
+        "ready_fast": np.where(fast > 0, 2.0, 0.0),
+        "ready_slow": np.where(slow > 0, 2.0, 0.0),
+    }
+
+
+def test_bias_start_reports_the_later_ramp_in_both_orders():
+    figures = measure.bias_start(bias_waves(slow_start=1.0005), 2.0)
+    assert figures["settle_ms"] == pytest.approx(0.5, abs=0.02)
+    assert figures["settle_fast_ramp_ms"] == pytest.approx(0.2, abs=0.02)
+    figures = measure.bias_start(bias_waves(slow_start=0.5), 2.0)
+    assert figures["settle_ms"] == pytest.approx(0.2, abs=0.02)
+    assert figures["settle_slow_ramp_ms"] == 0.0
+
+
+def test_bias_start_fails_when_the_slow_ramp_never_starts():
+    waves = bias_waves(slow_start=2.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.bias_start(waves, 2.0)
+
+
+def test_bias_start_fails_without_a_conducting_reference():
+    waves = bias_waves(slow_start=0.5)
+    waves["ready_reference"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="reference"):
+        measure.bias_start(waves, 2.0)

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed against the specification before circuit work, by hand calculation and reading only. The table holds each failing case that was shown, how the plan was changed, and the run that now covers it. Status says whether that run exists in this tree or waits for a later part (layout or behavioural model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R1
+     - serious
+     - Passive bridge at tt, 2.0 V, V_P 4.0 V, 100 Hz. Taking the diode drop at the mean current while conducting puts 2 V_d 50 to 100 mV high, against a margin of 0.4 to 0.9 V, so the formula misses by 13 to 28 %.
+     - 2 V_d is one lower and one upper diode, each read off the simulated waveform at its mean current over the whole window, which is half the bridge's mean output current. The diodes are sized so the margin stays above 0.5 V.
+     - ``passive_bridge`` bench at tt prints both drops, their current and ``error_pct``. ``test_passive_bridge_formula_on_known_diodes`` and ``test_diode_drop_on_exponential_diode``. Covered.
+   * - R2
+     - serious
+     - The locked configuration is of kind models, which has no DRC, LVS or extraction check, so drawn blocks with faults would still sign off and the rows meant after extraction would run on schematics.
+     - Each drawn block gets its own analog configuration with DRC, LVS, extraction and one row on the block alone. Drawn cells get their ``layout`` key in the rectifier configuration and lose their wire loads.
+     - Waits for the layout. Listed in ``signoff/pending``.
+   * - R3
+     - minor
+     - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
+     - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
+     - ``offset`` row with 30 samples. The 300-sample run outside CI waits. Covered in part.
+   * - R4
+     - minor
+     - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.
+     - V_off is designed at 13 mV at 27 C.
+     - ``offset`` bench at ss_cold and ff_hot printing ``threshold_mv``, run outside CI. Covered by the same bench, record pending.
+   * - R5
+     - minor
+     - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
+     - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
+     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner. Covered.
+   * - R6
+     - minor
+     - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
+     - At most 20,000 toggles a second and 10 pC from vdd a toggle, with a current-starved first stage in the comparator and a Schmitt first stage in the driver. Bench time limits come from a timed ff_hot run.
+     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc``. Covered. The model's per-toggle term waits for the model.
+   * - R7
+     - minor
+     - The comparator's vout-side leg draws through ``vout``, so a quiescent figure read at ``vdd`` alone misses it.
+     - Quiescent current is the sum of both storage pins, and the floor of the reverse charge with no input is reported.
+     - ``quiescent`` bench prints each pin's current in each mode. Covered.
+   * - R8
+     - minor
+     - ff_hot, 3.3 V storage. With a slow turn-on the terminals and vrect reach about 3.41 V, above the 3.3 V rating of the hv devices.
+     - Fast-mode turn-on under 1 us. Peaks are printed and the datasheet states any excess.
+     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. Covered.
+   * - R9
+     - minor
+     - A settle time counted from the start of a 10 ms ramp fails, one counted from its end is negative, and real storage ramps far more slowly.
+     - Count from the end of the ramp until the current stays within 10 % of its settled value, zero when it already is, for a 10 ms and a 1 s ramp, reporting the later.
+     - ``bias_start`` at every corner. Covered.
+   * - R10
+     - minor
+     - The plan gave ``bias`` a ``ready`` output that no block took.
+     - ``ready`` is a comparator input, and ``cmp`` is held low while it is low.
+     - ``cold_start`` at ss_cold shows ``cmp`` low until ``ready`` rises. Covered.
+   * - C1
+     - serious
+     - Cold start, storage near 0 V. The diode-connected switch holds vrect about 0.8 V above storage. A common-centroid input pair in one shared n-well either forward-biases the vrect source junction (a parasitic PNP to substrate on silicon, which the MOS model hides) or, with the well on vrect, discharges storage through the well.
+     - Each input device sits in its own n-well tied to its own source (bulk of the vrect-side device at vrect, of the vout-side device at vout). The pair is kept symmetric with separate wells in an A, B, B, A pattern.
+     - Schematic bulks as stated. The layout rule is in the architecture notes of the datasheet and waits for the comparator layout. Listed in ``signoff/pending``.
+   * - C2
+     - serious
+     - A start-up that works on a 10 ms ramp but not on a 1 s ramp leaves the loop off on the slow ramp. Its settled value is then leakage, the current is already within 10 % of it, and the bench reads 0 ms.
+     - The settled value comes from a run forced into conduction by a bench kick, and the bench fails unless both ramps end within 10 % of that current with ``ready`` high.
+     - ``bias_start`` and ``test_settle_fails_on_a_loop_that_stays_off``. Covered.
+
+One claim was checked and rejected. The ``offset_3sigma`` row bounds both mean minus 3 sigma and mean plus 3 sigma of the trip point less the designed threshold, so a design whose threshold came out at 0 mV would fail it. No change was made.
