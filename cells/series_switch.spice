@@ -1,0 +1,64 @@
+.subckt series_switch vrect vout cmp vdd vss
+* main switch
+* 200 um for 35 ohm at tt and 80 ohm at ss_cold, 0.34 pF on gate
+xmain vout gate vrect vwell sg13_hv_pmos w=200u l=0.4u ng=20
+
+* well selection
+* carries junction and gate leakage only
+xwellr vwell vout vrect vwell sg13_hv_pmos w=2u l=0.4u
+* carries junction and gate leakage only
+xwello vwell vrect vout vwell sg13_hv_pmos w=2u l=0.4u
+* Holds the well at vrect while the switch is on. Both selectors are off at a few mV of drop,
+* and gate leakage then pulls the well 0.4 V low at ss_cold. It is driven from trigger to be on
+* before the gate falls, because the falling gate couples the well down before the channel forms.
+* 3 um keeps that dip near 0.2 V at ss_cold and under 0.15 V at tt
+xwellon vwell trigger vrect vwell sg13_hv_pmos w=3u l=0.4u
+
+* gate pull to vout
+* Gated by drive rather than cmp to avoid a fight with the driver during a slow cmp edge.
+* minimum size because it only has to beat leakage below 0.5 V storage
+xpull gate drive vout vout sg13_hv_pmos w=0.3u l=1u
+
+* schmitt trigger
+* 12 um length limits crossbar current while cmp is slow
+xsp1 upper cmp vdd vdd sg13_hv_pmos w=0.3u l=12u
+* short to keep the trigger node light
+xsp2 trigger cmp upper vdd sg13_hv_pmos w=0.3u l=1u
+* short to keep the trigger node light
+xsn2 trigger cmp lower vss sg13_hv_nmos w=0.3u l=1u
+* 12 um length limits crossbar current while cmp is slow
+xsn1 lower cmp vss vss sg13_hv_nmos w=0.3u l=12u
+
+* hysteresis feedback
+* Each feedback device is short and sits in series with a long device gated from a rail.
+* This keeps the load on the trigger node small while the long device sets the hysteresis
+* and limits the current during the rest of the cmp edge.
+* short, small load on trigger
+xsfn vdd trigger lower_feed vss sg13_hv_nmos w=0.3u l=1u
+* 40 um sets the upper trip point near mid-supply at ff_hot
+xsfns lower_feed vdd lower vss sg13_hv_nmos w=0.3u l=40u
+* short, small load on trigger
+xsfp vss trigger upper_feed vdd sg13_hv_pmos w=0.3u l=1u
+* 20 um sets the lower trip point, about 0.3 vdd
+xsfps upper_feed vss upper vdd sg13_hv_pmos w=0.3u l=20u
+
+* buffer
+* minimum size, light load on the schmitt trigger
+xbn drive trigger vss vss sg13_hv_nmos w=0.3u l=0.45u
+* twice the nmos for symmetric edges
+xbp drive trigger vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+
+* gate driver
+* 18 ns gate fall at ss_cold, slow on purpose to limit the well dip
+xdn gate drive vss vss sg13_hv_nmos w=0.4u l=0.45u
+* 10 ns gate rise at ss_cold
+xdp gate drive vdd vdd sg13_hv_pmos w=2u l=0.4u
+
+* wire loads
+* gate line to the switch array
+xcgate gate vss cparasitic c=20f
+* vrect line from the bridge
+xcrect vrect vss cparasitic c=20f
+* vout line to the storage pad
+xcout vout vss cparasitic c=20f
+.ends series_switch
