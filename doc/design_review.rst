@@ -26,42 +26,42 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
      - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
-     - ``offset`` row with 30 samples. The 300-sample run outside CI waits. Covered in part.
+     - ``offset`` row with 30 samples. 12 of the 30 samples stop at a trip, so the row is open. The block testbench gave 3.41 mV of 3 sigma about a 12.94 mV mean over the same 30 seeds. The 300-sample run waits.
    * - R4
      - minor
      - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.
      - V_off is designed at 13 mV at 27 C.
-     - ``offset`` bench at ss_cold and ff_hot printing ``threshold_mv``, run outside CI. Covered by the same bench, record pending.
+     - The comparator's block testbench gave 10.0 mV at ss_cold and 15.2 mV at ff_hot in fast mode. The ``offset`` bench at those corners is not recorded yet.
    * - R5
      - minor
      - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
      - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
-     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner. Covered.
+     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner. Open while those transients stop. The comparator's turn-on delay from its block testbench is 0.67 us fast at tt and 1.16 us at ss_cold, over the 1 us budget.
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
      - At most 20,000 toggles a second and 10 pC from vdd a toggle, with a current-starved first stage in the comparator and a Schmitt first stage in the driver. Bench time limits come from a timed ff_hot run.
-     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc``. Covered. The model's per-toggle term waits for the model.
+     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc``. The bench exists but its transient stops before the window, so this is open. The model's per-toggle term waits for the model.
    * - R7
      - minor
      - The comparator's vout-side leg draws through ``vout``, so a quiescent figure read at ``vdd`` alone misses it.
      - Quiescent current is the sum of both storage pins, and the floor of the reverse charge with no input is reported.
-     - ``quiescent`` bench prints each pin's current in each mode. Covered.
+     - ``quiescent`` bench prints each pin's current in each mode (11.7 nA through vout in slow mode, 93.9 nA in fast mode, signoff run at tt). Covered.
    * - R8
      - minor
      - ff_hot, 3.3 V storage. With a slow turn-on the terminals and vrect reach about 3.41 V, above the 3.3 V rating of the hv devices.
      - Fast-mode turn-on under 1 us. Peaks are printed and the datasheet states any excess.
-     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. Covered.
+     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. Open while those transients stop.
    * - R9
      - minor
      - A settle time counted from the start of a 10 ms ramp fails, one counted from its end is negative, and real storage ramps far more slowly.
      - Count from the end of the ramp until the current stays within 10 % of its settled value, zero when it already is, for a 10 ms and a 1 s ramp, reporting the later.
-     - ``bias_start`` at every corner. Covered.
+     - ``bias_start`` at all three corners with both ramps (0 ms at each, signoff run). Covered.
    * - R10
      - minor
      - The plan gave ``bias`` a ``ready`` output that no block took.
      - ``ready`` is a comparator input, and ``cmp`` is held low while it is low.
-     - ``cold_start`` at ss_cold shows ``cmp`` low until ``ready`` rises. Covered.
+     - ``ready`` gates the comparator's output stage. The ``cold_start`` bench that shows it stops at 4.04 ms, so this is open.
    * - C1
      - serious
      - Cold start, storage near 0 V. The diode-connected switch holds vrect about 0.8 V above storage. A common-centroid input pair in one shared n-well either forward-biases the vrect source junction (a parasitic PNP to substrate on silicon, which the MOS model hides) or, with the well on vrect, discharges storage through the well.
