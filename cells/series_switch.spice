@@ -19,31 +19,20 @@ xwellon vwell trigger vrect vwell sg13_hv_pmos w=3u l=0.4u
 * minimum size because it only has to beat leakage below 0.5 V storage
 xpull gate drive vout vout sg13_hv_pmos w=0.3u l=1u
 
-* schmitt trigger
+* current-starved input inverter
+* The limiters are gated from the rails, so the inner nodes stay tied to a rail while cmp slews
+* and cannot be pumped past the supply by the switching devices' gate charge.
 * 12 um length limits crossbar current while cmp is slow
-xsp1 upper cmp vdd vdd sg13_hv_pmos w=0.3u l=12u
+xsp1 upper vss vdd vdd sg13_hv_pmos w=0.3u l=12u
 * short to keep the trigger node light
 xsp2 trigger cmp upper vdd sg13_hv_pmos w=0.3u l=1u
 * short to keep the trigger node light
 xsn2 trigger cmp lower vss sg13_hv_nmos w=0.3u l=1u
 * 12 um length limits crossbar current while cmp is slow
-xsn1 lower cmp vss vss sg13_hv_nmos w=0.3u l=12u
-
-* hysteresis feedback
-* Each feedback device is short and sits in series with a long device gated from a rail.
-* This keeps the load on the trigger node small while the long device sets the hysteresis
-* and limits the current during the rest of the cmp edge.
-* short, small load on trigger
-xsfn vdd trigger lower_feed vss sg13_hv_nmos w=0.3u l=1u
-* 40 um sets the upper trip point near mid-supply at ff_hot
-xsfns lower_feed vdd lower vss sg13_hv_nmos w=0.3u l=40u
-* short, small load on trigger
-xsfp vss trigger upper_feed vdd sg13_hv_pmos w=0.3u l=1u
-* 20 um sets the lower trip point, about 0.3 vdd
-xsfps upper_feed vss upper vdd sg13_hv_pmos w=0.3u l=20u
+xsn1 lower vdd vss vss sg13_hv_nmos w=0.3u l=12u
 
 * buffer
-* minimum size, light load on the schmitt trigger
+* minimum size, light load on the input inverter
 xbn drive trigger vss vss sg13_hv_nmos w=0.3u l=0.45u
 * twice the nmos for symmetric edges
 xbp drive trigger vdd vdd sg13_hv_pmos w=0.6u l=0.4u

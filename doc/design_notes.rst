@@ -42,6 +42,9 @@ Slow Schmitt output
 Starved Schmitt supply
    A long PMOS feeding the Schmitt trigger let its high output sag during slow edges and left the buffer half on (26 pC a toggle). It was removed.
 
+Schmitt trigger nodes pumped past the rails
+   In whole-rectifier runs the inner nodes of the Schmitt trigger (between the long rail-gated devices and the short feedback devices) were charge-pumped by each toggle of ``cmp``, to +12 V and -10 V within 2 ms at tt, because both devices on each node can be off at once. Each such run then stopped on "timestep too small". The input stage is now a current-starved inverter whose 12 um limiters are gated from the rails, so every inner node stays tied to a rail. The comparator already gives ``cmp`` sharp edges, so the trigger's hysteresis is not needed there. With a 1 us ``cmp`` edge the charge from vdd per toggle is 0.94 pC at tt, 0.27 pC at ss_cold and 4.4 pC at ff_hot, and the cmp-to-gate delay is at most 0.28 us (switch block decks rerun on the new netlist).
+
 Floating well
    While the switch conducts, vrect and vout are only millivolts apart, so both well selectors are off. At ss_cold gate leakage pulled the well 0.44 V low and the falling gate coupled it a further 0.3 V down. A third well device, switched from the early Schmitt output, now ties the well to vrect while the switch is on. A tie to vout while the switch is off was tried first and made diode mode worse (0.3 V forward), so it was removed.
 
@@ -52,4 +55,4 @@ Whole rectifier
 ---------------
 
 Transient stops at the first comparator decision
-   Every bench that lets the comparator make decisions with the rest of the rectifier attached stops with "timestep too small" within a few milliseconds (``efficiency_slow`` at 2.12 ms, ``efficiency_fast`` at 0.20 ms at ff_hot, ``cold_start`` at 4.04 ms, and 12 of the 30 mismatch samples of ``offset``, each at a trip). The reported node is the first node of the deck, which points at a failed device evaluation rather than a slow node. The following were tried and none let a 10 ms slow-mode run finish: ``method=gear`` and ``trap``, ``maxord`` 1 and 2, ``reltol`` from 1e-6 to 5e-3, ``abstol``, ``vntol``, ``gmin``, ``itl4=100``, KLU, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and removing the hysteresis leg, the first-stage latch, the Schmitt feedback, the well devices, the bridge or the bias block one at a time. Only ``rshunt`` of 1 Gohm or less on every node lets the run finish, and it adds 460 nA of quiescent current and stalls the comparator, so it cannot stand in a sign-off. The cause is not found yet. The efficiency, reverse-charge, cold-start and offset rows stay open on the pending list with this reason.
+   Every bench that lets the comparator make decisions with the rest of the rectifier attached stops with "timestep too small" within a few milliseconds (``efficiency_slow`` near 2 ms, ``efficiency_fast`` near 0.3 ms, ``cold_start`` near 4 ms, and 2 of the 30 mismatch samples of ``offset``, each at a trip). Fixing the pumped Schmitt nodes above cut the failing offset samples from 12 to 2 but did not remove the stops. The reported node is the first node of the deck, which points at a failed device evaluation rather than a slow node. The following were tried and none let a 10 ms slow-mode run finish: ``method=gear`` and ``trap``, ``maxord`` 1 and 2, ``reltol`` from 1e-6 to 5e-3, ``abstol``, ``vntol``, ``gmin``, ``itl4=100``, KLU, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and removing the hysteresis leg, the first-stage latch, the Schmitt feedback, the well devices, the bridge or the bias block one at a time. Only ``rshunt`` of 1 Gohm or less on every node lets the run finish, and it adds 460 nA of quiescent current and stalls the comparator, so it cannot stand in a sign-off. In the ``offset`` bench with the switch driver replaced by 30 fF, 6 of 30 samples stopped. Removing the hysteresis transmission gate left 1, and removing it together with the first-stage latch left none, so the comparator's local positive feedback is the likely trigger. A comparator with a plain inverter chain and no hysteresis, driving a single-inverter switch driver, ran for 300 s of CPU without a stop, but it chatters at MHz rates and is far too slow for a 150 ms bench, and adding a directly switched hysteresis leg to it made the run crawl. The cause is not found yet. The efficiency, reverse-charge, cold-start and offset rows stay open on the pending list with this reason.

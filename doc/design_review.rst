@@ -26,7 +26,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
      - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
-     - ``offset`` row with 30 samples. 12 of the 30 samples stop at a trip, so the row is open. The block testbench gave 3.41 mV of 3 sigma about a 12.94 mV mean over the same 30 seeds. The 300-sample run waits.
+     - ``offset`` row with 30 samples. 2 of the 30 samples stop at a trip, so the row is open. The block testbench gave 3.41 mV of 3 sigma about a 12.94 mV mean over the same 30 seeds. The 300-sample run waits.
    * - R4
      - minor
      - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.

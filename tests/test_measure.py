@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from rectifier import measure
 from rectifier.measure import MeasureError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 NAMES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
 FREQUENCY = 100.0
 

@@ -22,20 +22,20 @@ Figures are from the schematic with estimated wire loads (no block is drawn yet)
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Efficiency, slow mode, 100 Hz (function_typical) | at least 70 % | not measured, transient stops at 2.09 ms | tt | signoff run, efficiency_slow |
+| Efficiency, slow mode, 100 Hz (function_typical) | at least 70 % | not measured, transient stops near 2 ms | tt | signoff run, efficiency_slow |
 | Efficiency, slow mode, 100 Hz | at least 70 % | not measured, same stop | all | signoff run, efficiency_slow |
-| Efficiency, fast mode, 1 kHz | at least 65 % | not measured, transient stops at 0.32 ms | all | signoff run, efficiency_fast |
+| Efficiency, fast mode, 1 kHz | at least 65 % | not measured, transient stops near 0.3 ms | all | signoff run, efficiency_fast |
 | Reverse charge, fast mode | at most 3 % | not measured | all | signoff run, efficiency_fast |
-| Comparator offset, 3 sigma, 30 samples | within 8 mV | not measured, 12 of 30 samples stop | tt | signoff run, offset |
-| Comparator turn-off threshold, nominal sample | 13 mV designed | 12.58 mV (turn-on 28.20 mV) | tt | signoff sim offset --corner tt --samples 0 |
-| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | not measured, transient stops at 4.04 ms | all | signoff run, cold_start |
+| Comparator offset, 3 sigma, 30 samples | within 8 mV | not measured, 2 of 30 samples stop | tt | signoff run, offset |
+| Comparator turn-off threshold, nominal sample | 13 mV designed | 12.58 mV (turn-on 28.21 mV) | tt | signoff sim offset --corner tt --samples 0 |
+| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | not measured, transient stops near 4 ms | all | signoff run, cold_start |
 | Quiescent current, slow mode, 2.0 V | at most 150 nA | 65.6 nA (vout 11.7, vdd 53.9) | tt | signoff run, quiescent |
 | Quiescent current, fast mode, 2.0 V | at most 1.2 uA | 0.199 uA (vout 93.9 nA, vdd 104.6 nA) | tt | signoff run, quiescent |
 | Passive bridge against the formula | at most 10 % | 0.42 % (drops 423 mV and 888 mV at 2.75 uA) | tt | signoff run, passive_bridge |
 | Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9, 10.4, 37.7 nA) | tt, ss_cold, ff_hot | signoff run, bias_start |
 | Model against transistors | at most 3 points | model not built | tt | none |
 
-The last `signoff run` ended in SIGNOFF OPEN: the rows that are not measured stand in `signoff/pending` with their reasons. Only SIGNOFF PASS is signed off, so this IP is not signed off.
+The last `signoff run` ended in SIGNOFF OPEN: the rows that are not measured stand in `signoff/pending` with their reasons. Only SIGNOFF PASS is signed off, so this IP is not signed off. Every transient of the whole rectifier stops on "timestep too small" at the first comparator decisions, which the design notes describe with what was tried.
 
 ## Commands
 
