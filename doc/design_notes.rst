@@ -55,4 +55,4 @@ Whole rectifier
 ---------------
 
 Transient stops at the first comparator decision
-   Every bench that lets the comparator make decisions with the rest of the rectifier attached stops with "timestep too small" within a few milliseconds (``efficiency_slow`` near 2 ms, ``efficiency_fast`` near 0.3 ms, ``cold_start`` near 4 ms, and 2 of the 30 mismatch samples of ``offset``, each at a trip). Fixing the pumped Schmitt nodes above cut the failing offset samples from 12 to 2 but did not remove the stops. The reported node is the first node of the deck, which points at a failed device evaluation rather than a slow node. The following were tried and none let a 10 ms slow-mode run finish: ``method=gear`` and ``trap``, ``maxord`` 1 and 2, ``reltol`` from 1e-6 to 5e-3, ``abstol``, ``vntol``, ``gmin``, ``itl4=100``, KLU, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and removing the hysteresis leg, the first-stage latch, the Schmitt feedback, the well devices, the bridge or the bias block one at a time. Only ``rshunt`` of 1 Gohm or less on every node lets the run finish, and it adds 460 nA of quiescent current and stalls the comparator, so it cannot stand in a sign-off. In the ``offset`` bench with the switch driver replaced by 30 fF, 6 of 30 samples stopped. Removing the hysteresis transmission gate left 1, and removing it together with the first-stage latch left none, so the comparator's local positive feedback is the likely trigger. A comparator with a plain inverter chain and no hysteresis, driving a single-inverter switch driver, ran for 300 s of CPU without a stop, but it chatters at MHz rates and is far too slow for a 150 ms bench, and adding a directly switched hysteresis leg to it made the run crawl. Steering the hysteresis current between the two legs instead of switching it (18, 10 and 3 units, no latch) still stopped at the first decision, 1.98 ms into ``efficiency_slow`` at tt. The cause is not found yet. The efficiency, reverse-charge, cold-start and offset rows stay open on the pending list with this reason.
+   Every bench that lets the comparator make decisions with the rest of the rectifier attached stops with "timestep too small" within a few milliseconds (``efficiency_slow`` near 2 ms, ``efficiency_fast`` near 0.3 ms, ``cold_start`` near 4 ms, and 2 of the 30 mismatch samples of ``offset``, each at a trip). Fixing the pumped Schmitt nodes above cut the failing offset samples from 12 to 2 but did not remove the stops. The reported node is the first node of the deck, which points at a failed device evaluation rather than a slow node. The following were tried and none let a 10 ms slow-mode run finish: ``method=gear`` and ``trap``, ``maxord`` 1 and 2, ``reltol`` from 1e-6 to 5e-3, ``abstol``, ``vntol``, ``gmin``, ``itl4=100``, KLU, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and removing the hysteresis leg, the first-stage latch, the Schmitt feedback, the well devices, the bridge or the bias block one at a time. Only ``rshunt`` of 1 Gohm or less on every node lets the run finish, and it adds 460 nA of quiescent current and stalls the comparator, so it cannot stand in a sign-off. In the ``offset`` bench with the switch driver replaced by 30 fF, 6 of 30 samples stopped. Removing the hysteresis transmission gate left 1, and removing it together with the first-stage latch left none, so the comparator's local positive feedback is the likely trigger. A comparator with a plain inverter chain and no hysteresis, driving a single-inverter switch driver, ran for 300 s of CPU without a stop, but it chatters at MHz rates and is far too slow for a 150 ms bench, and adding a directly switched hysteresis leg to it made the run crawl. Steering the hysteresis current between the two legs instead of switching it (18, 10 and 3 units, no latch) still stopped at the first decision, 1.98 ms into ``efficiency_slow`` at tt, and so did a comparator with plain, unstarved first and second stages and no latch (2.09 ms). The cause is not found yet. The efficiency, reverse-charge, cold-start and offset rows stay open on the pending list with this reason.
