@@ -22,7 +22,7 @@ Bias reference
 --------------
 
 Start-up sense fooled by a charging gate
-   The first start-up sense compared a copy taken from the PMOS gate with a copy from the NMOS gate. On slow storage ramps the charging current of the NMOS gate made the PMOS side lead, and ``ready`` rose at 0.7 V at ss_cold while the loop carried 0.05 nA. Both inputs of the current comparator now come from one PMOS-gate copy.
+   The first start-up sense compared a copy taken from the PMOS gate with a copy from the NMOS gate. On slow storage ramps the charging current of the NMOS gate made the PMOS side run ahead, and ``ready`` rose at 0.7 V at ss_cold while the loop carried 0.05 nA. Both inputs of the current comparator now come from one PMOS-gate copy.
 
 Kick drove the sensed node
    With the sense taken from the NMOS gate, the start-up kick drove the sensed node directly and tripped the comparator before the loop had closed, so ``ready`` bounced at 0.9 V at ss_cold. The sense now comes from the PMOS-gate branch, which only the loop can drive.
@@ -30,8 +30,8 @@ Kick drove the sensed node
 Narrow copy device
    A 1 um wide copy of the 4 um unit NMOS gave a current ratio of 0.20 at tt and 0.18 at ss_cold instead of 0.25, which removed the margin of the current comparator at ss_cold and delayed ``ready`` to 1.2 V. Copies are now scaled in length or finger count at constant finger width.
 
-Plan resistor value
-   The plan's 2.4 Mohm assumed I = n U_T ln(K) / R. With the NMOS bulks at vss the loop current is U_T ln(K) / R, so the core resistor is 3.9 Mohm of rhigh for 10 nA in the core, and a 2:1 mirror sources 20 nA into ``ibias``.
+Core resistor value
+   A first estimate of 2.4 Mohm assumed I = n U_T ln(K) / R. With the NMOS bulks at vss the loop current is U_T ln(K) / R, so the core resistor is 3.9 Mohm of rhigh for 10 nA in the core, and a 2:1 mirror sources 20 nA into ``ibias``.
 
 Series switch
 -------------
