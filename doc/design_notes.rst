@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a failure met while the blocks were designed, its cause and the fix. Figures name the deck or bench that produced them.
+Each entry records a failure met while the blocks were designed, its cause and the fix. Figures name the deck or bench that produced them. Figures marked as from a block testbench come from block-level decks that were run while the blocks were designed and are not among the committed benches.
 
 Comparator
 ----------
@@ -10,7 +10,7 @@ Hysteresis switch kicks the sense node
    The device that connects the hysteresis leg injected its channel charge into the sense node, and when placed at the source of the leg also into the sink bias line. Each kick moved the trip point backwards and ``cmp`` chattered. The leg is now connected through a transmission gate driven by current-starved inverters, so the two channel charges cancel and the gate edges are slow, and a small latch current in the first stage holds the decision while the leg settles.
 
 Input pair left weak inversion
-   With a W/L of 2 the input pair ran in moderate inversion in fast mode, so the turn-off threshold at ff_hot came out at 19 mV instead of the 15.5 mV that the weak-inversion ratio predicts. The pair is now 20 um by 2 um in two fingers (W/L of 10), which restores the PTAT scaling (15.2 mV at ff_hot, 10.0 mV at ss_cold, from the block trip benches).
+   With a W/L of 2 the input pair ran in moderate inversion in fast mode, so the turn-off threshold at ff_hot came out at 19 mV instead of the 15.5 mV that the weak-inversion ratio predicts. The pair is now 20 um by 2 um in two fingers (W/L of 10), which restores the PTAT scaling (15.2 mV at ff_hot, 10.0 mV at ss_cold, from a block testbench).
 
 Limiters on the sink bias line
    Pull-down limiters of the first stages mirrored from the sink bias line kicked that line on every transition and shifted the threshold for a while afterwards. The first stages are now limited on the pull-up side only, and the limiters of the hysteresis drivers are mirrored from ``ibias`` instead.
