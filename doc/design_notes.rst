@@ -16,7 +16,7 @@ Limiters on the sink bias line
    Pull-down limiters of the first stages mirrored from the sink bias line kicked that line on every transition and shifted the threshold for a while afterwards. The first stages are now limited on the pull-up side only, and the limiters of the hysteresis drivers are mirrored from ``ibias`` instead.
 
 Narrow mirror devices carry less than their share
-   The 0.5 um wide sink units mirror the 2 um wide input device at 0.72 of the intended quarter at tt (3.6 nA for 5 nA), and at 0.58 at ss_cold, because of the narrow-width threshold shift. The comparator therefore runs below its planned bias, which lowers the quiescent current and slows it. The fix, units of the input device's width and a longer length, is not applied yet, so the turn-on delay at ss_cold (1.16 us fast, 10.03 us slow) and the slow turn-off delay at tt and ss_cold still miss their budgets.
+   The 0.5 um wide sink units mirror the 2 um wide input device at 0.72 of the intended quarter at tt (3.6 nA for 5 nA), and at 0.58 at ss_cold, because of the narrow-width threshold shift (block testbench). The comparator therefore runs below its planned bias, which lowers the quiescent current and slows it. The fix, units of the input device's width and a longer length, is not applied yet, so the turn-on delay at ss_cold (1.16 us fast, 10.03 us slow) and the slow turn-off delay at tt and ss_cold still miss their budgets (block testbench).
 
 Bias reference
 --------------
