@@ -11,7 +11,9 @@ xpp vrect inn inp vrect sg13_hv_pmos w=320u l=0.4u ng=32
 xpn vrect inp inn vrect sg13_hv_pmos w=320u l=0.4u ng=32
 
 * terminal and output straps
+* 30 fF for a 3 mA strap from each pad to the bridge
 xcp inp vss cparasitic c=30f
 xcn inn vss cparasitic c=30f
+* 40 fF for the vrect strap to the switch and the comparator sense line
 xcr vrect vss cparasitic c=40f
 .ends bridge

@@ -134,7 +134,11 @@ def efficiency(waves, frequency):
 
 
 def switching(waves, frequency, vdd):
-    """Toggles, charge from vdd per toggle and the peaks that bound device stress."""
+    """Toggles, charge from vdd per toggle and the peaks that bound device stress.
+
+    The charge per toggle is the whole vdd charge of the window over the toggle count, so it
+    includes the quiescent draw and bounds the switching charge from above.
+    """
     time = waves["time"]
     start, end = window(time, frequency)
     edges = rising_edges(time, waves["cmp"], vdd / 2, start, end)
@@ -150,6 +154,9 @@ def switching(waves, frequency, vdd):
     if len(edges):
         figures["vdd_charge_per_toggle_pc"] = 1e12 * charge_vdd / len(edges)
         figures["closure_drop_mv"] = 1e3 * float(np.max(np.interp(edges, time, drop)))
+    else:
+        print("measure note: cmp never rose in the window, so no charge per toggle or closure drop",
+              file=sys.stderr)
     return figures
 
 
