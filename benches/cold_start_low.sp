@@ -21,7 +21,7 @@ vmode modedrive 0 0
 rmode modedrive mode 10k
 
 .control
-tran 5u 120m 0 20u uic
+tran 5u 120m 0 1u uic
 let drive = v(store)-v(xdut.xswitch.gate)
 meas tran storage when v(store)=1.2 rise=1
 meas tran closed when drive=0.6 rise=1 td=$&storage

@@ -24,7 +24,7 @@ vmode modedrive 0 pwl(0 0 10u 0 11u {vdd})
 rmode modedrive mode 10k
 
 .control
-tran 1u 15m 0 2u
+tran 1u 15m 0 1u
 let store = v(store)
 let inp = v(inp)
 let inn = v(inn)

@@ -24,7 +24,7 @@ vmode modedrive 0 0
 rmode modedrive mode 10k
 
 .control
-tran 1u 150m 0 20u
+tran 1u 150m 0 1u
 let store = v(store)
 let inp = v(inp)
 let inn = v(inn)

@@ -21,7 +21,7 @@ vmode modedrive 0 {vdd}
 rmode modedrive mode 10k
 
 .control
-tran 1u 6m 0 5u
+tran 1u 6m 0 1u
 let half = 0.5*v(store)[0]
 let drop = v(vrect)-v(store)
 meas tran turn_on find drop when v(cmp)=$&half rise=1 td=1m

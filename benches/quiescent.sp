@@ -20,7 +20,7 @@ vmode modedrive 0 pwl(0 0 20m 0 20.001m {vdd})
 rmode modedrive mode 10k
 
 .control
-tran 10u 40m 0 50u
+tran 10u 40m 0 1u
 meas tran vout_slow avg i(vvout) from=10m to=20m
 meas tran vdd_slow avg i(vvdd) from=10m to=20m
 meas tran vout_fast avg i(vvout) from=30m to=40m

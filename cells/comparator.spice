@@ -160,4 +160,29 @@ xnandnr nand ready vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoutp cmp openb vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 xoutn cmp openb vss vss sg13_hv_nmos w=2u l=0.45u
 
+* designed capacitors
+* The kit's MOS model has no voltage limiting, so a Newton step on a node that carries nA through a few fF
+* can move it by tens of volts and stop the transient. Each starved node and the logic after it carry a
+* MIM capacitor, which bounds how far one step of 1 us can move them.
+* 390 fF on each starved node, lighter values stopped 150 ms slow-mode runs
+xcs1p s1p vdd cap_cmim w=16u l=16u
+xcs2p s2p vdd cap_cmim w=16u l=16u
+xchdp1 hdp1 vdd cap_cmim w=16u l=16u
+xchdp2 hdp2 vdd cap_cmim w=16u l=16u
+xcs1hn s1hn vss cap_cmim w=16u l=16u
+xchdn1 hdn1 vss cap_cmim w=16u l=16u
+xchdn2 hdn2 vss cap_cmim w=16u l=16u
+xcdecb decb vss cap_cmim w=16u l=16u
+xcdec dec vss cap_cmim w=16u l=16u
+xchystp hystp vss cap_cmim w=16u l=16u
+xchystn hystn vss cap_cmim w=16u l=16u
+* 200 fF on sense, where the input device's current at a fast-mode overshoot swung the node 1.6 V in one
+* Newton step at ff_hot; it also lengthens the turn-on delay
+xcsense sense vss cap_cmim w=11.5u l=11.5u
+* 200 fF on the logic chain, whose stages run at full current
+xcdecb2 decb2 vss cap_cmim w=11.5u l=11.5u
+xcon on vss cap_cmim w=11.5u l=11.5u
+xcopenb openb vss cap_cmim w=11.5u l=11.5u
+xcnand nand vss cap_cmim w=11.5u l=11.5u
+
 .ends comparator

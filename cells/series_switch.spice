@@ -50,4 +50,12 @@ xcgate gate vss cparasitic c=20f
 xcrect vrect vss cparasitic c=20f
 * vout line to the storage pad
 xcout vout vss cparasitic c=20f
+
+* designed capacitors, for the same Newton hazard as in the comparator
+* 390 fF on the starved inverter's nodes
+xcupper upper vdd cap_cmim w=16u l=16u
+xclower lower vss cap_cmim w=16u l=16u
+xctrigger trigger vss cap_cmim w=16u l=16u
+* 200 fF on the buffer output
+xcdrive drive vss cap_cmim w=11.5u l=11.5u
 .ends series_switch

@@ -55,4 +55,29 @@ Whole rectifier
 ---------------
 
 Transient stops at the first comparator decision
-   Every bench that lets the comparator make decisions with the rest of the rectifier attached stops with "timestep too small" within a few milliseconds (``efficiency_slow`` near 2 ms, ``efficiency_fast`` near 0.3 ms, ``cold_start`` near 4 ms, and 2 of the 30 mismatch samples of ``offset``, each at a trip). Fixing the pumped Schmitt nodes above cut the failing offset samples from 12 to 2 but did not remove the stops. The reported node is the first node of the deck, which points at a failed device evaluation rather than a slow node. The following were tried and none let a 10 ms slow-mode run finish: ``method=gear`` and ``trap``, ``maxord`` 1 and 2, ``reltol`` from 1e-6 to 5e-3, ``abstol``, ``vntol``, ``gmin``, ``itl4=100``, KLU, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and removing the hysteresis leg, the first-stage latch, the Schmitt feedback, the well devices, the bridge or the bias block one at a time. Only ``rshunt`` of 1 Gohm or less on every node lets the run finish, and it adds 460 nA of quiescent current and stalls the comparator, so it cannot stand in a sign-off. In the ``offset`` bench with the switch driver replaced by 30 fF, 6 of 30 samples stopped. Removing the hysteresis transmission gate left 1, and removing it together with the first-stage latch left none, so the comparator's local positive feedback is the likely trigger. A comparator with a plain inverter chain and no hysteresis, driving a single-inverter switch driver, ran for 300 s of CPU without a stop, but it chatters at MHz rates and is far too slow for a 150 ms bench, and adding a directly switched hysteresis leg to it made the run crawl. Steering the hysteresis current between the two legs instead of switching it (18, 10 and 3 units, no latch) still stopped at the first decision, 1.98 ms into ``efficiency_slow`` at tt, and so did a comparator with plain, unstarved first and second stages and no latch (2.09 ms). The cause is not found yet. The efficiency, reverse-charge, cold-start and offset rows stay open on the pending list with this reason.
+   Every bench that let the comparator decide with the rest of the rectifier attached stopped with "timestep too small" within a few milliseconds (``efficiency_slow`` near 2 ms, ``efficiency_fast`` near 0.3 ms, ``cold_start`` near 4 ms, and 2 of the 30 mismatch samples of ``offset``, each at a trip). Tolerances, ``method``, ``maxord``, KLU, ``gmin``, ``itl4``, ``cshunt`` up to 10 fF, maximum steps from 0.2 us to 20 us, and the removal of single sub-blocks did not cure it. ``rshunt`` of 1 Gohm let runs finish but added 460 nA of quiescent current, so it cannot stand in a sign-off.
+
+   The cause is Newton divergence. The kit's PSP103 model applies no voltage limiting, so one Newton iteration can move a node that carries nA through a few fF by tens to thousands of volts, and ngspice retries the rejected step from the diverged iterate until the device equations return NaN. The reported node is the first node of the deck, which is why the stop first looked like a failed device evaluation. A Newton log of a ``cold_start`` stop at 24.66 ms (tt) shows the pattern: ``dec`` ramped through the threshold of the long-channel inverter inside a 1 us step, ``decb2`` moved 4.3 V in one iteration, and ``on``, ``openb``, ``cmp`` and the driver's input followed to 70 V within ten iterations.
+
+   Every starved node of the comparator and the driver and every node of the logic chain after them now carries a MIM capacitor, every deck that runs the comparator limits the step to 1 us, and ``reltol`` stays at 1e-4. The sizes follow.
+
+Capacitor sizing
+   Three placements were run through ``efficiency_slow``, ``efficiency_fast`` and ``cold_start`` at tt with ``signoff sim``. All used ``cap_cmim`` returned to the rail that the node rests at.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Placement
+        - Result at tt
+      * - 390 fF on the starved sources (``s1p s2p s1hn hdp1 hdn1 hdp2 hdn2 upper lower``), 97 fF on the stage outputs (``decb dec hystp hystn trigger``), 55 fF on the logic chain
+        - Stopped: ``efficiency_slow`` at 99.2 ms, ``efficiency_fast`` at 8.87 ms, ``cold_start`` at 24.66 ms
+      * - 390 fF on every starved node and stage output, 200 fF on the logic chain (``decb2 on openb nand drive``)
+        - Finished every bench. Slow mode 98.33 % at 2,400 toggles a second, fast mode 98.29 % at 18,000 with 68 mV of overshoot at closure
+      * - As above with 55 fF on the starved sources
+        - Finished every bench. Slow mode 98.12 %, fast mode 97.94 % with 100 mV at closure and a 1.50 mA peak switch current
+
+   A Newton log of the first placement's fast-mode stop (8.81 ms) showed why a large capacitor on a starved source is harmful. It acts as a reservoir that the unstarved switching device empties in one iteration, so ``dec`` jumped to 19 V as soon as ``sense`` began to move. The second placement is used, with the capacitor on ``sense`` described below. Its cost appeared at ss_cold in fast mode, where the reverse charge rose to 2.58 % (limit 3 %), against 0.05 % with the first placement.
+
+   With the second placement ``efficiency_fast`` still stopped at ff_hot, at 9.30 ms. Its Newton log showed ``sense``, the comparator's input node, which had no designed capacitor, moving 1.6 V in one iteration as the input device's current rose with the overshoot, after which ``decb`` went to -12.5 V. With 200 fF on ``sense`` the run finished at 97.91 % and 26,000 toggles a second, and with 100 fF at 97.77 % and 32,000, so 200 fF is used. A maximum step of 0.25 us without the capacitor was not run to the end at ff_hot. The ``sense`` capacitor also changed fast mode at ss_cold, where the reverse charge fell from 2.58 % to 0.05 % and the overshoot at closure rose from 93 to 117 mV. The 0.25 us step alone left the reverse charge there at 2.66 %, so that figure does not come from the step size.
+
+   The ``sense`` capacitor slows the comparator on the ``offset`` bench's 35 uV/us ramp too. Over the 30 fixed seeds at tt the mean turn-off threshold fell from 11.75 mV to 10.09 mV with the same sigma of 1.4 mV, so mean less 3 sigma is -7.23 mV against the row's -8 mV (``signoff sim`` before the capacitor, ``signoff run`` after). The margin is small, and raising the comparator's bias (the narrow sink units above) is the way to restore it.

@@ -26,7 +26,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
      - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
-     - ``offset`` row with 30 samples. 2 of the 30 samples stop at a trip, so the row is open. The block testbench gave 3.41 mV of 3 sigma about a 12.94 mV mean over the same 30 seeds. The 300-sample run waits.
+     - ``offset`` row with 30 samples, every one of which finishes: mean less 3 sigma -7.23 mV, mean plus 3 sigma +1.40 mV, mean threshold 10.09 mV (signoff run at tt). Met with 0.8 mV to spare at the lower limit. The 300-sample run waits.
    * - R4
      - minor
      - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.
@@ -36,12 +36,12 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
      - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
-     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner. Open while those transients stop. The comparator's turn-on delay from its block testbench is 0.67 us fast at tt and 1.16 us at ss_cold, over the 1 us budget.
+     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner: at most 2.48 mA and 117 mV, both in fast mode (signoff run). The benches do not print the delays yet, so the 1 us budget is open (``comparator_delays`` in ``signoff/pending``).
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
      - At most 20,000 toggles a second and 10 pC from vdd a toggle, with a current-starved first stage in the comparator and a Schmitt first stage in the driver. Bench time limits come from a timed ff_hot run.
-     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc``. The bench exists but its transient stops before the window, so this is open. The model's per-toggle term waits for the model.
+     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc`` at every corner (signoff run). The toggle count holds, the charge does not (see R14). The model's per-toggle term waits for the model.
    * - R7
      - minor
      - The comparator's vout-side leg draws through ``vout``, so a quiescent figure read at ``vdd`` alone misses it.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - ff_hot, 3.3 V storage. With a slow turn-on the terminals and vrect reach about 3.41 V, above the 3.3 V rating of the hv devices.
      - Fast-mode turn-on under 1 us. Peaks are printed and the datasheet states any excess.
-     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. Open while those transients stop.
+     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. At ff_hot the terminals reach 3.39 V in slow mode and 3.41 V in fast mode (signoff run), above the rating, so this is open (``device_voltage`` in ``signoff/pending``).
    * - R9
      - minor
      - A settle time counted from the start of a 10 ms ramp fails, one counted from its end is negative, and real storage ramps far more slowly.
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - The plan gave ``bias`` a ``ready`` output that no block took.
      - ``ready`` is a comparator input, and ``cmp`` is held low while it is low.
-     - ``ready`` gates the comparator's output stage. The ``cold_start`` bench that shows it stops at 4.04 ms, so this is open.
+     - ``ready`` gates the comparator's output stage. ``cold_start`` reaches 1.2 V at 9.06 ms at ss_cold and the comparator switches from 9.43 ms (signoff run). The bench reads the switching time but does not print ``cmp`` before ``ready`` rises, so the first half of the case is not shown yet.
    * - C1
      - serious
      - Cold start, storage near 0 V. The diode-connected switch holds vrect about 0.8 V above storage. A common-centroid input pair in one shared n-well either forward-biases the vrect source junction (a parasitic PNP to substrate on silicon, which the MOS model hides) or, with the well on vrect, discharges storage through the well.
@@ -74,3 +74,38 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - ``bias_start`` and ``test_settle_fails_on_a_loop_that_stays_off``. Covered.
 
 One claim was checked and rejected. The ``offset_3sigma`` row bounds both mean minus 3 sigma and mean plus 3 sigma of the trip point less the designed threshold, so a design whose threshold came out at 0 mV would fail it. No change was made.
+
+Review of the first whole circuit
+---------------------------------
+
+The first circuit on transistors was read as a netlist and its benches were run at tt, ss_cold and ff_hot, with the Newton iterates of the stopped runs logged per device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R11
+     - serious
+     - Every bench that let the comparator decide with the rest of the rectifier attached stopped with "timestep too small" at the first decision. On the starved nodes of the comparator and the driver one Newton iteration moved a node by tens to thousands of volts, because the kit's PSP103 model has no voltage limiting.
+     - MIM capacitors of 390 fF on every starved node and stage output, 200 fF on ``sense`` and on the logic chain, a maximum step of 1 us in every deck that runs the comparator, and reltol 1e-4. The placement per node is in the design notes.
+     - Every whole-rectifier bench finishes at tt, ss_cold and ff_hot and every one of the 30 ``offset`` samples finishes (signoff run). Covered.
+   * - R12
+     - minor
+     - ss_cold. The 0.5 um sink units mirror the 2 um input device at 0.58 of the intended ratio, so the comparator runs below its bias and the turn-on delays miss their budgets.
+     - Units at the input device's width, ratio by count or length.
+     - Not applied yet (``comparator_bias_units`` in ``signoff/pending``). The efficiency benches do not print the delays yet.
+   * - R13
+     - minor
+     - tt, slow mode. With the switch off and vrect within millivolts of vout, both well selectors are off and the n-well floats 0.24 V above both terminals.
+     - Bound the well, or show at ss_cold and ff_hot that the switch resistance and the forward junction margin are unaffected.
+     - Not applied yet, and the benches do not print the well (``switch_well`` in ``signoff/pending``).
+   * - R14
+     - serious
+     - Both modes. The turn-off threshold lies above the switch drop for most of each half-wave, so the switch runs in bursts, and each burst costs about 400 time points.
+     - Hold at most 20,000 toggles a second and 10 pC from vdd each at every corner, with the efficiency cost of the choice recorded.
+     - Toggles are within budget at every corner but fast mode at ff_hot (26,000 a second); the charge from vdd is 17 to 124 pC a toggle, quiescent draw included (signoff run). Open (``burst_budget`` in ``signoff/pending``).
