@@ -40,7 +40,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
-     - At most 20,000 toggles a second and 10 pC from vdd a toggle, with a current-starved first stage in the comparator and a Schmitt first stage in the driver. Bench time limits come from a timed ff_hot run.
+     - At most 20,000 toggles a second and 10 pC from vdd a toggle, with current-starved first stages in the comparator and in the driver. Bench time limits come from a timed run at the slowest corner.
      - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc`` at every corner (signoff run). The toggle count holds, the charge does not (see R14). The model's per-toggle term waits for the model.
    * - R7
      - minor
