@@ -177,7 +177,7 @@ xcdec dec vss cap_cmim w=16u l=16u
 xchystp hystp vss cap_cmim w=16u l=16u
 xchystn hystn vss cap_cmim w=16u l=16u
 * 200 fF on sense, where the input device's current at a fast-mode overshoot swung the node 1.6 V in one
-* Newton step at ff_hot; it also lengthens the turn-on delay
+* Newton step at ff_hot; it also raises the overshoot at closure
 xcsense sense vss cap_cmim w=11.5u l=11.5u
 * 200 fF on the logic chain, whose stages run at full current
 xcdecb2 decb2 vss cap_cmim w=11.5u l=11.5u

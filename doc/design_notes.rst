@@ -76,8 +76,8 @@ Capacitor sizing
       * - As above with 55 fF on the starved sources
         - Finished every bench. Slow mode 98.12 %, fast mode 97.94 % with 100 mV at closure and a 1.50 mA peak switch current
 
-   A Newton log of the first placement's fast-mode stop (8.81 ms) showed why a large capacitor on a starved source is harmful. It acts as a reservoir that the unstarved switching device empties in one iteration, so ``dec`` jumped to 19 V as soon as ``sense`` began to move. The second placement is used, with the capacitor on ``sense`` described below. Its cost appeared at ss_cold in fast mode, where the reverse charge rose to 2.58 % (limit 3 %), against 0.05 % with the first placement.
+   A Newton log of the first placement's fast-mode stop (8.81 ms) points at the capacitor on the starved source: ``decb`` fell 1.5 V in one iteration as ``sense`` began to move, and ``dec``, fed from the 390 fF on ``s2p`` through the unstarved pull-up, jumped to 19 V in the next. A large capacitor on a starved source acts as a reservoir that removes the starving within one step. The second placement is used, with the capacitor on ``sense`` described below. Its cost appeared at ss_cold in fast mode, where the reverse charge rose to 2.58 % (limit 3 %), against 0.05 % with the first placement.
 
    With the second placement ``efficiency_fast`` still stopped at ff_hot, at 9.30 ms. Its Newton log showed ``sense``, the comparator's input node, which had no designed capacitor, moving 1.6 V in one iteration as the input device's current rose with the overshoot, after which ``decb`` went to -12.5 V. With 200 fF on ``sense`` the run finished at 97.91 % and 26,000 toggles a second, and with 100 fF at 97.77 % and 32,000, so 200 fF is used. A maximum step of 0.25 us without the capacitor was not run to the end at ff_hot. The ``sense`` capacitor also changed fast mode at ss_cold, where the reverse charge fell from 2.58 % to 0.05 % and the overshoot at closure rose from 93 to 117 mV. The 0.25 us step alone left the reverse charge there at 2.66 %, so that figure does not come from the step size.
 
-   The ``sense`` capacitor slows the comparator on the ``offset`` bench's 35 uV/us ramp too. Over the 30 fixed seeds at tt the mean turn-off threshold fell from 11.75 mV to 10.09 mV with the same sigma of 1.4 mV, so mean less 3 sigma is -7.23 mV against the row's -8 mV (``signoff sim`` before the capacitor, ``signoff run`` after). The margin is small, and raising the comparator's bias (the narrow sink units above) is the way to restore it.
+   The ``sense`` capacitor also moved the ``offset`` bench's result, which reads the trip point on a 35 uV/us ramp. Over the 30 fixed seeds at tt the mean turn-off threshold fell from 11.75 mV to 10.09 mV with sigma about 1.4 mV in both, so mean less 3 sigma is -7.23 mV against the row's -8 mV (``signoff sim`` before the capacitor, ``signoff run`` after). The margin is small, and raising the comparator's bias (the narrow sink units above) is the way to restore it.
