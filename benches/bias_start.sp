@@ -1,11 +1,14 @@
 bias start-up on 10 ms and 1 s storage ramps against a run forced into conduction
 
-* each copy drives the comparator's bias input device and 20 fF of gates on ready
+* each copy drives the comparator's four bias input units and 20 fF of gates on ready
 
 * reference copy, storage present from the start and the loop kicked into conduction
 xbiasref ibiasref readyref storeref 0 bias
 vibref ibiasref ibiasloadref 0
-xloadref ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
+xloadref1 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
+xloadref2 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
+xloadref3 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
+xloadref4 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyref readyref 0 cparasitic c=20f
 vstoreref supplyref 0 {vdd}
 rstoreref supplyref storeref 10
@@ -14,7 +17,10 @@ ikick 0 xbiasref.ngate pulse(0 20n 100u 1u 1u 200u 1)
 * storage ramp over 10 ms
 xbiasfast ibiasfast readyfast storefast 0 bias
 vibfast ibiasfast ibiasloadfast 0
-xloadfast ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
+xloadfast1 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
+xloadfast2 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
+xloadfast3 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
+xloadfast4 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyfast readyfast 0 cparasitic c=20f
 vstorefast supplyfast 0 pwl(0 0 10m {vdd})
 rstorefast supplyfast storefast 10
@@ -22,7 +28,10 @@ rstorefast supplyfast storefast 10
 * storage ramp over 1 s
 xbiasslow ibiasslow readyslow storeslow 0 bias
 vibslow ibiasslow ibiasloadslow 0
-xloadslow ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
+xloadslow1 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
+xloadslow2 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
+xloadslow3 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
+xloadslow4 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyslow readyslow 0 cparasitic c=20f
 vstoreslow supplyslow 0 pwl(0 0 1 {vdd})
 rstoreslow supplyslow storeslow 10

@@ -26,9 +26,20 @@ let drive = v(store)-v(xdut.xswitch.gate)
 meas tran storage when v(store)=1.2 rise=1
 meas tran closed when drive=0.6 rise=1 td=$&storage
 meas tran reopened when drive=0.6 fall=1 td=$&closed
+
+* ready gating: the switch stays a diode and no charge flows back through vout until ready rises
+let ready_ratio = v(xdut.ready)/(v(store)+1e-3)
+let back = -i(vvout)*(i(vvout) lt 0)
+meas tran ready when ready_ratio=0.5 rise=1
+meas tran drive_before_ready max drive from=0 to=$&ready
+meas tran charge_before_ready integ i(vvout) from=0 to=$&ready
+meas tran back_before_ready integ back from=0 to=$&ready
 let storage_ms = 1e3*storage
 let switching_ms = 1e3*closed
 let reopened_ms = 1e3*reopened
-print storage_ms switching_ms reopened_ms
+let ready_ms = 1e3*ready
+let drive_before_ready_v = drive_before_ready
+let back_before_ready_pct = 100*back_before_ready/charge_before_ready
+print storage_ms switching_ms reopened_ms ready_ms drive_before_ready_v back_before_ready_pct
 .endc
 .end

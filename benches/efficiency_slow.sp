@@ -29,13 +29,14 @@ let store = v(store)
 let inp = v(inp)
 let inn = v(inn)
 let vrect = v(xdut.vrect)
-let cmp = v(xdut.cmp)
+let gate = v(xdut.xswitch.gate)
+let well = v(xdut.xswitch.vwell)
 let i_inp = i(vinp)
 let i_inn = i(vinn)
 let i_vout = i(vvout)
 let i_vdd = i(vvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt store i_vout i_vdd inp inn i_inp i_inn vrect cmp
+wrdata waves.txt store i_vout i_vdd inp inn i_inp i_inn vrect gate well
 .endc
 .end

@@ -22,14 +22,14 @@ xpull gate drive vout vout sg13_hv_pmos w=0.3u l=1u
 * current-starved input inverter
 * The limiters are gated from the rails, so the inner nodes stay tied to a rail while cmp slews
 * and cannot be pumped past the supply by the switching devices' gate charge.
-* 12 um length limits crossbar current while cmp is slow
-xsp1 upper vss vdd vdd sg13_hv_pmos w=0.3u l=12u
+* 3 um length limits crossbar current while cmp slews
+xsp1 upper vss vdd vdd sg13_hv_pmos w=0.3u l=3u
 * short to keep the trigger node light
 xsp2 trigger cmp upper vdd sg13_hv_pmos w=0.3u l=1u
 * short to keep the trigger node light
 xsn2 trigger cmp lower vss sg13_hv_nmos w=0.3u l=1u
-* 12 um length limits crossbar current while cmp is slow
-xsn1 lower vdd vss vss sg13_hv_nmos w=0.3u l=12u
+* 3 um length limits crossbar current while cmp slews
+xsn1 lower vdd vss vss sg13_hv_nmos w=0.3u l=3u
 
 * buffer
 * minimum size, light load on the input inverter
@@ -52,10 +52,10 @@ xcrect vrect vss cparasitic c=20f
 xcout vout vss cparasitic c=20f
 
 * designed capacitors, for the same Newton hazard as in the comparator
-* 390 fF on the starved inverter's nodes
-xcupper upper vdd cap_cmim w=16u l=16u
-xclower lower vss cap_cmim w=16u l=16u
-xctrigger trigger vss cap_cmim w=16u l=16u
-* 200 fF on the buffer output
-xcdrive drive vss cap_cmim w=11.5u l=11.5u
+* 100 fF on the starved inverter's nodes, which now carry uA
+xcupper upper vdd cap_cmim w=8u l=8u
+xclower lower vss cap_cmim w=8u l=8u
+xctrigger trigger vss cap_cmim w=8u l=8u
+* 50 fF on the buffer output
+xcdrive drive vss cap_cmim w=5.6u l=5.6u
 .ends series_switch

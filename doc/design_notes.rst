@@ -7,16 +7,95 @@ Comparator
 ----------
 
 Hysteresis switch kicks the sense node
-   The device that connects the hysteresis leg injected its channel charge into the sense node, and when placed at the source of the leg also into the sink bias line. Each kick moved the trip point backwards and ``cmp`` chattered. The leg is now connected through a transmission gate driven by current-starved inverters, so the two channel charges cancel and the gate edges are slow, and a small latch current in the first stage holds the decision while the leg settles.
+   The device that connects the hysteresis leg injected its channel charge into the sense node, and when placed at the source of the leg also into the sink bias line. Each kick moved the trip point backwards and ``cmp`` chattered. The leg is connected through a transmission gate, so the two channel charges cancel. Its gates were first driven by current-starved inverters with slow edges, and a small latch current in the first stage held the decision while the leg settled. Both were later removed for speed (see below), with the gates driven from the logic.
 
 Input pair left weak inversion
    With a W/L of 2 the input pair ran in moderate inversion in fast mode, so the turn-off threshold at ff_hot came out at 19 mV instead of the 15.5 mV that the weak-inversion ratio predicts. The pair is now 20 um by 2 um in two fingers (W/L of 10), which restores the PTAT scaling (15.2 mV at ff_hot, 10.0 mV at ss_cold, from a block testbench).
 
 Limiters on the sink bias line
-   Pull-down limiters of the first stages mirrored from the sink bias line kicked that line on every transition and shifted the threshold for a while afterwards. The first stages are now limited on the pull-up side only, and the limiters of the hysteresis drivers are mirrored from ``ibias`` instead.
+   Pull-down limiters of the first stages mirrored from the sink bias line kicked that line on every transition and shifted the threshold for a while afterwards. The first stages are limited on the pull-up side only.
 
 Narrow mirror devices carry less than their share
-   The 0.5 um wide sink units mirror the 2 um wide input device at 0.72 of the intended quarter at tt (3.6 nA for 5 nA), and at 0.58 at ss_cold, because of the narrow-width threshold shift (block testbench). The comparator therefore runs below its planned bias, which lowers the quiescent current and slows it. The fix, units of the input device's width and a longer length, is not applied yet, so the turn-on delay at ss_cold (1.16 us fast, 10.03 us slow) and the slow turn-off delay at tt and ss_cold still miss their budgets (block testbench).
+   The 0.5 um wide sink units mirrored the 2 um wide input device at 0.72 of the intended quarter at tt (3.6 nA for 5 nA) and at 0.58 at ss_cold, because of the narrow-width threshold shift (block testbench), so the comparator ran below its planned bias. Every NMOS mirror device now has 2 um fingers at 20 um length, the input device is four such fingers, and every ratio is set by finger count.
+
+Parallel units as fingers
+   The sink units were first drawn as repeated instances, 83 of the comparator's 111 MOS devices, and the device evaluations of those units set most of the CPU time of every whole-rectifier run. Each group of units is now one device with one finger a unit (for example ``w=44u ng=22`` for the vrect-side sink). A four-unit group and its four-finger device carried the same current to five digits at tt. The mismatch of a multi-finger device is drawn once for its whole area, which has the statistics of the independent units it replaces.
+
+Designed capacitors made the comparator slow
+   The capacitors that cured the transient stop (390 fF on the starved nodes, 200 fF on ``sense`` and on the logic) slowed every internal edge, because the stages that drive them carry nA. A block testbench that drives vrect through the static trip points and then through one burst edge at the slew of a real burst (20 mV/us fast, 2 mV/us slow) measured turn-on delays of 2.6 us fast and 18 us slow at tt (budgets 1 us and 10 us), turn-off delays of 20 us and 155 us (budgets 5 us and 50 us), and up to 414 us for the slow turn-off at ss_cold. The vdd charge of one burst was 99 pC at ff_hot in slow mode, against the 10 pC budget. Separate supply pins per stage showed where it went: 43 pC of shoot-through in the long-channel inverter after ``dec`` and 29 pC in the logic after it, because ``dec`` rose at 20 nA into 390 fF.
+
+   The changes were tried in steps on that testbench. The figures are for ff_hot, slow mode, where the charge is largest.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Charge a burst
+        - Slow turn-on, turn-off at tt
+      * - Units at full width, second-stage pull-up of 16 reference currents, long inverter at 1 um, 50 fF on the logic
+        - 87 pC
+        - 12.5 us, 118 us
+      * - Second-stage pull-up of 8, long inverter at 20 um, switch driver limiters at 3 um with 100 fF
+        - 43 pC
+        - 15.6 us, 116 us
+      * - Clamp on ``sense``, first-stage pull-up of 4 reference currents, logic inverter at 2 um
+        - 24.5 pC
+        - 16.3 us, 31.8 us
+      * - Hysteresis gates driven from the logic instead of starved inverters
+        - 20.8 pC
+        - 12.7 us, 30.0 us
+      * - Latch removed, 200 fF on the starved nodes, 50 fF on ``sense``, long inverter at 8 um
+        - 14.8 pC
+        - 9.5 us, 8.6 us
+
+   The clamp is a diode-connected long NMOS on ``sense``. It conducts only well above the first stage's trip, so ``sense`` no longer swings to vrect while the switch is closed and the turn-off starts from a few hundred mV. The latch in the first stage was no longer needed once the hysteresis leg switched within the output edge, and no chatter was seen without it on the testbench. The committed ``comparator_timing`` bench (``make comparator-timing``) gives the figures of the final netlist, which is the last step with the fast-mode and capacitor changes described below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (``comparator_timing``)
+        - Budget
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Fast mode, turn-on and turn-off threshold
+        -
+        - 20.4 mV, 2.5 mV
+        - 15.5 mV, 1.0 mV
+        - 25.6 mV, 2.2 mV
+      * - Fast mode, turn-on and turn-off delay
+        - 1 us, 5 us
+        - 1.61 us, 1.71 us
+        - 2.96 us, 5.07 us
+        - 1.24 us, 1.09 us
+      * - Fast mode, vdd charge a burst
+        - 10 pC
+        - 6.7 pC
+        - 2.9 pC
+        - 19.4 pC
+      * - Slow mode, turn-on and turn-off threshold
+        -
+        - 29.1 mV, 12.5 mV
+        - 24.4 mV, 7.0 mV
+        - 33.0 mV, 14.3 mV
+      * - Slow mode, turn-on and turn-off delay
+        - 10 us, 50 us
+        - 14.2 us, 14.2 us
+        - 24.4 us, 38.4 us
+        - 10.8 us, 8.1 us
+      * - Slow mode, vdd charge a burst
+        - 10 pC
+        - 9.7 pC
+        - 2.9 pC
+        - 22.1 pC
+
+   Every turn-on delay, the fast turn-off at ss_cold and the charge at ff_hot still miss their budgets. ``sense`` has to rise from its rest level to the first stage's trip on the small excess current of the input device, and that sets most of the turn-on delay. The 200 fF that the logic needs at ss_cold (below) added 0.3 to 3 us to the delays and 2 to 5 pC to the charge at ff_hot against the testbench figures above.
+
+Fast mode burst through the whole conduction
+   With the faster comparator and the fast-mode bias raised from nine to seventeen reference currents, the fast-mode turn-off threshold came out at 15.7 mV at tt and 19.3 mV at ff_hot (block testbench), above the switch drop at the fast-mode peak current (about 13 mV at tt). The switch then reopened as soon as the closure dump ended and burst through the whole conduction with a period of a few us. ``efficiency_fast`` ran into its 20-minute limit at tt and ff_hot (``signoff sim``). Five more vout-side sink fingers, switched in by the fast-mode signal, make the fast-mode ratio 22:21 and the turn-off threshold 2.5 mV at tt, 1.0 mV at ss_cold and 2.2 mV at ff_hot (``comparator_timing``). The switch now stays closed until the current has nearly ended, and the fast-mode bench runs in under 3 minutes. The designed fast-mode turn-off threshold is 2.5 mV, which the ``offset`` bench subtracts. The slow mode keeps 22:16 (12.5 mV at tt), because its drop never reaches any usable threshold.
+
+Slow-mode burst rate against run time
+   In slow mode the switch drop is about 1 mV, so every conduction is a train of bursts, each delivering C_P times the hysteresis and the overshoot at closure. The old comparator's 155 us turn-off held the switch closed long after the trip, which gave few bursts (1,800 a second at tt) at the cost of reverse charge at ss_cold. With the faster comparator slow mode bursts 6,400 times a second at tt and 10,200 at ff_hot (30 ms runs), within the 20,000 budget, but at about 400 time points a burst the 150 ms bench then takes several times longer. Two ways to fewer bursts were tried on the block testbench and in 30 ms runs. A weaker first-stage pull-up in slow mode (a quarter and an eighth of the reference current) lengthened the turn-off to 67 to 98 us at tt and 176 to 253 us at ss_cold, and the slow rise of ``decb`` let the second stage draw 43 to 58 pC a burst at ff_hot. Twenty-two more hysteresis fingers in slow mode cut the bursts by 30 % (4,800 and 7,200 a second) and the run time by 13 %, and raised the turn-on threshold above 50 mV, which adds dump loss in every burst. Neither was kept. The merge of the sink units into multi-finger devices (above) cut the time of each point instead: the 150 ms bench at tt took 32.6 minutes at 7,600 bursts a second before the merge and 21.2 minutes at 6,000 after it (``signoff sim`` and the signoff run, both with other jobs on the machine). The cost of the faster comparator in slow mode is efficiency at tt and ss_cold, 97.39 % and 97.55 % against 98.31 % and 98.38 % before, because each burst now dumps C_P over the hysteresis instead of conducting the transducer current at a millivolt for the old 155 us. At ff_hot the smaller charge a burst wins, 96.52 % against 95.64 % (signoff runs).
 
 Bias reference
 --------------
@@ -49,7 +128,10 @@ Floating well
    While the switch conducts, vrect and vout are only millivolts apart, so both well selectors are off. At ss_cold gate leakage pulled the well 0.44 V low and the falling gate coupled it a further 0.3 V down. A third well device, switched from the early Schmitt output, now ties the well to vrect while the switch is on. A tie to vout while the switch is off was tried first and made diode mode worse (0.3 V forward), so it was removed.
 
 Turn-off threshold against the switch resistance
-   The +13 mV turn-off threshold equals 370 uA through the 35 ohm switch at tt and 620 uA at ff_hot. The slow-mode peak current of 38 uA drops only 1.3 mV, so in slow mode the switch reopens as soon as it closes and toggles through the whole conduction. This is the toggling regime that the architecture budgets (at most 20,000 toggles a second and 10 pC a toggle). It is not a fault of the switch, but it sets the CPU time and the per-toggle loss of every slow-mode run.
+   The +13 mV turn-off threshold equals 370 uA through the 35 ohm switch at tt and 620 uA at ff_hot. The slow-mode peak current of 38 uA drops only 1.3 mV, so in slow mode the switch reopens as soon as it closes and toggles through the whole conduction. This is the toggling regime that the architecture budgets (at most 20,000 toggles a second and 10 pC a toggle). It is not a fault of the switch, but it sets the CPU time and the per-toggle loss of every slow-mode run. In fast mode the threshold is now 2.5 mV, below the drop for most of the conduction (see the comparator).
+
+Starved input inverter against a faster ``cmp``
+   With 12 um limiters and 390 fF on its inner nodes the driver's input inverter gave ``trigger`` edges of about 0.5 us at ff_hot, and the buffer after it drew 9 pC a burst of shoot-through (block testbench with separate supply pins). ``cmp`` now has sharp edges from the comparator's output stage, so the limiters are 3 um long and the inner nodes carry 100 fF, which cut that share to 0.8 pC.
 
 Whole rectifier
 ---------------
@@ -81,3 +163,9 @@ Capacitor sizing
    With the second placement ``efficiency_fast`` still stopped at ff_hot, at 9.30 ms. Its Newton log showed ``sense``, the comparator's input node, which had no designed capacitor, moving 1.6 V in one iteration as the input device's current rose with the overshoot, after which ``decb`` went to -12.5 V. With 200 fF on ``sense`` the run finished at 97.91 % and 26,000 toggles a second, and with 100 fF at 97.77 % and 32,000, so 200 fF is used. A maximum step of 0.25 us without the capacitor was not run to the end at ff_hot. The ``sense`` capacitor also changed fast mode at ss_cold, where the reverse charge fell from 2.58 % to 0.05 % and the overshoot at closure rose from 93 to 117 mV. The 0.25 us step alone left the reverse charge there at 2.66 %, so that figure does not come from the step size.
 
    The ``sense`` capacitor also moved the ``offset`` bench's result, which reads the trip point on a 35 uV/us ramp. Over the 30 fixed seeds at tt the mean turn-off threshold fell from 11.75 mV to 10.09 mV with sigma about 1.4 mV in both, so mean less 3 sigma is -7.23 mV against the row's -8 mV (``signoff sim`` before the capacitor, ``signoff run`` after). The margin is small, and raising the comparator's bias (the narrow sink units above) is the way to restore it.
+
+   The faster comparator of the comparator sections changed the placement. The starved sources (``s1p s2p``) carry 200 fF, ``decb`` and ``dec`` 390 fF, ``sense`` 100 fF because the clamp now bounds it from above, and the logic and the hysteresis gates 200 fF. The driver's inner nodes carry 100 fF and ``drive`` 50 fF. With 200 fF on ``decb`` and ``dec`` as well, ``efficiency_fast`` stopped at tt at 11.47 ms. Its Newton log showed ``dec`` swinging between 1.88 V and 2.02 V for ten iterations as ``decb`` rose through the second stage's threshold, then falling to -0.5 V, after which ``decb2`` went to 12 V and the comparator's nodes followed to 1 kV. The same deck finished with 390 fF on ``decb`` and ``dec`` (97.96 %), with 390 fF on the starved sources as well (97.96 %), and with the 200 fF values and a 0.5 us maximum step (97.96 %). The first of these is used.
+
+   With 50 fF on ``sense``, the logic and the hysteresis gates, ``cold_start`` stopped at ss_cold at 14.2 ms. Its Newton log showed ``decb2`` rising 0.33 V in one iteration, ``on`` falling 1.6 V in the next and ``openb`` jumping to 8.2 V, after which the hysteresis gates kicked ``sense`` to -7.9 V. At 1.2 V and -40 C the logic devices are barely on, so the logic nodes are as starved as the front end. With 200 fF on the logic and the hysteresis gates and 100 fF on ``sense`` the same deck finished (storage at 1.2 V after 9.6 ms), and so did a copy that also restored 390 fF and 200 fF on the driver (9.4 ms). The first is used.
+
+   With the hysteresis gates driven by 1 um inverters from the logic, 3 of the 300 mismatch samples of ``offset`` (``make offset-mismatch``, seeds 64, 68 and 279) stopped with "timestep too small" at a trip, two at turn-on (2.13 ms) and one at turn-off (5.39 ms), while all 30 samples of the sign-off run finished. The Newton log of seed 64 showed ``openb`` and ``cmp`` swinging by 0.3 to 1.5 V between iterations at ns steps, as the hysteresis gates switched the leg within the output edge, before the bias block's nodes ran away. With 4 um inverters all three seeds finished, but a new 300-sample run stopped on seed 79 (2.18 ms). Seed 79 finished with 10 um inverters and with the old current-starved drive, and not with 390 fF on the hysteresis gates or on the logic instead. The 10 um inverters are used.

@@ -26,22 +26,22 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
      - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
-     - ``offset`` row with 30 samples, every one of which finishes: mean less 3 sigma -7.23 mV, mean plus 3 sigma +1.40 mV, mean threshold 10.09 mV (signoff run at tt). Met with 0.8 mV to spare at the lower limit. The 300-sample run waits.
+     - ``offset`` row with 30 samples in the sign-off run, every one of which finishes (mean less 3 sigma -3.46 mV, mean plus 3 sigma +4.19 mV about the designed 2.5 mV, mean threshold 2.87 mV, signoff run). ``make offset-mismatch`` runs 300 samples: 298 finished with a mean threshold of 2.44 mV and sigma 1.11 mV, so mean less 3 sigma is -3.39 mV and mean plus 3 sigma +3.26 mV against the designed 2.5 mV. Two seeds stopped on a trip (see R11). Covered at tt.
    * - R4
      - minor
      - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.
-     - V_off is designed at 13 mV at 27 C.
-     - The comparator's block testbench gave 10.0 mV at ss_cold and 15.2 mV at ff_hot in fast mode. The ``offset`` bench at those corners is not recorded yet.
+     - The slow-mode turn-off threshold is designed at 13 mV at 27 C. The fast-mode threshold was later lowered to 2.5 mV to keep the switch closed through the fast-mode conduction (R14), which gives up this margin in fast mode.
+     - ``make offset-corners`` runs the 30 seeds at ss_cold and ff_hot: mean threshold 1.26 mV at ss_cold (3 sigma -5.09 to +2.62 mV about the designed 2.5 mV) and 2.54 mV at ff_hot (-3.77 to +3.85 mV). At ss_cold a 3 sigma sample opens about 2.6 mV below zero. Recorded, no limit applies.
    * - R5
      - minor
      - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
      - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
-     - Efficiency benches print ``peak_switch_ma`` and ``closure_drop_mv`` at every corner: at most 2.48 mA and 117 mV, both in fast mode (signoff run). The benches do not print the delays yet, so the 1 us budget is open (``comparator_delays`` in ``signoff/pending``).
+     - Efficiency benches print ``peak_switch_ma``, ``closure_drop_mv`` and both delays at every corner. The peak switch current is at most 1.40 mA (slow mode at ff_hot) and vrect less storage at closure at most 53 mV (slow mode at ss_cold). In the whole rectifier the median turn-on delay is 2.47, 3.39 and 1.84 us in fast mode and 17.2, 33.8 and 10.7 us in slow mode at tt, ss_cold and ff_hot (signoff run). The comparator block bench gives the fast-mode turn-on at 1.61, 2.97 and 1.24 us at tt, ss_cold and ff_hot, above the 1 us budget (``comparator_delays`` in ``signoff/pending``).
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
      - At most 20,000 toggles a second and 10 pC from vdd a toggle, with current-starved first stages in the comparator and in the driver. Bench time limits come from a timed run at the slowest corner.
-     - ``efficiency_slow`` prints ``toggles_per_s`` and ``vdd_charge_per_toggle_pc`` at every corner (signoff run). The toggle count holds, the charge does not (see R14). The model's per-toggle term waits for the model.
+     - ``efficiency_slow`` prints ``bursts_per_s`` and ``vdd_charge_per_burst_pc`` at every corner (signoff run). See R14.
    * - R7
      - minor
      - The comparator's vout-side leg draws through ``vout``, so a quiescent figure read at ``vdd`` alone misses it.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - ff_hot, 3.3 V storage. With a slow turn-on the terminals and vrect reach about 3.41 V, above the 3.3 V rating of the hv devices.
      - Fast-mode turn-on under 1 us. Peaks are printed and the datasheet states any excess.
-     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. At ff_hot the terminals reach 3.39 V in slow mode and 3.41 V in fast mode (signoff run), above the rating, so this is open (``device_voltage`` in ``signoff/pending``).
+     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. At ff_hot the terminals reach 3.36 V in both modes (signoff run), above the 3.3 V rating, so this stays open (``device_voltage`` in ``signoff/pending``).
    * - R9
      - minor
      - A settle time counted from the start of a 10 ms ramp fails, one counted from its end is negative, and real storage ramps far more slowly.
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - The plan gave ``bias`` a ``ready`` output that no block took.
      - ``ready`` is a comparator input, and ``cmp`` is held low while it is low.
-     - ``ready`` gates the comparator's output stage. ``cold_start`` reaches 1.2 V at 9.06 ms at ss_cold and the comparator switches from 9.43 ms (signoff run). The bench reads the switching time but does not print ``cmp`` before ``ready`` rises, so the first half of the case is not shown yet.
+     - ``ready`` gates the comparator's output stage. ``cold_start`` and ``cold_start_low`` print the time ``ready`` rises, the largest gate drive of the switch (storage less gate) before it and the charge returned through vout before it. No charge returns through vout before ``ready`` rises (at most 3e-5 % of the charge delivered by then), but the gate sits up to 0.51 V (tt) and 0.71 V (ss_cold) below storage before it, and the cause is not traced (signoff run). Open (``ready_gating`` in ``signoff/pending``).
    * - C1
      - serious
      - Cold start, storage near 0 V. The diode-connected switch holds vrect about 0.8 V above storage. A common-centroid input pair in one shared n-well either forward-biases the vrect source junction (a parasitic PNP to substrate on silicon, which the MOS model hides) or, with the well on vrect, discharges storage through the well.
@@ -92,20 +92,20 @@ The first circuit on transistors was read as a netlist and its benches were run 
    * - R11
      - serious
      - Every bench that let the comparator decide with the rest of the rectifier attached stopped with "timestep too small" at the first decision. On the starved nodes of the comparator and the driver one Newton iteration moved a node by tens to thousands of volts, because the kit's PSP103 model has no voltage limiting.
-     - MIM capacitors of 390 fF on every starved node and stage output, 200 fF on ``sense`` and on the logic chain, a maximum step of 1 us in every deck that runs the comparator, and reltol 1e-4. The placement per node is in the design notes.
-     - Every whole-rectifier bench finishes at tt, ss_cold and ff_hot and every one of the 30 ``offset`` samples finishes (signoff run). Covered.
+     - MIM capacitors on the starved nodes and the logic, placed per node from Newton logs (design notes, capacitor sizing), a maximum step of 1 us in every deck that runs the comparator, and reltol 1e-4.
+     - Every whole-rectifier bench finishes at tt, ss_cold and ff_hot and every one of the 30 ``offset`` samples finishes (signoff run). Of 300 ``offset`` samples (``make offset-mismatch``) 298 finish and two stop at a trip after the step collapses on the ``cmp`` edge, which is listed in ``signoff/pending`` (``offset_samples``).
    * - R12
      - minor
      - ss_cold. The 0.5 um sink units mirror the 2 um input device at 0.58 of the intended ratio, so the comparator runs below its bias and the turn-on delays miss their budgets.
      - Units at the input device's width, ratio by count or length.
-     - Not applied yet (``comparator_bias_units`` in ``signoff/pending``). The efficiency benches do not print the delays yet.
+     - Applied: every NMOS mirror device is made of 2 um fingers and the ratios are set by finger count. The comparator block bench and the efficiency benches print the delays at every corner (design notes). Covered. The delays still miss their budgets for other reasons (R5).
    * - R13
      - minor
      - tt, slow mode. With the switch off and vrect within millivolts of vout, both well selectors are off and the n-well floats 0.24 V above both terminals.
-     - Bound the well, or show at ss_cold and ff_hot that the switch resistance and the forward junction margin are unaffected.
-     - Not applied yet, and the benches do not print the well (``switch_well`` in ``signoff/pending``).
+     - Shown rather than bounded. While the switch is open the well sits above both terminals, so its junctions are reverse biased, and the selector driven from ``trigger`` ties it to vrect before the gate falls.
+     - Efficiency benches print ``well_above_mv`` and ``well_below_mv`` (the most the well rises above, and falls below, the higher of vrect and vout): at most 441 mV above at ss_cold and at most 83 mV below at tt in either mode, and in the fast-mode waveforms the well stays within 0.11 V of vrect while the switch is closed (0 mV median) (signoff run). The forward bias stays below 0.1 V at every corner. Covered.
    * - R14
      - serious
      - Both modes. The turn-off threshold lies above the switch drop for most of each half-wave, so the switch runs in bursts, and each burst costs about 400 time points.
-     - Hold at most 20,000 toggles a second and 10 pC from vdd each at every corner, with the efficiency cost of the choice recorded.
-     - Toggles are within budget at every corner but fast mode at ff_hot (26,000 a second); the charge from vdd is 17 to 124 pC a toggle, quiescent draw included (signoff run). Open (``burst_budget`` in ``signoff/pending``).
+     - A fast-mode turn-off threshold of 2.5 mV (ratio 22:21), so the switch stays closed through the fast-mode conduction, a faster comparator with smaller starved-node capacitors, and the sink units merged into multi-finger devices, which halves the device count and the time of each point. The efficiency cost of each step is in the design notes.
+     - Bursts a second: 6,000, 3,200 and 9,600 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 7.5, 3.0 and 20.1 pC in slow mode and 4.5, 1.1 and 11.6 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 27 minutes at ff_hot and the whole run 28 minutes on 8 cores (signoff run). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).

@@ -91,10 +91,10 @@ def positive_integral(time, values, start, end):
     return total
 
 
-def rising_edges(time, values, level, start, end):
-    """Times at which values rise through level inside the window."""
+def crossings(time, values, level, start, end, rising=True):
+    """Times at which values pass through level, upward or downward, inside the window."""
     above = values >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    index = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
     edges = []
     for i in index:
         fraction = (level - values[i]) / (values[i + 1] - values[i])
@@ -102,6 +102,37 @@ def rising_edges(time, values, level, start, end):
         if start <= crossing < end:
             edges.append(crossing)
     return np.array(edges)
+
+
+def delays(edges, opposite, drop_crossings):
+    """Time from the last threshold crossing to each edge, searched back to the previous opposite edge.
+
+    Returns the delays and the number of edges that had no crossing in that stretch.
+    """
+    found, missing = [], 0
+    for edge in edges:
+        before = opposite[opposite < edge]
+        since = before[-1] if len(before) else -np.inf
+        candidates = drop_crossings[(drop_crossings > since) & (drop_crossings <= edge)]
+        if len(candidates):
+            found.append(edge - candidates[-1])
+        else:
+            missing += 1
+    return np.array(found), missing
+
+
+def idle_current(time, current, is_idle):
+    """Mean of current over the stretches where is_idle holds at both ends of a step."""
+    both = is_idle[:-1] & is_idle[1:]
+    steps = np.diff(time)[both]
+    if not np.sum(steps) > 0:
+        raise MeasureError("no idle stretch in the window, so the vdd charge per burst has no baseline")
+    return float(np.sum(0.5 * (current[:-1] + current[1:])[both] * steps) / np.sum(steps)), float(np.sum(steps))
+
+
+def threshold_at(designed_mv, temperature):
+    """A current-ratio threshold scales with absolute temperature."""
+    return 1e-3 * designed_mv * (temperature + 273.15) / 300.15
 
 
 def efficiency(waves, frequency):
@@ -133,30 +164,78 @@ def efficiency(waves, frequency):
     }
 
 
-def switching(waves, frequency, vdd):
-    """Toggles, charge from vdd per toggle and the peaks that bound device stress.
+def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=-0.05):
+    """Bursts, delays, vdd charge per burst and the peaks that bound device stress.
 
-    The charge per toggle is the whole vdd charge of the window over the toggle count, so it
-    includes the quiescent draw and bounds the switching charge from above.
+    A burst begins where the switch's gate falls through half of vdd. The turn-on delay runs
+    from the last rise of vrect - store through turn_on before that edge, the turn-off delay from
+    its last fall through turn_off before the gate rises again. The charge per burst is the vdd
+    charge of the window less the steady draw of each state. The open state's draw is taken while
+    the switch is open, vrect is below storage by more than -idle_drop and no gate edge came in the
+    previous settle seconds, the closed state's while the switch has been closed for settle seconds.
+    Where no closure lasts that long the closed time is charged at the open state's draw, so all
+    of the extra draw counts towards the bursts. The closed state's draw varies with the drop, so
+    with few bursts the figure is only good to about a pC either way.
     """
     time = waves["time"]
     start, end = window(time, frequency)
-    edges = rising_edges(time, waves["cmp"], vdd / 2, start, end)
+    gate = waves["gate"]
     drop = waves["vrect"] - waves["store"]
-    charge_vdd = integral(time, waves["i_vdd"], start, end)
+    closing = crossings(time, gate, vdd / 2, start, end, rising=False)
+    opening = crossings(time, gate, vdd / 2, start, end, rising=True)
     inside = (time >= start) & (time <= end)
+    higher = np.maximum(waves["vrect"], waves["store"])
     figures = {
-        "toggles_per_s": len(edges) / (end - start),
+        "bursts_per_s": len(closing) / (end - start),
         "peak_terminal_v": float(np.max(np.abs(waves["inp"] - waves["inn"])[inside])),
         "peak_vrect_v": float(np.max(waves["vrect"][inside])),
         "peak_switch_ma": 1e3 * float(np.max(waves["i_vout"][inside])),
+        "well_above_mv": 1e3 * float(np.max((waves["well"] - higher)[inside])),
+        "well_below_mv": 1e3 * float(np.max((higher - waves["well"])[inside])),
     }
-    if len(edges):
-        figures["vdd_charge_per_toggle_pc"] = 1e12 * charge_vdd / len(edges)
-        figures["closure_drop_mv"] = 1e3 * float(np.max(np.interp(edges, time, drop)))
-    else:
-        print("measure note: cmp never rose in the window, so no charge per toggle or closure drop",
+    if not len(closing):
+        print("measure note: the switch never closed in the window, so no delays, charge per burst or closure drop",
               file=sys.stderr)
+        return figures
+
+    all_edges = np.sort(np.concatenate((crossings(time, gate, vdd / 2, 0, end, rising=False),
+                                        crossings(time, gate, vdd / 2, 0, end, rising=True))))
+    last_edge = all_edges[np.clip(np.searchsorted(all_edges, time, side="right") - 1, 0, None)]
+    last_edge = np.where(np.searchsorted(all_edges, time, side="right") > 0, last_edge, -np.inf)
+    since_edge = time - last_edge
+    open_idle, _ = idle_current(time, waves["i_vdd"],
+                                inside & (gate > vdd / 2) & (drop < idle_drop) & (since_edge > settle))
+    is_closed = gate <= vdd / 2
+    closed_time = integral(time, is_closed.astype(float), start, end)
+    is_settled_closed = inside & is_closed & (since_edge > settle)
+    closed_idle = open_idle
+    if np.any(is_settled_closed[:-1] & is_settled_closed[1:]):
+        closed_idle, _ = idle_current(time, waves["i_vdd"], is_settled_closed)
+        figures["closed_vdd_na"] = 1e9 * closed_idle
+    charge = (integral(time, waves["i_vdd"], start, end)
+              - open_idle * (end - start - closed_time) - closed_idle * closed_time)
+
+    rises = crossings(time, drop, turn_on, 0, end, rising=True)
+    falls = crossings(time, drop, turn_off, 0, end, rising=False)
+    gate_falls = crossings(time, gate, vdd / 2, 0, end, rising=False)
+    gate_rises = crossings(time, gate, vdd / 2, 0, end, rising=True)
+    on_delays, on_missing = delays(closing, gate_rises, rises)
+    off_delays, off_missing = delays(opening, gate_falls, falls)
+
+    figures.update({
+        "vdd_charge_per_burst_pc": 1e12 * charge / len(closing),
+        "open_vdd_na": 1e9 * open_idle,
+        "closure_drop_mv": 1e3 * float(np.max(np.interp(closing, time, drop))),
+        "closures_before_turn_on": float(on_missing),
+        "openings_before_turn_off": float(off_missing),
+    })
+    for name, found in (("turn_on", on_delays), ("turn_off", off_delays)):
+        if len(found):
+            figures[f"{name}_delay_us"] = 1e6 * float(np.median(found))
+            figures[f"{name}_delay_max_us"] = 1e6 * float(np.max(found))
+        else:
+            print(f"measure note: every gate edge came before vrect - store crossed the designed {name.replace('_', '-')} "
+                  "threshold, so that delay is not printed", file=sys.stderr)
     return figures
 
 
@@ -254,6 +333,10 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, help="transducer frequency, efficiency and passive bridge")
     parser.add_argument("--amplitude", type=float, help="V_P of the transducer, passive bridge only")
     parser.add_argument("--capacitance", type=float, default=20e-9, help="C_P of the transducer")
+    parser.add_argument("--turn-on-mv", type=float, default=28.0, help="designed turn-on threshold at 27 C")
+    parser.add_argument("--turn-off-mv", type=float, default=13.0, help="designed turn-off threshold at 27 C")
+    parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")),
+                        help="corner temperature in C, from SIGNOFF_TEMP by default")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     arguments = parser.parse_args(argv)
 
@@ -261,11 +344,15 @@ def main(argv=None):
         if arguments.kind != "bias_start" and not (arguments.frequency or 0) > 0:
             raise MeasureError(f"{arguments.kind} needs a positive --frequency")
         if arguments.kind == "efficiency":
-            names = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
+            if not math.isfinite(arguments.temperature):
+                raise MeasureError("no corner temperature: set SIGNOFF_TEMP or pass --temperature")
+            names = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "well"]
             waves = read_waves(arguments.file, names)
             vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(np.median(waves["store"]))
             figures = efficiency(waves, arguments.frequency)
-            figures.update(switching(waves, arguments.frequency, vdd))
+            figures.update(switching(waves, arguments.frequency, vdd,
+                                     threshold_at(arguments.turn_on_mv, arguments.temperature),
+                                     threshold_at(arguments.turn_off_mv, arguments.temperature)))
         elif arguments.kind == "bias_start":
             names = ["i_reference", "i_fast", "i_slow", "ready_reference", "ready_fast", "ready_slow"]
             figures = bias_start(read_waves(arguments.file, names), float(os.environ.get("SIGNOFF_VDD", "nan")))

@@ -8,7 +8,7 @@ from rectifier import measure
 from rectifier.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-NAMES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "cmp"]
+NAMES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "well"]
 FREQUENCY = 100.0
 
 
@@ -26,7 +26,8 @@ def sine_into_resistor(cycles=15, points=4000, amplitude=1e-3, resistance=3183.0
         "i_vout": np.abs(current),
         "i_vdd": np.full_like(time, draw),
         "vrect": np.full_like(time, storage),
-        "cmp": np.zeros_like(time),
+        "gate": np.full_like(time, storage),
+        "well": np.full_like(time, storage),
     }
 
 
@@ -92,25 +93,112 @@ def test_window_takes_cycles_five_to_fifteen_in_both_orders():
     assert halved == pytest.approx(100 * 2.0 * (1e-3 / math.pi - 1e-6) / (1e-6 * 3183.0 / 2), rel=1e-3)
 
 
-def test_closure_drop_and_peaks_take_the_worst_in_both_orders():
-    for first, second in ((0.03, 0.05), (0.05, 0.03)):
-        waves = sine_into_resistor()
-        time = waves["time"]
-        waves["cmp"] = np.where(((time > 0.06) & (time < 0.07)) | ((time > 0.10) & (time < 0.11)), 2.0, 0.0)
-        waves["vrect"] = 2.0 + np.where(time < 0.08, first, second)
-        figures = measure.switching(waves, FREQUENCY, 2.0)
-        assert figures["closure_drop_mv"] == pytest.approx(50, abs=0.1)
-        assert figures["toggles_per_s"] == pytest.approx(2 / 0.1)
-        assert figures["peak_vrect_v"] == pytest.approx(2.05)
+TURN_ON, TURN_OFF = 0.028, 0.013
 
 
-def test_vdd_charge_per_toggle():
-    waves = sine_into_resistor(draw=2e-6)
+def bursts(on_delays, off_delays, period=1e-3, low=-0.2, high=0.1, idle=1e-7, packet=5e-12, width=40e-6, closed=0.0):
+    """vrect - store as a triangle of the given period, the gate closing and opening after the given
+    delays (cycled), and vdd drawing an idle current, an extra current while closed and one
+    rectangular packet at each closing."""
+    waves = sine_into_resistor(points=10000)
     time = waves["time"]
-    waves["cmp"] = np.where(np.sin(2 * np.pi * 200 * time + 1.0) > 0, 2.0, 0.0)
-    figures = measure.switching(waves, FREQUENCY, 2.0)
-    assert figures["toggles_per_s"] == pytest.approx(200, rel=0.01)
-    assert figures["vdd_charge_per_toggle_pc"] == pytest.approx(1e12 * 2e-6 / 200, rel=0.01)
+    index = np.floor(time / period + 1e-9).astype(int)
+    phase = time / period - index
+    slope = 2 * (high - low) / period
+    waves["vrect"] = waves["store"] + np.where(phase < 0.5, low + slope * period * phase,
+                                               high - slope * period * (phase - 0.5))
+    closing = index * period + (TURN_ON - low) / slope + np.array(on_delays)[index % len(on_delays)]
+    opening = index * period + period / 2 + (high - TURN_OFF) / slope + np.array(off_delays)[index % len(off_delays)]
+    is_closed = (time >= closing - 1e-9) & (time < opening - 1e-9)
+    waves["gate"] = np.where(is_closed, 0.0, 2.0)
+    pulse = (time >= closing - 1e-9) & (time < closing + width - 1e-9)
+    waves["i_vdd"] = idle + np.where(pulse, packet / width, 0.0) + np.where(is_closed, closed, 0.0)
+    return waves
+
+
+def test_delays_and_bursts_known_answer():
+    figures = measure.switching(bursts([10e-6], [30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["bursts_per_s"] == pytest.approx(1000)
+    assert figures["turn_on_delay_us"] == pytest.approx(10, abs=1)
+    assert figures["turn_off_delay_us"] == pytest.approx(30, abs=1)
+    assert figures["closure_drop_mv"] == pytest.approx(28 + 0.6 * 10, abs=1)
+    assert figures["closures_before_turn_on"] == 0
+    assert figures["openings_before_turn_off"] == 0
+
+
+def test_delays_take_the_worst_in_both_orders():
+    for order in ((10e-6, 20e-6), (20e-6, 10e-6)):
+        figures = measure.switching(bursts(order, order[::-1]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+        assert figures["turn_on_delay_max_us"] == pytest.approx(20, abs=1)
+        assert figures["turn_off_delay_max_us"] == pytest.approx(20, abs=1)
+        assert figures["turn_on_delay_us"] == pytest.approx(15, abs=1)
+        assert figures["closure_drop_mv"] == pytest.approx(28 + 0.6 * 20, abs=1)
+
+
+def test_charge_per_burst_leaves_out_the_idle_draw():
+    figures = measure.switching(bursts([10e-6], [30e-6], idle=100e-9, packet=5e-12), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["open_vdd_na"] == pytest.approx(100, rel=1e-3)
+    assert figures["vdd_charge_per_burst_pc"] == pytest.approx(5, rel=0.02)
+    doubled = measure.switching(bursts([10e-6], [30e-6], idle=100e-9, packet=10e-12), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert doubled["vdd_charge_per_burst_pc"] == pytest.approx(10, rel=0.02)
+
+
+def test_charge_per_burst_leaves_out_the_closed_draw():
+    waves = bursts([10e-6], [30e-6], idle=100e-9, packet=5e-12, closed=200e-9)
+    figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["closed_vdd_na"] == pytest.approx(300, rel=1e-3)
+    assert figures["vdd_charge_per_burst_pc"] == pytest.approx(5, rel=0.02)
+
+
+def test_short_closures_charge_the_closed_draw_to_the_bursts():
+    # closed from 390 us to 675 us of each period, so a 400 us settle leaves no closed stretch
+    waves = bursts([10e-6], [30e-6], idle=100e-9, packet=5e-12, closed=200e-9)
+    figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF, settle=400e-6)
+    assert "closed_vdd_na" not in figures
+    closed_time = (500e-6 + 145e-6 + 30e-6) - (380e-6 + 10e-6)
+    assert figures["vdd_charge_per_burst_pc"] == pytest.approx(5 + 1e12 * 200e-9 * closed_time, rel=0.02)
+
+
+def test_charge_per_burst_needs_an_idle_stretch():
+    with pytest.raises(MeasureError, match="no idle stretch"):
+        measure.switching(bursts([10e-6], [30e-6], low=-0.04), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+
+
+def test_closure_before_the_threshold_is_counted():
+    figures = measure.switching(bursts([10e-6, -20e-6], [30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["closures_before_turn_on"] == 50
+    assert figures["turn_on_delay_max_us"] == pytest.approx(10, abs=1)
+
+
+def test_openings_before_the_threshold_leave_out_the_turn_off_delay():
+    figures = measure.switching(bursts([10e-6], [-30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["openings_before_turn_off"] == 100
+    assert "turn_off_delay_us" not in figures
+    assert figures["turn_on_delay_us"] == pytest.approx(10, abs=1)
+
+
+def test_well_and_peaks_take_the_worst_in_both_orders():
+    for first, second in ((0.24, -0.10), (-0.10, 0.24)):
+        waves = bursts([10e-6], [30e-6])
+        time = waves["time"]
+        higher = np.maximum(waves["vrect"], waves["store"])
+        waves["well"] = higher + np.where(time < 0.1, first, second)
+        figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+        assert figures["well_above_mv"] == pytest.approx(240, abs=0.1)
+        assert figures["well_below_mv"] == pytest.approx(100, abs=0.1)
+        assert figures["peak_vrect_v"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_switch_that_never_closes_gives_no_delays():
+    figures = measure.switching(sine_into_resistor(), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["bursts_per_s"] == 0
+    assert "turn_on_delay_us" not in figures
+
+
+def test_threshold_scales_with_absolute_temperature():
+    assert measure.threshold_at(13, 27) == pytest.approx(0.013)
+    assert measure.threshold_at(13, -40) == pytest.approx(0.013 * 233.15 / 300.15)
+    assert measure.threshold_at(13, 85) == pytest.approx(0.013 * 358.15 / 300.15)
 
 
 def test_diode_drop_on_exponential_diode():
@@ -166,7 +254,7 @@ def test_bad_files_fail(case, message):
 
 
 def test_command_prints_nothing_on_bad_file(capsys):
-    assert measure.main(["efficiency", "--frequency", "100", "--file", str(CASES / "nan.txt")]) == 1
+    assert measure.main(["efficiency", "--frequency", "100", "--temperature", "27", "--file", str(CASES / "nan.txt")]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "NaN" in captured.err
@@ -175,9 +263,17 @@ def test_command_prints_nothing_on_bad_file(capsys):
 def test_command_prints_figures(tmp_path, capsys):
     path = tmp_path / "waves.txt"
     write(path, sine_into_resistor())
-    assert measure.main(["efficiency", "--frequency", "100", "--file", str(path)]) == 0
+    assert measure.main(["efficiency", "--frequency", "100", "--temperature", "27", "--file", str(path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["efficiency_pct"]) == pytest.approx(79.92, abs=0.05)
+
+
+def test_command_without_temperature_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    path = tmp_path / "waves.txt"
+    write(path, sine_into_resistor())
+    assert measure.main(["efficiency", "--frequency", "100", "--file", str(path)]) == 1
+    assert "no corner temperature" in capsys.readouterr().err
 
 
 def exponential_start(delay, tau=0.2e-3, reference=20e-9, end=20e-3, ramp_end=10e-3):
