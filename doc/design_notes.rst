@@ -66,13 +66,13 @@ Designed capacitors made the comparator slow
       * - Fast mode, turn-on and turn-off delay
         - 1 us, 5 us
         - 1.61 us, 1.71 us
-        - 2.96 us, 5.07 us
-        - 1.24 us, 1.09 us
+        - 2.96 us, 5.08 us
+        - 1.24 us, 1.08 us
       * - Fast mode, vdd charge a burst
         - 10 pC
-        - 6.7 pC
-        - 2.9 pC
-        - 19.4 pC
+        - 6.8 pC
+        - 3.0 pC
+        - 19.6 pC
       * - Slow mode, turn-on and turn-off threshold
         -
         - 29.1 mV, 12.5 mV
@@ -86,13 +86,13 @@ Designed capacitors made the comparator slow
       * - Slow mode, vdd charge a burst
         - 10 pC
         - 9.7 pC
-        - 2.9 pC
-        - 22.1 pC
+        - 3.0 pC
+        - 22.3 pC
 
-   Every turn-on delay, the fast turn-off at ss_cold and the charge at ff_hot still miss their budgets. ``sense`` has to rise from its rest level to the first stage's trip on the small excess current of the input device, and that sets most of the turn-on delay. The 200 fF that the logic needs at ss_cold (below) added 0.3 to 3 us to the delays and 2 to 5 pC to the charge at ff_hot against the testbench figures above.
+   Every turn-on delay, the fast turn-off at ss_cold and the charge at ff_hot still miss their budgets. ``sense`` has to rise from its rest level to the first stage's trip on the small excess current of the input device, and that sets most of the turn-on delay. Against the last step of the first table, the final netlist adds the fast-mode bias of seventeen reference currents and the 390 fF on ``decb`` and ``dec`` and 200 fF on the logic that the transient needs (capacitor sizing, below), which raise the charge at ff_hot from 14.8 to 22.3 pC in slow mode and the slow turn-on at tt from 9.5 to 14.2 us.
 
 Fast mode burst through the whole conduction
-   With the faster comparator and the fast-mode bias raised from nine to seventeen reference currents, the fast-mode turn-off threshold came out at 15.7 mV at tt and 19.3 mV at ff_hot (block testbench), above the switch drop at the fast-mode peak current (about 13 mV at tt). The switch then reopened as soon as the closure dump ended and burst through the whole conduction with a period of a few us. ``efficiency_fast`` ran into its 20-minute limit at tt and ff_hot (``signoff sim``). Five more vout-side sink fingers, switched in by the fast-mode signal, make the fast-mode ratio 22:21 and the turn-off threshold 2.5 mV at tt, 1.0 mV at ss_cold and 2.2 mV at ff_hot (``comparator_timing``). The switch now stays closed until the current has nearly ended, and the fast-mode bench runs in under 3 minutes. The designed fast-mode turn-off threshold is 2.5 mV, which the ``offset`` bench subtracts. The slow mode keeps 22:16 (12.5 mV at tt), because its drop never reaches any usable threshold.
+   The fast-mode bias was raised from nine to seventeen reference currents, which brought the fast turn-on at tt from 1.46 to 1.11 us (block testbench) and the fast quiescent current at tt to 0.58 uA (limit 1.2 uA). With that bias the fast-mode turn-off threshold came out at 15.7 mV at tt and 19.3 mV at ff_hot (block testbench), above the switch drop at the fast-mode peak current (about 13 mV at tt). The switch then reopened as soon as the closure dump ended and burst through the whole conduction with a period of a few us. ``efficiency_fast`` ran into its 20-minute limit at tt and ff_hot (``signoff sim``). Five more vout-side sink fingers, switched in by the fast-mode signal, make the fast-mode ratio 22:21 and the turn-off threshold 2.5 mV at tt, 1.0 mV at ss_cold and 2.2 mV at ff_hot (``comparator_timing``). The switch now stays closed until the current has nearly ended, and the fast-mode bench runs in under 3 minutes. The designed fast-mode turn-off threshold is 2.5 mV, which the ``offset`` bench subtracts. The slow mode keeps 22:16 (12.5 mV at tt), because its drop never reaches any usable threshold.
 
 Slow-mode burst rate against run time
    In slow mode the switch drop is about 1 mV, so every conduction is a train of bursts, each delivering C_P times the hysteresis and the overshoot at closure. The old comparator's 155 us turn-off held the switch closed long after the trip, which gave few bursts (1,800 a second at tt) at the cost of reverse charge at ss_cold. With the faster comparator slow mode bursts 6,400 times a second at tt and 10,200 at ff_hot (30 ms runs), within the 20,000 budget, but at about 400 time points a burst the 150 ms bench then takes several times longer. Two ways to fewer bursts were tried on the block testbench and in 30 ms runs. A weaker first-stage pull-up in slow mode (a quarter and an eighth of the reference current) lengthened the turn-off to 67 to 98 us at tt and 176 to 253 us at ss_cold, and the slow rise of ``decb`` let the second stage draw 43 to 58 pC a burst at ff_hot. Twenty-two more hysteresis fingers in slow mode cut the bursts by 30 % (4,800 and 7,200 a second) and the run time by 13 %, and raised the turn-on threshold above 50 mV, which adds dump loss in every burst. Neither was kept. The merge of the sink units into multi-finger devices (above) cut the time of each point instead: the 150 ms bench at tt took 32.6 minutes at 7,600 bursts a second before the merge and 21.2 minutes at 6,000 after it (``signoff sim`` and the signoff run, both with other jobs on the machine). The cost of the faster comparator in slow mode is efficiency at tt and ss_cold, 97.39 % and 97.55 % against 98.31 % and 98.38 % before, because each burst now dumps C_P over the hysteresis instead of conducting the transducer current at a millivolt for the old 155 us. At ff_hot the smaller charge a burst wins, 96.52 % against 95.64 % (signoff runs).

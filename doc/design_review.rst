@@ -36,7 +36,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
      - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
-     - Efficiency benches print ``peak_switch_ma``, ``closure_drop_mv`` and both delays at every corner. The peak switch current is at most 1.40 mA (slow mode at ff_hot) and vrect less storage at closure at most 53 mV (slow mode at ss_cold). In the whole rectifier the median turn-on delay is 2.47, 3.39 and 1.84 us in fast mode and 17.2, 33.8 and 10.7 us in slow mode at tt, ss_cold and ff_hot (signoff run). The comparator block bench gives the fast-mode turn-on at 1.61, 2.97 and 1.24 us at tt, ss_cold and ff_hot, above the 1 us budget (``comparator_delays`` in ``signoff/pending``).
+     - Efficiency benches print ``peak_switch_ma``, ``closure_drop_mv`` and both delays at every corner. The peak switch current is at most 1.40 mA (slow mode at ff_hot) and vrect less storage at closure at most 53 mV (slow mode at ss_cold). In the whole rectifier the median turn-on delay is 2.47, 3.39 and 1.84 us in fast mode and 17.2, 33.8 and 10.7 us in slow mode at tt, ss_cold and ff_hot (signoff run). The comparator block bench gives the fast-mode turn-on at 1.61, 2.96 and 1.24 us at tt, ss_cold and ff_hot, above the 1 us budget (``comparator_delays`` in ``signoff/pending``).
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.

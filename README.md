@@ -38,7 +38,7 @@ Figures are from the schematic with estimated wire loads, since no block is draw
 | Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
 | Model against transistors | at most 3 points | model not built | | |
 
-The efficiency benches also print the figures that the design budgets watch, from the same run. Delays run from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as medians over the bursts of the window. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed.
+The efficiency benches also print the figures that the design budgets watch, from the same run. Delays run from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as medians over the bursts of the window. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed. Slow-mode closures are too short to read a closed draw, so their extra draw counts in the burst charge.
 
 | Figure | Budget | slow, tt | slow, ss_cold | slow, ff_hot | fast, tt | fast, ss_cold | fast, ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The comparator's own bench (`make comparator-timing`, on the comparator, bias an
 
 The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 1.26 mV and 2.54 mV, with 3 sigma about the designed 2.5 mV from -5.09 to +2.62 mV and from -3.77 to +3.85 mV. Of 300 seeds at tt (`make offset-mismatch`) 298 finished, with a mean threshold of 2.44 mV and sigma 1.11 mV. Two stopped on a trip (`offset_samples` in `signoff/pending`).
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 27.3 minutes (ff_hot), `cold_start` 7.6 minutes (ff_hot), `cold_start_low` 5.4 minutes (tt), `efficiency_fast` 2.5 minutes (tt and ff_hot), `bias_start` 1.5 minutes, `quiescent` 1.1 minutes, `offset` under 1 minute a sample. Each bench's `minutes` in `signoff/rectifier.toml` is set from these with margin. The whole run took 28 minutes of wall time on 8 cores, with other jobs sharing the machine,, set by the slow-mode bench at ff_hot, whose 9,600 bursts a second each cost about 400 time points.
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 27.3 minutes (ff_hot), `cold_start` 7.6 minutes (ff_hot), `cold_start_low` 5.4 minutes (tt), `efficiency_fast` 2.5 minutes (tt and ff_hot), `bias_start` 1.5 minutes, `quiescent` 1.1 minutes, `offset` under 1 minute a sample. Each bench's `minutes` in `signoff/rectifier.toml` is set from these with margin. The whole run took 28 minutes of wall time on 8 cores, with other jobs sharing the machine. The slow-mode bench at ff_hot sets it: its 150 ms took 740,000 time points, about 400 for each of its bursts beyond the one point a microsecond that the maximum step forces.
 
 ## Commands
 
