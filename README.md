@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, since no block is drawn yet. The rows come from one run of `signoff run signoff/rectifier.toml` on the tree as committed, whose report is left in `build/signoff/rectifier/` (`spec/table.md` and each bench's `post.log` and `run.log`). That run ended in SIGNOFF OPEN with every transistor row met at every corner the locked limits name. Only SIGNOFF PASS is signed off, so this IP is not signed off: the model, the layout and the items in `signoff/pending` are still open.
+Figures are from the schematic with estimated wire loads, since no block is drawn yet. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of the tree as committed, whose report is left in `build/signoff/rectifier/` (`spec/table.md` and each bench's `post.log` and `run.log`). That run ended in SIGNOFF OPEN with every transistor row met at every corner the locked limits name. Only SIGNOFF PASS is signed off, so this IP is not signed off: the model, the layout and the items in `signoff/pending` are still open.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -59,13 +59,13 @@ The comparator's own bench (`make comparator-timing`, on the comparator, bias an
 
 The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 1.26 mV and 2.54 mV, with 3 sigma about the designed 2.5 mV from -5.09 to +2.62 mV and from -3.77 to +3.85 mV. Of 300 seeds at tt (`make offset-mismatch`) 298 finished, with a mean threshold of 2.44 mV and sigma 1.11 mV. Two stopped on a trip (`offset_samples` in `signoff/pending`).
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 27.3 minutes (ff_hot), `cold_start` 7.6 minutes (ff_hot), `cold_start_low` 5.4 minutes (tt), `efficiency_fast` 2.5 minutes (tt and ff_hot), `bias_start` 1.5 minutes, `quiescent` 1.1 minutes, `offset` under 1 minute a sample. Each bench's `minutes` in `signoff/rectifier.toml` is set from these with margin. The whole run took 28 minutes of wall time on 8 cores, with other jobs sharing the machine. The slow-mode bench at ff_hot sets it: its 150 ms took 740,000 time points, about 400 for each of its bursts beyond the one point a microsecond that the maximum step forces.
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 21.6 minutes (ff_hot), `cold_start` 4.9 minutes (ff_hot), `cold_start_low` 3.6 minutes (tt and ff_hot), `efficiency_fast` 1.6 minutes (tt and ff_hot), `quiescent` 0.8 minutes, `bias_start` 0.7 minutes, `offset` under 1 minute a sample. Each bench's `minutes` in `signoff/rectifier.toml` comes from an earlier timed run of the same netlists with other jobs on the machine (27.3 minutes for `efficiency_slow` at ff_hot), with margin. `.ci/run` in a fresh clone took 22 minutes of wall time on 8 cores, set by the slow-mode bench at ff_hot: its 150 ms took 740,000 time points, about 400 for each of its bursts beyond the one point a microsecond that the maximum step forces.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (about 20 minutes). |
+| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (about 15 minutes). |
 | `make check` | Runs everything CI runs: the pytest suite, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores). |
