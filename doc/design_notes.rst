@@ -133,6 +133,12 @@ Turn-off threshold against the switch resistance
 Starved input inverter against a faster ``cmp``
    With 12 um limiters and 390 fF on its inner nodes the driver's input inverter gave ``trigger`` edges of about 0.5 us at ff_hot, and the buffer after it drew 9 pC a burst of shoot-through (block testbench with separate supply pins). ``cmp`` now has sharp edges from the comparator's output stage, so the limiters are 3 um long and the inner nodes carry 100 fF, which cut that share to 0.8 pC.
 
+Measurement
+-----------
+
+Delays undefined at a crossing
+   The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement now prints the count of such edges and leaves out only the delay that cannot be measured, with a note.
+
 Whole rectifier
 ---------------
 
@@ -168,4 +174,4 @@ Capacitor sizing
 
    With 50 fF on ``sense``, the logic and the hysteresis gates, ``cold_start`` stopped at ss_cold at 14.2 ms. Its Newton log showed ``decb2`` rising 0.33 V in one iteration, ``on`` falling 1.6 V in the next and ``openb`` jumping to 8.2 V, after which the hysteresis gates kicked ``sense`` to -7.9 V. At 1.2 V and -40 C the logic devices are barely on, so the logic nodes are as starved as the front end. With 200 fF on the logic and the hysteresis gates and 100 fF on ``sense`` the same deck finished (storage at 1.2 V after 9.6 ms), and so did a copy that also restored 390 fF and 200 fF on the driver (9.4 ms). The first is used.
 
-   With the hysteresis gates driven by 1 um inverters from the logic, 3 of the 300 mismatch samples of ``offset`` (``make offset-mismatch``, seeds 64, 68 and 279) stopped with "timestep too small" at a trip, two at turn-on (2.13 ms) and one at turn-off (5.39 ms), while all 30 samples of the sign-off run finished. The Newton log of seed 64 showed ``openb`` and ``cmp`` swinging by 0.3 to 1.5 V between iterations at ns steps, as the hysteresis gates switched the leg within the output edge, before the bias block's nodes ran away. With 4 um inverters all three seeds finished, but a new 300-sample run stopped on seed 79 (2.18 ms). Seed 79 finished with 10 um inverters and with the old current-starved drive, and not with 390 fF on the hysteresis gates or on the logic instead. The 10 um inverters are used.
+   With the hysteresis gates driven by 1 um inverters from the logic, 3 of the 300 mismatch samples of ``offset`` (``make offset-mismatch``, seeds 64, 68 and 279) stopped with "timestep too small" at a trip, two at turn-on (2.13 ms) and one at turn-off (5.39 ms), while all 30 samples of the sign-off run finished. The Newton log of seed 64 showed ``openb`` and ``cmp`` swinging by 0.3 to 1.5 V between iterations at ns steps, as the hysteresis gates switched the leg within the output edge, before the bias block's nodes ran away. With 4 um inverters all three seeds finished, but a new 300-sample run stopped on seed 79 (2.18 ms). Seed 79 finished with 10 um inverters and with the old current-starved drive, and not with 390 fF on the hysteresis gates or on the logic instead. The 10 um inverters are used, but a 300-seed run with them stopped on seeds 273 and 282 (both at turn-on, near 2.2 ms). Their Newton log shows the step collapsing to fs on the ``cmp`` edge and then an internal node of a ``rhigh`` resistor in the bias block moving by 133 V in one iteration. The cause is not cured, and the two seeds are listed in ``signoff/pending``. All 30 seeds of the sign-off run finish.
