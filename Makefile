@@ -1,14 +1,26 @@
+DRAWN := bridge series_switch comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: efficiency check test signoff pending comparator-timing offset-mismatch offset-corners crossings
+.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
 
-check: test signoff pending
+check: test layout signoff pending
 
 test:
 	python3 -m pytest -q tests
+
+# each drawn block, its extraction, and the extraction with its fingers merged for simulation
+layout:
+	for block in $(DRAWN); do \
+	  python3 layout/$$block.py && \
+	  signoff extract signoff/analog/magic.toml $$block && \
+	  python3 layout/fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
+
+plots: layout
+	for block in $(DRAWN); do python3 layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -26,8 +26,6 @@ xrcore10 core9 vss vss rhigh w=0.5u l=120u b=0
 * output
 * two diode units, 20 nA into the comparator
 xpout ibias pgate vdd vdd sg13_hv_pmos w=16u l=10u ng=2
-* about 10 fF of route to the comparator
-xcwire ibias vss cparasitic c=10f
 
 * loop current copy
 * quarter of the diode current, taken from pgate so the kick cannot trip the sense

@@ -9,11 +9,4 @@ xnn inn inp vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 * 320 um at l=0.4 um gives about 25 ohm at 2 V, about 100 ohm at ss_cold, where pmos mobility is the limit
 xpp vrect inn inp vrect sg13_hv_pmos w=320u l=0.4u ng=32
 xpn vrect inp inn vrect sg13_hv_pmos w=320u l=0.4u ng=32
-
-* terminal and output straps
-* 30 fF for a 3 mA strap from each pad to the bridge
-xcp inp vss cparasitic c=30f
-xcn inn vss cparasitic c=30f
-* 40 fF for the vrect strap to the switch and the comparator sense line
-xcr vrect vss cparasitic c=40f
 .ends bridge

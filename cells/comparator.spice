@@ -1,10 +1,5 @@
 .subckt comparator vrect vout cmp mode ibias ready vdd vss
 
-* sense and output wire loads
-xcvrect vrect vss cparasitic c=5f
-xcvout vout vss cparasitic c=5f
-xccmp cmp vss cparasitic c=20f
-
 * mode buffer
 * minimum devices, mode only moves with the operating band
 xmodenp modeb mode vdd vdd sg13_hv_pmos w=0.3u l=0.4u

@@ -43,14 +43,6 @@ xdn gate drive vss vss sg13_hv_nmos w=0.4u l=0.45u
 * 10 ns gate rise at ss_cold
 xdp gate drive vdd vdd sg13_hv_pmos w=2u l=0.4u
 
-* wire loads
-* gate line to the switch array
-xcgate gate vss cparasitic c=20f
-* vrect line from the bridge
-xcrect vrect vss cparasitic c=20f
-* vout line to the storage pad
-xcout vout vss cparasitic c=20f
-
 * designed capacitors, for the same Newton hazard as in the comparator
 * 100 fF on the starved inverter's nodes, which now carry uA
 xcupper upper vdd cap_cmim w=8u l=8u

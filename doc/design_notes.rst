@@ -48,46 +48,46 @@ Designed capacitors made the comparator slow
         - 14.8 pC
         - 9.5 us, 8.6 us
 
-   The clamp is a diode-connected long NMOS on ``sense``. It conducts only well above the first stage's trip, so ``sense`` no longer swings to vrect while the switch is closed and the turn-off starts from a few hundred mV. The latch in the first stage was no longer needed once the hysteresis leg switched within the output edge, and no chatter was seen without it on the testbench. The committed ``comparator_timing`` bench (``make comparator-timing``) gives the figures of the final netlist, which is the last step with the fast-mode and capacitor changes described below.
+   The clamp is a diode-connected long NMOS on ``sense``. It conducts only well above the first stage's trip, so ``sense`` no longer swings to vrect while the switch is closed and the turn-off starts from a few hundred mV. The latch in the first stage was no longer needed once the hysteresis leg switched within the output edge, and no chatter was seen without it on the testbench. The committed ``comparator_timing`` bench (``make comparator-timing``) gives the figures of the final netlist, which is the last step with the fast-mode and capacitor changes described below, on the extracted blocks and, in parentheses, on the schematic.
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure (``comparator_timing``)
+      * - Figure (``comparator_timing``, extracted, schematic in parentheses)
         - Budget
         - tt
         - ss_cold
         - ff_hot
       * - Fast mode, turn-on and turn-off threshold
         -
-        - 20.4 mV, 2.5 mV
-        - 15.5 mV, 1.0 mV
-        - 25.6 mV, 2.2 mV
+        - 20.5 mV, 2.4 mV (20.4, 2.5)
+        - 15.8 mV, 0.8 mV (15.5, 1.0)
+        - 25.8 mV, 2.1 mV (25.6, 2.2)
       * - Fast mode, turn-on and turn-off delay
         - 1 us, 5 us
-        - 1.61 us, 1.71 us
-        - 2.96 us, 5.08 us
-        - 1.24 us, 1.08 us
+        - 2.14 us, 2.10 us (1.61, 1.71)
+        - 3.52 us, 6.01 us (2.96, 5.08)
+        - 1.69 us, 1.36 us (1.24, 1.08)
       * - Fast mode, vdd charge a burst
         - 10 pC
-        - 6.8 pC
-        - 3.0 pC
-        - 19.6 pC
+        - 7.3 pC (6.8)
+        - 3.1 pC (3.0)
+        - 20.8 pC (19.6)
       * - Slow mode, turn-on and turn-off threshold
         -
-        - 29.1 mV, 12.5 mV
-        - 24.4 mV, 7.0 mV
-        - 33.0 mV, 14.3 mV
+        - 30.3 mV, 12.3 mV (29.1, 12.5)
+        - 25.7 mV, 6.5 mV (24.4, 7.0)
+        - 33.9 mV, 14.1 mV (33.0, 14.3)
       * - Slow mode, turn-on and turn-off delay
         - 10 us, 50 us
-        - 14.2 us, 14.2 us
-        - 24.4 us, 38.4 us
-        - 10.8 us, 8.1 us
+        - 18.3 us, 17.2 us (14.2, 14.2)
+        - 28.7 us, 43.4 us (24.4, 38.4)
+        - 14.3 us, 10.2 us (10.8, 8.1)
       * - Slow mode, vdd charge a burst
         - 10 pC
-        - 9.7 pC
-        - 3.0 pC
-        - 22.3 pC
+        - 10.2 pC (9.7)
+        - 3.1 pC (3.0)
+        - 24.7 pC (22.3)
 
    Every turn-on delay, the fast turn-off at ss_cold and the charge at ff_hot still miss their budgets. ``sense`` has to rise from its rest level to the first stage's trip on the small excess current of the input device, and that sets most of the turn-on delay. Against the last step of the first table, the final netlist adds the fast-mode bias of seventeen reference currents and the 390 fF on ``decb`` and ``dec`` and 200 fF on the logic that the transient needs (capacitor sizing, below), which raise the charge at ff_hot from 14.8 to 22.3 pC in slow mode and the slow turn-on at tt from 9.5 to 14.2 us.
 
@@ -139,6 +139,9 @@ Measurement
 Delays undefined at a crossing
    The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement now prints the count of such edges and leaves out only the delay that cannot be measured, with a note.
 
+Closed draw read at the end of a closure
+   The steady closed-state draw was first read from every sample after the switch had been closed for 50 us. On the extracted netlists the slow-mode turn-off at ss_cold takes about 58 us, so the samples just before each opening, where the comparator is already switching, were read as the steady draw (121 nA against 30 nA open), and the charge a burst came out at -2.5 pC. The closed draw is now read only where the switch has been closed for 50 us and stays closed for 50 us more. The slow-mode figure at ss_cold became 3.1 pC and the fast-mode figures rose from 4.7, 1.2 and 12.5 pC to 6.9, 3.1 and 17.4 pC at tt, ss_cold and ff_hot (the same waveforms measured again), which agree within 1 and 3.4 pC with the 7.3, 3.1 and 20.8 pC of the comparator's own bench. A pytest case with a draw before each opening covers it.
+
 Whole rectifier
 ---------------
 
@@ -175,3 +178,35 @@ Capacitor sizing
    With 50 fF on ``sense``, the logic and the hysteresis gates, ``cold_start`` stopped at ss_cold at 14.2 ms. Its Newton log showed ``decb2`` rising 0.33 V in one iteration, ``on`` falling 1.6 V in the next and ``openb`` jumping to 8.2 V, after which the hysteresis gates kicked ``sense`` to -7.9 V. At 1.2 V and -40 C the logic devices are barely on, so the logic nodes are as starved as the front end. With 200 fF on the logic and the hysteresis gates and 100 fF on ``sense`` the same deck finished (storage at 1.2 V after 9.6 ms), and so did a copy that also restored 390 fF and 200 fF on the driver (9.4 ms). The first is used.
 
    With the hysteresis gates driven by 1 um inverters from the logic, 3 of the 300 mismatch samples of ``offset`` (``make offset-mismatch``, seeds 64, 68 and 279) stopped with "timestep too small" at a trip, two at turn-on (2.13 ms) and one at turn-off (5.39 ms), while all 30 samples of the sign-off run finished. The Newton log of seed 64 showed ``openb`` and ``cmp`` swinging by 0.3 to 1.5 V between iterations at ns steps, as the hysteresis gates switched the leg within the output edge, before the bias block's nodes ran away. With 4 um inverters all three seeds finished, but a new 300-sample run stopped on seed 79 (2.18 ms). Seed 79 finished with 10 um inverters and with the old current-starved drive, and not with 390 fF on the hysteresis gates or on the logic instead. The 10 um inverters are used, but a 300-seed run with them stopped on seeds 273 and 282 (both at turn-on, near 2.2 ms). Their Newton log shows the step collapsing to fs on the ``cmp`` edge and then an internal node of a ``rhigh`` resistor in the bias block moving by 133 V in one iteration. The cause is not cured, and the two seeds are listed in ``signoff/pending``. All 30 seeds of the sign-off run finish.
+
+Layout
+------
+
+Tap ring corners
+   The guard rings are four ``ntap1`` or ``ptap1`` strips. Abutted strips put their contacts 0.16 um apart, under the 0.18 um contact space, so the strips stop short of each other and Metal1 bridges each corner. A 0.3 um gap left the two pSD boxes closer than the 0.31 um of pSD.b, and bridges narrower than the strips' own Metal1 left notches under the 0.18 um of M1.b. The strips are now 0.4 um apart and each bridge spans exactly the Metal1 of the strips it joins (bridge), or reaches 0.4 um into each strip (series switch).
+
+Well edges around the taps
+   Inside ThickGateOx an ``ntap1`` needs 0.62 um of NWell around it (NW.e1). The series switch's wells first gave their ties 0.5 um, and now give them 0.8 um, with the gap before the ``xpull`` well widened to keep 2.6 um between wells on different nets. In the comparator, PMOS devices 0.5 um apart left their pSD boxes 0.14 um apart (pSD.b), and the NMOS row's ThickGateOx stopped 0.2 um short of the sink array's (TGO.e, 0.86 um). The devices are now 0.8 um apart and the two ThickGateOx rectangles overlap.
+
+Drop bench of the cross-coupled bridge
+   A first bench forced 3 mA between the terminals from a current source. The cross-coupled bridge settled with both terminals at 0.96 V, every device on and 5.3 mA flowing from vrect to vss at tt, and the forced current only unbalanced that state. The bench now drives the terminals from a floating source ramped past storage and reads the terminal voltage at which 3 mA reaches vrect.
+
+Coupling onto the sense node
+   In the first comparator layout the ``sense`` track ran 0.36 um from the ``gate`` and ``reffast`` tracks, with 27 fF and 23 fF of coupling, and the fast-mode turn-off threshold moved by -0.07, -0.28 and -0.05 mV at tt, ss_cold and ff_hot against the schematic. A vss track on each side of ``sense`` cut both couplings to 2 to 4 fF, and the shifts to -0.04, -0.18 and -0.03 mV. About 77 fF of wiring stays on ``sense``, mostly the Metal2 tracks to the 22 spread-out sink units.
+
+Wire loads left out of a schematic block
+   Each block loses its ``cparasitic`` wire loads when it is drawn. While the series switch was drawn but still simulated as a schematic, ``efficiency_fast`` at ss_cold had run 6.7 minutes of CPU without finishing when it was stopped, against 2.5 minutes once the switch was simulated from its extraction, which puts 64 fF on vout, 55 fF on vrect and 33 fF on the gate. A block's wire loads and its ``layout`` key therefore change in the same step.
+
+One device a finger
+   Magic writes every finger of a drawn array as its own device, 96 for the bridge and 127 for the comparator, against 4 and 41 in the schematics. With the bridge and switch extracted that way ``efficiency_fast`` at tt took 190 s of wall time against 87 s on the schematic. ``layout/fingers.py`` merges the fingers of one device back into one multi-finger device (summed width, ``ng`` set to the finger count, junction areas and perimeters summed on the side they face) and leaves out the dummies, and the merged netlists are what the sign-off runs simulate. signoff matches each merged netlist against the schematic and against Magic's wiring capacitance. With all three blocks merged the same run took 85 s.
+
+Merge run on its own output
+   ``signoff extract`` writes the project's own netlist where a configuration names one, so a second ``make layout`` merged the merged netlist, counted one finger a device and wrote ``ng=1`` for the 320 um bridge devices. The bridge drop at ss_cold read 186.3 mV instead of 180.0 mV. Magic's extraction now comes from a configuration that names no netlist of the project's (the extraction configuration under ``signoff/analog``), and the merge refuses any input that Magic did not write.
+
+Thick oxide next to a tap
+   In the bias reference the ThickGateOx rectangle of the NMOS row stopped 0.2 um short of the row's last substrate tie, below the 0.27 um of TGO.b. It now extends 0.5 um past that tie.
+
+Extracted against schematic
+   With all four blocks extracted, every row of the rectifier moved by less than a tenth of a point or a tenth of a millisecond against the schematic run (the README gives both). The largest shifts are the reverse charge in fast mode at ss_cold (0.24 to 0.27 %) and the turn-on delays, which grew by 0.7 to 1.1 us in fast mode and by 4 to 8 us in slow mode, so the closure drop rose by 5 to 8 mV and the peak switch current at ff_hot from 1.40 to 1.62 mA. The mean of the offset row's 30 samples fell from 2.87 to 2.31 mV, but the 300-seed means are 2.44 mV (schematic) and 2.46 mV (extracted), so that shift lies in the sample and not in the circuit. All 300 seeds finished on the extracted netlist, including the two (273 and 282) that stopped on the schematic.
+
+   The comparator's own bench gives the delays on the extracted comparator (tabled in the comparator section above). A smaller designed capacitor on ``sense`` (30 fF instead of 100 fF), to make up for the 77 fF that the layout adds there, brought the fast turn-on at tt only from 2.14 to 2.01 us and at ss_cold from 3.52 to 3.34 us (``comparator_timing`` on a copy), so most of the extra delay lies elsewhere and the capacitor was kept.

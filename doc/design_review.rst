@@ -21,22 +21,22 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - serious
      - The locked configuration is of kind models, which has no DRC, LVS or extraction check, so drawn blocks with faults would still sign off and the rows meant after extraction would run on schematics.
      - Each drawn block gets its own analog configuration with DRC, LVS, extraction and one row on the block alone. Drawn cells get their ``layout`` key in the rectifier configuration and lose their wire loads.
-     - Waits for the layout. Listed in ``signoff/pending``.
+     - The comparator, series switch, bridge and bias reference are drawn, and each has its own analog configuration with DRC, LVS, extraction and one row on the block alone: the comparator's fast-mode turn-off threshold, the switch's on-resistance and the bridge's drop at the 3 mA peak, and the reference's start-up time. Every row of the rectifier configuration runs on the four extracted netlists, and its report names no drawn block as simulated from the schematic (the passive bridge of the ``passive_bridge`` bench is a separate test cell). The planted layout fault leaves out one via of the bridge's cross-coupling and fails LVS. All from the sign-off run of ``.ci/run`` (README). Covered.
    * - R3
      - minor
      - Offset at tt, fast mode. With a 20 um2 pair and 40 um2 NMOS sinks in weak inversion, 3 sigma is 6.3 to 6.5 mV, and 30 samples can land above 8 mV.
      - Input pair at 32 um2 each, NMOS sinks made of repeated long-channel units totalling over 80 um2 a side, and the threshold and hysteresis legs counted in the budget.
-     - ``offset`` row with 30 samples in the sign-off run, every one of which finishes (mean less 3 sigma -3.46 mV, mean plus 3 sigma +4.19 mV about the designed 2.5 mV, mean threshold 2.87 mV, signoff run). ``make offset-mismatch`` runs 300 samples: 298 finished with a mean threshold of 2.44 mV and sigma 1.11 mV, so mean less 3 sigma is -3.39 mV and mean plus 3 sigma +3.26 mV against the designed 2.5 mV. Two seeds stopped on a trip (see R11). Covered at tt.
+     - ``offset`` row with 30 samples in the sign-off run, every one of which finishes on the extracted netlists (mean less 3 sigma -3.58 mV, mean plus 3 sigma +3.20 mV about the designed 2.5 mV, mean threshold 2.31 mV, signoff run). ``make offset-mismatch`` runs 300 samples: all finished with a mean threshold of 2.46 mV and sigma 1.06 mV, so mean less 3 sigma is -3.21 mV and mean plus 3 sigma +3.13 mV against the designed 2.5 mV. Covered at tt.
    * - R4
      - minor
      - ss_cold. A current-ratio threshold scales with absolute temperature, so 10 mV at 27 C falls to 7.8 mV at -40 C and the offset limit can take it below zero.
      - The slow-mode turn-off threshold is designed at 13 mV at 27 C. The fast-mode threshold was later lowered to 2.5 mV to keep the switch closed through the fast-mode conduction (R14), which gives up this margin in fast mode.
-     - ``make offset-corners`` runs the 30 seeds at ss_cold and ff_hot: mean threshold 1.26 mV at ss_cold (3 sigma -5.09 to +2.62 mV about the designed 2.5 mV) and 2.54 mV at ff_hot (-3.77 to +3.85 mV). At ss_cold a 3 sigma sample opens about 2.6 mV below zero. Recorded, no limit applies.
+     - ``make offset-corners`` runs the 30 seeds at ss_cold and ff_hot: mean threshold 0.64 mV at ss_cold (3 sigma -5.22 to +1.50 mV about the designed 2.5 mV) and 2.01 mV at ff_hot (-3.85 to +2.88 mV), extracted. At ss_cold a 3 sigma sample opens about 2.7 mV below zero. Recorded, no limit applies.
    * - R5
      - minor
      - Turn-on delay was not budgeted. At ff_hot in fast mode vrect climbs 29 mV/us, so 5 us of delay dumps about 3 mA through the switch.
      - Turn-on delay at most 10 us slow and 1 us fast. Switch and bridge are sized for a 3 mA peak.
-     - Efficiency benches print ``peak_switch_ma``, ``closure_drop_mv`` and both delays at every corner. The peak switch current is at most 1.40 mA (slow mode at ff_hot) and vrect less storage at closure at most 53 mV (slow mode at ss_cold). In the whole rectifier the median turn-on delay is 2.47, 3.39 and 1.84 us in fast mode and 17.2, 33.8 and 10.7 us in slow mode at tt, ss_cold and ff_hot (signoff run). The comparator block bench gives the fast-mode turn-on at 1.61, 2.96 and 1.24 us at tt, ss_cold and ff_hot, above the 1 us budget (``comparator_delays`` in ``signoff/pending``).
+     - Efficiency benches print ``peak_switch_ma``, ``closure_drop_mv`` and both delays at every corner. The peak switch current is at most 1.62 mA (slow mode at ff_hot) and vrect less storage at closure at most 59 mV (slow mode at ss_cold). In the whole rectifier the median turn-on delay is 3.58, 4.09 and 2.60 us in fast mode and 23.2, 41.5 and 14.4 us in slow mode at tt, ss_cold and ff_hot (signoff run, extracted). The comparator block bench gives the fast-mode turn-on at 2.14, 3.52 and 1.69 us at tt, ss_cold and ff_hot on the extracted comparator, above the 1 us budget (``comparator_delays`` in ``signoff/pending``).
    * - R6
      - minor
      - Slow mode at ff_hot the switch toggles through the whole conduction, about 16,000 times a second, and a plain CMOS stage after the nA node draws 10 to 50 pC a toggle.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before circuit work, by hand cal
      - minor
      - ff_hot, 3.3 V storage. With a slow turn-on the terminals and vrect reach about 3.41 V, above the 3.3 V rating of the hv devices.
      - Fast-mode turn-on under 1 us. Peaks are printed and the datasheet states any excess.
-     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. At ff_hot the terminals reach 3.36 V in both modes (signoff run), above the 3.3 V rating, so this stays open (``device_voltage`` in ``signoff/pending``).
+     - Efficiency benches print ``peak_terminal_v`` and ``peak_vrect_v``. At ff_hot the terminals reach 3.37 V in both modes (signoff run, extracted), above the 3.3 V rating, so this stays open (``device_voltage`` in ``signoff/pending``).
    * - R9
      - minor
      - A settle time counted from the start of a 10 ms ramp fails, one counted from its end is negative, and real storage ramps far more slowly.
@@ -93,7 +93,7 @@ The first circuit on transistors was read as a netlist and its benches were run 
      - serious
      - Every bench that let the comparator decide with the rest of the rectifier attached stopped with "timestep too small" at the first decision. On the starved nodes of the comparator and the driver one Newton iteration moved a node by tens to thousands of volts, because the kit's PSP103 model has no voltage limiting.
      - MIM capacitors on the starved nodes and the logic, placed per node from Newton logs (design notes, capacitor sizing), a maximum step of 1 us in every deck that runs the comparator, and reltol 1e-4.
-     - Every whole-rectifier bench finishes at tt, ss_cold and ff_hot and every one of the 30 ``offset`` samples finishes (signoff run). Of 300 ``offset`` samples (``make offset-mismatch``) 298 finish and two stop at a trip after the step collapses on the ``cmp`` edge, which is listed in ``signoff/pending`` (``offset_samples``).
+     - Every whole-rectifier bench finishes at tt, ss_cold and ff_hot and every one of the 30 ``offset`` samples finishes (signoff run, extracted). All 300 ``offset`` samples (``make offset-mismatch``) finish on the extracted netlists. On the schematic 298 finished and two stopped at a trip after the step collapsed on the ``cmp`` edge. Covered.
    * - R12
      - minor
      - ss_cold. The 0.5 um sink units mirror the 2 um input device at 0.58 of the intended ratio, so the comparator runs below its bias and the turn-on delays miss their budgets.
@@ -103,9 +103,9 @@ The first circuit on transistors was read as a netlist and its benches were run 
      - minor
      - tt, slow mode. With the switch off and vrect within millivolts of vout, both well selectors are off and the n-well floats 0.24 V above both terminals.
      - Shown rather than bounded. While the switch is open the well sits above both terminals, so its junctions are reverse biased, and the selector driven from ``trigger`` ties it to vrect before the gate falls.
-     - Efficiency benches print ``well_above_mv`` and ``well_below_mv`` (the most the well rises above, and falls below, the higher of vrect and vout): at most 441 mV above at ss_cold and at most 83 mV below at tt in either mode, and in the fast-mode waveforms the well stays within 0.11 V of vrect while the switch is closed (0 mV median) (signoff run). The forward bias stays below 0.1 V at every corner. Covered.
+     - Efficiency benches print ``well_above_mv`` and ``well_below_mv`` (the most the well rises above, and falls below, the higher of vrect and vout): at most 412 mV above at ss_cold and at most 76 mV below at tt in either mode, and in the fast-mode waveforms the well stays within 0.11 V of vrect while the switch is closed (0 mV median) (signoff run). The forward bias stays below 0.1 V at every corner. Covered.
    * - R14
      - serious
      - Both modes. The turn-off threshold lies above the switch drop for most of each half-wave, so the switch runs in bursts, and each burst costs about 400 time points.
      - A fast-mode turn-off threshold of 2.5 mV (ratio 22:21), so the switch stays closed through the fast-mode conduction, a faster comparator with smaller starved-node capacitors, and the sink units merged into multi-finger devices, which halves the device count and the time of each point. The efficiency cost of each step is in the design notes.
-     - Bursts a second: 6,000, 3,200 and 9,600 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 7.5, 3.0 and 20.1 pC in slow mode and 4.5, 1.1 and 11.6 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 22 minutes at ff_hot and the whole run 22 minutes on 8 cores (signoff run in ``.ci/run`` on a fresh clone). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).
+     - Bursts a second: 5,000, 2,600 and 8,000 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 8.1, 3.1 and 22.8 pC in slow mode and 6.9, 3.1 and 17.4 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 24 minutes at ff_hot and the whole rectifier run 24 minutes on 8 cores (signoff run, extracted). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).

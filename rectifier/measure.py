@@ -172,7 +172,8 @@ def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=
     its last fall through turn_off before the gate rises again. The charge per burst is the vdd
     charge of the window less the steady draw of each state. The open state's draw is taken while
     the switch is open, vrect is below storage by more than -idle_drop and no gate edge came in the
-    previous settle seconds, the closed state's while the switch has been closed for settle seconds.
+    previous settle seconds, the closed state's while the switch has been closed for settle seconds
+    and stays closed for settle seconds more, so that neither edge's draw counts as steady.
     Where no closure lasts that long the closed time is charged at the open state's draw, so all
     of the extra draw counts towards the bursts. The closed state's draw varies with the drop, so
     with few bursts the figure is only good to about a pC either way.
@@ -203,11 +204,14 @@ def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=
     last_edge = all_edges[np.clip(np.searchsorted(all_edges, time, side="right") - 1, 0, None)]
     last_edge = np.where(np.searchsorted(all_edges, time, side="right") > 0, last_edge, -np.inf)
     since_edge = time - last_edge
+    after = np.searchsorted(all_edges, time, side="right")
+    next_edge = np.where(after < len(all_edges), all_edges[np.clip(after, 0, len(all_edges) - 1)], np.inf)
+    until_edge = next_edge - time
     open_idle, _ = idle_current(time, waves["i_vdd"],
                                 inside & (gate > vdd / 2) & (drop < idle_drop) & (since_edge > settle))
     is_closed = gate <= vdd / 2
     closed_time = integral(time, is_closed.astype(float), start, end)
-    is_settled_closed = inside & is_closed & (since_edge > settle)
+    is_settled_closed = inside & is_closed & (since_edge > settle) & (until_edge > settle)
     closed_idle = open_idle
     if np.any(is_settled_closed[:-1] & is_settled_closed[1:]):
         closed_idle, _ = idle_current(time, waves["i_vdd"], is_settled_closed)

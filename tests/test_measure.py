@@ -96,10 +96,11 @@ def test_window_takes_cycles_five_to_fifteen_in_both_orders():
 TURN_ON, TURN_OFF = 0.028, 0.013
 
 
-def bursts(on_delays, off_delays, period=1e-3, low=-0.2, high=0.1, idle=1e-7, packet=5e-12, width=40e-6, closed=0.0):
+def bursts(on_delays, off_delays, period=1e-3, low=-0.2, high=0.1, idle=1e-7, packet=5e-12, width=40e-6, closed=0.0,
+           tail=0.0):
     """vrect - store as a triangle of the given period, the gate closing and opening after the given
-    delays (cycled), and vdd drawing an idle current, an extra current while closed and one
-    rectangular packet at each closing."""
+    delays (cycled), and vdd drawing an idle current, an extra current while closed, one
+    rectangular packet at each closing and one of charge tail just before each opening."""
     waves = sine_into_resistor(points=10000)
     time = waves["time"]
     index = np.floor(time / period + 1e-9).astype(int)
@@ -112,7 +113,9 @@ def bursts(on_delays, off_delays, period=1e-3, low=-0.2, high=0.1, idle=1e-7, pa
     is_closed = (time >= closing - 1e-9) & (time < opening - 1e-9)
     waves["gate"] = np.where(is_closed, 0.0, 2.0)
     pulse = (time >= closing - 1e-9) & (time < closing + width - 1e-9)
-    waves["i_vdd"] = idle + np.where(pulse, packet / width, 0.0) + np.where(is_closed, closed, 0.0)
+    before = (time >= opening - width - 1e-9) & (time < opening - 1e-9)
+    waves["i_vdd"] = (idle + np.where(pulse, packet / width, 0.0) + np.where(before, tail / width, 0.0)
+                      + np.where(is_closed, closed, 0.0))
     return waves
 
 
@@ -148,6 +151,13 @@ def test_charge_per_burst_leaves_out_the_closed_draw():
     figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF)
     assert figures["closed_vdd_na"] == pytest.approx(300, rel=1e-3)
     assert figures["vdd_charge_per_burst_pc"] == pytest.approx(5, rel=0.02)
+
+
+def test_closed_draw_leaves_out_the_draw_before_opening():
+    waves = bursts([10e-6], [30e-6], idle=100e-9, packet=5e-12, closed=200e-9, tail=3e-12)
+    figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+    assert figures["closed_vdd_na"] == pytest.approx(300, rel=1e-3)
+    assert figures["vdd_charge_per_burst_pc"] == pytest.approx(8, rel=0.02)
 
 
 def test_short_closures_charge_the_closed_draw_to_the_bursts():

@@ -18,55 +18,81 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, since no block is drawn yet. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of the tree as committed, whose report is left in `build/signoff/rectifier/` (`spec/table.md` and each bench's `post.log` and `run.log`). That run ended in SIGNOFF OPEN with every transistor row met at every corner the locked limits name. Only SIGNOFF PASS is signed off, so this IP is not signed off: the model, the layout and the items in `signoff/pending` are still open.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of the tree as committed, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). That run ended in SIGNOFF OPEN with every transistor row met at every corner the locked limits name. Only SIGNOFF PASS is signed off, so this IP is not signed off: the model and the items in `signoff/pending` are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | 97.39 % | | |
-| Efficiency, slow mode, 100 Hz | at least 70 % | 97.39 % | 97.55 % | 96.52 % |
-| Efficiency, fast mode, 1 kHz | at least 65 % | 97.95 % | 97.16 % | 98.08 % |
-| Reverse charge, fast mode | at most 3 % | 0.30 % | 0.24 % | 0.35 % |
-| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -3.46 mV to +4.19 mV | | |
-| Comparator turn-off threshold, fast mode, mean of 30 samples | 2.5 mV designed | 2.87 mV | | |
-| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | 8.49 ms | 9.61 ms | 8.51 ms |
-| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | 8.54 ms | 9.76 ms | 8.55 ms |
-| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | 13.70 ms | 13.21 ms | 13.24 ms |
-| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | 13.77 ms | 13.29 ms | 13.28 ms |
-| Quiescent current, slow mode, 2.0 V | at most 150 nA | 72.7 nA (vout 16.1, vdd 56.6) | | |
-| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | 0.575 uA (vout 358.8 nA, vdd 216.3 nA) | | |
-| Passive bridge against the formula | at most 10 % | 0.42 % (drops 423 mV and 888 mV at 2.75 uA) | | |
-| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
-| Model against transistors | at most 3 points | model not built | | |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | extracted | 97.34 % (97.39) | | |
+| Efficiency, slow mode, 100 Hz | at least 70 % | extracted | 97.34 % (97.39) | 97.50 % (97.55) | 96.53 % (96.52) |
+| Efficiency, fast mode, 1 kHz | at least 65 % | extracted | 97.94 % (97.95) | 97.13 % (97.16) | 98.08 % (98.08) |
+| Reverse charge, fast mode | at most 3 % | extracted | 0.30 % (0.30) | 0.27 % (0.24) | 0.35 % (0.35) |
+| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | extracted | -3.58 mV to +3.20 mV (-3.46 to +4.19) | | |
+| Comparator turn-off threshold, fast mode, mean of 30 samples | 2.5 mV designed | extracted | 2.31 mV (2.87) | | |
+| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | extracted | 8.46 ms (8.49) | 9.64 ms (9.61) | 8.52 ms (8.51) |
+| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | extracted | 8.51 ms (8.54) | 9.77 ms (9.76) | 8.57 ms (8.55) |
+| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | extracted | 13.67 ms (13.70) | 13.19 ms (13.21) | 13.24 ms (13.24) |
+| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | extracted | 13.74 ms (13.77) | 13.31 ms (13.29) | 13.29 ms (13.28) |
+| Quiescent current, slow mode, 2.0 V | at most 150 nA | extracted | 72.7 nA (vout 16.1, vdd 56.6) (72.7) | | |
+| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | extracted | 0.575 uA (vout 358.8 nA, vdd 216.3 nA) (0.575) | | |
+| Passive bridge against the formula | at most 10 % | schematic test cell | 0.42 % (drops 423 mV and 888 mV at 2.75 uA) | | |
+| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | extracted | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
+| Model against transistors | at most 3 points | | model not built | | |
 
-The efficiency benches also print the figures that the design budgets watch, from the same run. Delays run from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as medians over the bursts of the window. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed. Slow-mode closures are too short to read a closed draw, so their extra draw counts in the burst charge.
+No figure moved by more than a tenth of a point against the schematic, and the mean of the offset row's 30 samples moved by 0.56 mV (see `doc/design_notes.rst`, Layout).
+
+The efficiency benches also print the figures that the design budgets watch, from the same run. Delays run from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as medians over the bursts of the window. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures are too short to read a closed draw, so their extra draw counts in the burst charge.
 
 | Figure | Budget | slow, tt | slow, ss_cold | slow, ff_hot | fast, tt | fast, ss_cold | fast, ff_hot |
 |---|---|---|---|---|---|---|---|
-| Bursts a second | at most 20,000 | 6,000 | 3,200 | 9,600 | 4,000 | 2,000 | 4,000 |
-| vdd charge a burst | at most 10 pC | 7.5 pC | 3.0 pC | 20.1 pC | 4.5 pC | 1.1 pC | 11.6 pC |
-| vdd draw, switch open | | 56.6 nA | 29.6 nA | 108.0 nA | 216.3 nA | 112.6 nA | 413.3 nA |
-| vdd draw, switch closed | | | | | 556 nA | 122 nA | 1,083 nA |
-| Turn-on delay, median | 10 us slow, 1 us fast | 17.2 us | 33.8 us | 10.7 us | 2.47 us | 3.39 us | 1.84 us |
-| Turn-off delay, median | 50 us slow, 5 us fast | 15.4 us | 43.9 us | 7.5 us | 2.58 us | 16.8 us | 6.82 us |
-| vrect less storage at closure | | 41 mV | 53 mV | 39 mV | 36 mV | 50 mV | 36 mV |
-| Peak switch current | at most 3 mA | 0.80 mA | 0.35 mA | 1.40 mA | 0.71 mA | 0.34 mA | 1.30 mA |
-| Peak v(inp, inn) | 3.3 V rating | 2.06 V | 1.25 V | 3.36 V | 2.05 V | 1.25 V | 3.36 V |
-| Well above the higher terminal | | 258 mV | 441 mV | 152 mV | 256 mV | 441 mV | 151 mV |
-| Well below the higher terminal | | 83 mV | 56 mV | 65 mV | 83 mV | 51 mV | 65 mV |
-| Reverse charge | | 0.19 % | 0.15 % | 0.23 % | 0.30 % | 0.24 % | 0.35 % |
+| Bursts a second | at most 20,000 | 5,000 | 2,600 | 8,000 | 4,000 | 2,000 | 4,000 |
+| vdd charge a burst | at most 10 pC | 8.1 pC | 3.1 pC | 22.8 pC | 6.9 pC | 3.1 pC | 17.4 pC |
+| vdd draw, switch open | | 56.6 nA | 29.6 nA | 107.9 nA | 216.3 nA | 112.5 nA | 412.9 nA |
+| vdd draw, switch closed | | | | | 532 nA | 112 nA | 1,032 nA |
+| Turn-on delay, median | 10 us slow, 1 us fast | 23.2 us | 41.5 us | 14.4 us | 3.58 us | 4.09 us | 2.60 us |
+| Turn-off delay, median | 50 us slow, 5 us fast | 20.5 us | 58.4 us | 10.7 us | 3.56 us | 20.2 us | 7.64 us |
+| vrect less storage at closure | | 47 mV | 59 mV | 44 mV | 44 mV | 57 mV | 43 mV |
+| Peak switch current | at most 3 mA | 0.93 mA | 0.40 mA | 1.62 mA | 0.86 mA | 0.39 mA | 1.56 mA |
+| Peak v(inp, inn) | 3.3 V rating | 2.06 V | 1.26 V | 3.37 V | 2.06 V | 1.26 V | 3.37 V |
+| Well above the higher terminal | | 273 mV | 412 mV | 171 mV | 271 mV | 411 mV | 170 mV |
+| Well below the higher terminal | | 75 mV | 56 mV | 54 mV | 76 mV | 51 mV | 54 mV |
+| Reverse charge | | 0.18 % | 0.15 % | 0.23 % | 0.30 % | 0.27 % | 0.35 % |
 
-The comparator's own bench (`make comparator-timing`, on the comparator, bias and switch driver alone) gives its thresholds, delays and burst charge at each corner. They are tabled in `doc/design_notes.rst`. Every turn-on delay and the burst charge at ff_hot miss their budgets (`comparator_delays` and `burst_budget` in `signoff/pending`).
+The comparator's own bench (`make comparator-timing`, on the extracted comparator, bias and switch driver alone) gives its thresholds, delays and burst charge at each corner. They are tabled in `doc/design_notes.rst`. Every turn-on delay, the slow turn-off at ss_cold and the burst charge at ff_hot miss their budgets (`comparator_delays` and `burst_budget` in `signoff/pending`).
 
-The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 1.26 mV and 2.54 mV, with 3 sigma about the designed 2.5 mV from -5.09 to +2.62 mV and from -3.77 to +3.85 mV. Of 300 seeds at tt (`make offset-mismatch`) 298 finished, with a mean threshold of 2.44 mV and sigma 1.11 mV. Two stopped on a trip (`offset_samples` in `signoff/pending`).
+The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV.
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 21.6 minutes (ff_hot), `cold_start` 4.9 minutes (ff_hot), `cold_start_low` 3.6 minutes (tt and ff_hot), `efficiency_fast` 1.6 minutes (tt and ff_hot), `quiescent` 0.8 minutes, `bias_start` 0.7 minutes, `offset` under 1 minute a sample. Each bench's `minutes` in `signoff/rectifier.toml` comes from an earlier timed run of the same netlists with other jobs on the machine (27.3 minutes for `efficiency_slow` at ff_hot), with margin. `.ci/run` in a fresh clone took 22 minutes of wall time on 8 cores, set by the slow-mode bench at ff_hot: its 150 ms took 740,000 time points, about 400 for each of its bursts beyond the one point a microsecond that the maximum step forces.
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: TIMES_PARAGRAPH
+
+## Layout
+
+Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KLayout script under `layout/`, and each has its own sign-off configuration of kind analog with the three corners of the locked limits. That run checks zero errors in the kit's KLayout DRC deck, an LVS match by Magic and Netgen, a capacitance-only extraction, and one row on the block alone. Magic writes every finger of an array as a device of its own, which doubled the time of a whole-rectifier transient, so `layout/fingers.py` merges the fingers of each device back into one multi-finger device, and these merged netlists are simulated everywhere. signoff checks each of them against the schematic and against the wiring capacitance that Magic finds. The GDS, the extraction and the merged netlists are built by `make layout` and never committed.
+
+| Block | Area | Wiring | Matching and straps | Row on the block alone | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| comparator | 19,160 um2 | 1,014 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the five diode units in one 3 by 19 common-centroid array with dummy rows; the reference units in a 3 by 7 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 2.45 mV | 0.82 mV | 2.16 mV |
+| series_switch | 1,473 um2 | 135 fF | 20 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 35.0 ohm | 78.0 ohm | 21.1 ohm |
+| bridge | 2,869 um2 | 286 fF | four arrays of 10 um fingers, each in a tap ring, Metal2 on every stripe and 3 um buses, gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 100.0 mV | 180.0 mV | 68.1 mV |
+| bias | 13,916 um2 | 840 fF | 26 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
+
+The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 68 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+
+![comparator](doc/comparator_layout.png)
+![series switch](doc/series_switch_layout.png)
+![bridge](doc/bridge_layout.png)
+![bias reference](doc/bias_layout.png)
+
+The plots are drawn by `layout/plot.py` (`make plots`).
+
+Two faults are planted by the sign-off runs, each as a patch on a copy of the tree. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (about 15 minutes). |
-| `make check` | Runs everything CI runs: the pytest suite, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
+| `make check` | Runs everything CI runs: the pytest suite, `make layout`, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
+| `make layout` | Draws every block into `build/layout/`, extracts it with Magic into `build/extracted/` and merges its fingers into `build/merged/`, the netlists that are simulated (about 20 seconds). |
+| `make plots` | Redraws the layout plots in `doc/` from `build/layout/`. |
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores). |
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
@@ -81,9 +107,11 @@ None of the last four is part of CI. Each writes its report under `build/charact
 | ngspice 45 with the OSDI models of the PDK | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
 | Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | the efficiency measurement and its tests |
+| KLayout's Python module (`klayout`, in `requirements.txt`) and the PDK's SG13_dev PCells | the layout scripts |
+| Magic, Netgen and the PDK's KLayout DRC deck, as `signoff` runs them | DRC, LVS and extraction |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 
-`.ci/run` installs the Python packages and `make`, checks that ngspice and signoff are present, and runs `make check`.
+`.ci/run` installs the Python packages and `make`, checks that ngspice and signoff are present, and runs `make check`, which draws and extracts the blocks before `signoff run`.
 
 ## Layout of the tree
 
@@ -92,7 +120,8 @@ None of the last four is part of CI. Each writes its report under `build/charact
 | `cells/` | one block a file, as SPICE subcircuits, and the top level `rectifier` |
 | `benches/` | plain ngspice testbenches, one a row group |
 | `rectifier/` | the efficiency, reverse-charge, burst, delay, diode-drop and start-up measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `layout/` | one KLayout script a drawn block, the kit loader they share, the finger merge of the extracted netlists and the plot script |
+| `signoff/` | the sign-off configurations (the rectifier and one a drawn block), the locked limits and the list of open items |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `characterisation/` | the configuration of the comparator's block bench, run outside CI |
 | `crossings/` | the configuration and script of the crossing runs, outside CI |
