@@ -108,4 +108,4 @@ The first circuit on transistors was read as a netlist and its benches were run 
      - serious
      - Both modes. The turn-off threshold lies above the switch drop for most of each half-wave, so the switch runs in bursts, and each burst costs about 400 time points.
      - A fast-mode turn-off threshold of 2.5 mV (ratio 22:21), so the switch stays closed through the fast-mode conduction, a faster comparator with smaller starved-node capacitors, and the sink units merged into multi-finger devices, which halves the device count and the time of each point. The efficiency cost of each step is in the design notes.
-     - Bursts a second: 5,000, 2,600 and 8,000 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 8.1, 3.1 and 22.8 pC in slow mode and 6.9, 3.1 and 17.4 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 24 minutes at ff_hot and the whole rectifier run 24 minutes on 8 cores (signoff run, extracted). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).
+     - Bursts a second: 5,000, 2,600 and 8,000 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 8.1, 3.1 and 22.8 pC in slow mode and 6.9, 3.1 and 17.4 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 20 minutes at ff_hot and the whole .ci/run 22 minutes on 8 cores (extracted, fresh clone). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).

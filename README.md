@@ -61,7 +61,7 @@ The comparator's own bench (`make comparator-timing`, on the extracted comparato
 
 The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV.
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: TIMES_PARAGRAPH
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 19.7 minutes (ff_hot), `cold_start` 5.0 minutes (ff_hot), `cold_start_low` 3.8 minutes (ff_hot), `efficiency_fast` 1.4 minutes (ss_cold), `bias_start` 1.1 minutes, `quiescent` 0.9 minutes, `offset` under 20 seconds a sample. Each bench's `minutes` in `signoff/rectifier.toml` comes from an earlier timed run of the same netlists with other jobs on the machine (23.9 minutes for `efficiency_slow` at ff_hot), with margin. `.ci/run` in a fresh clone took 22.4 minutes of wall time on 8 cores, including the four block configurations (about 2 minutes together), set by the slow-mode bench at ff_hot.
 
 ## Layout
 
