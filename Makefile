@@ -1,7 +1,7 @@
 DRAWN := bridge series_switch comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings
+.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep datasheet-plots record
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -40,3 +40,15 @@ offset-corners:
 
 crossings:
 	python3 crossings/run.py
+
+# the model over V_P, frequency and storage at each corner, from the recorded model parameters
+sweep:
+	python3 -m rectifier.sweep --parameters doc/data/model_parameters.csv --out doc/data/sweep.csv --plots doc
+
+# the datasheet's other plots from the recorded data
+datasheet-plots:
+	python3 doc/plots.py --data doc/data --out doc
+
+# copy a finished signoff run's figures into doc/data: make record RUN_NAME="..."
+record:
+	python3 -m rectifier.record --run build/signoff/rectifier --name "$(RUN_NAME)" --offset build/characterisation/offset_mismatch --out doc/data

@@ -41,5 +41,13 @@ let ready_ms = 1e3*ready
 let drive_before_ready_v = drive_before_ready
 let back_before_ready_pct = 100*back_before_ready/charge_before_ready
 print storage_ms switching_ms reopened_ms ready_ms drive_before_ready_v back_before_ready_pct
+
+* curves for the datasheet
+let store = v(store)
+let gate = v(xdut.xswitch.gate)
+let ready = v(xdut.ready)
+set wr_singlescale
+set wr_vecnames
+wrdata cold_start.txt store gate ready
 .endc
 .end

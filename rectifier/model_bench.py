@@ -1,0 +1,190 @@
+"""Parameters of the behavioural model from block simulations at one corner, and the model's efficiency.
+
+Run by signoff as the command bench `model`. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+so the blocks are the ones the corner signs off (extracted where drawn). At the typical corner the
+slow-mode transistor efficiency deck is run as well, because benches share no results, and the
+model's error against it is printed for the model_agreement row.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from rectifier import measure, model
+
+ROOT = Path(__file__).resolve().parents[1]
+# the efficiency benches' frequencies: slow mode at 100 Hz, fast mode at 1 kHz
+MODES = {"slow": 100.0, "fast": 1000.0}
+
+SWITCH = """switch drop against current, switch commanded on
+xdut vrect vout cmp vdd 0 series_switch
+vvout vout 0 {vdd}
+vvdd vdd 0 {vdd}
+vcmp cmp 0 {vdd}
+iload 0 vrect 0
+.control
+dc iload 0.1m 1.5m 0.1m
+let ron = (v(vrect) - v(vout))/i(vvout)
+meas dc r_switch_ohm find ron at=1m
+meas dc r_switch_low_ohm find ron at=0.2m
+.endc
+"""
+
+# the bridge's pins are swapped in the second run, so that each leg pair takes its turn high
+BRIDGE = """bridge drops against current, vrect held at storage
+xbridge {pins} vrect 0 bridge
+vrect vrect 0 {vdd}
+vdiff inp inn pwl(0 0 400u {vdd+1})
+.control
+tran 1u 400u 0 1u
+let upper = v(inp) - v(vrect)
+let lower = -v(inn)
+meas tran upper_at find upper when i(vrect)=1m
+meas tran lower_at find lower when i(vrect)=1m
+let r_upper_ohm = upper_at/1m
+let r_lower_ohm = lower_at/1m
+print r_upper_ohm r_lower_ohm
+.endc
+"""
+
+NOISE = """comparator input noise at the turn-off trip, slow mode
+xbias ibias ready vdd 0 bias
+xcomp vrect store cmp 0 ibias ready vdd 0 comparator
+xswitch store store cmp vdd 0 series_switch
+vvdd store vdd 0
+vstore store 0 {vdd}
+vsense vrect store dc 40m ac 1
+.control
+dc vsense 40m -5m -0.05m
+let gain = abs(deriv(v(xcomp.sense)))
+meas dc peak max gain
+let level = 0.5*peak
+meas dc trip when gain=level cross=1
+let trip_mv = 1e3*trip
+print trip_mv
+alter vsense dc = $&trip
+op
+let cmp_v = v(cmp)
+noise v(xcomp.sense) vsense dec 20 10 1meg
+setplot noise2
+let noise_uv = 1e6*inoise_total
+print noise_uv
+.endc
+"""
+
+
+class BenchError(Exception):
+    """A block simulation that gave no trustworthy parameter."""
+
+
+def deck_body(path):
+    """A committed bench deck without its title line and its include of the top-level wiring."""
+    lines = (ROOT / path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".include") and line.strip() != ".end")
+
+
+def simulate(name, title_and_body, folder, extra=""):
+    """Run one deck through the corner's header and netlist and return every figure it printed."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    title, _, body = title_and_body.partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / 'cells' / 'rectifier.spice'}\n"
+                    f"{extra}{body}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b|failed|timestep too small", line, re.I)]
+    if done.returncode or errors:
+        raise BenchError(f"{deck}: ngspice {'; '.join(errors[:3]) or f'exit {done.returncode}'}")
+    return model.read_figures(log)
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"no figure {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def block_figures(folder):
+    """Every block deck's figures, run once for both modes."""
+    return {
+        "switch": simulate("switch", SWITCH, folder),
+        "legs": [simulate(f"bridge_{name}", BRIDGE.replace("{pins}", pins), folder)
+                 for name, pins in (("inp_high", "inp inn"), ("inn_high", "inn inp"))],
+        "timing": simulate("comparator_timing", "comparator timing\n" + deck_body("benches/comparator_timing.sp"),
+                           folder),
+        "quiet": simulate("quiescent", "quiescent\n" + deck_body("benches/quiescent.sp"), folder),
+        "noise": simulate("noise", NOISE, folder),
+    }
+
+
+def parameters(blocks, mode):
+    """The model's parameter sets in one mode ("slow" or "fast"), one for each leg of the bridge.
+
+    The noise comes from the slow-mode trip and stands for both modes: the fast mode's larger
+    bias current only lowers it.
+    """
+    on_mv, off_mv, on_us, off_us, burst_pc, closed = need(
+        blocks["timing"], f"{mode}_on_mv", f"{mode}_off_mv", f"{mode}_on_delay_us", f"{mode}_off_delay_us",
+        f"{mode}_burst_pc", f"{mode}_idle_closed")
+    vdd_na, vout_na = need(blocks["quiet"], f"vdd_pin_{mode}_na", f"vout_pin_{mode}_na")
+    common = {
+        "r_switch_ohm": need(blocks["switch"], "r_switch_ohm")[0],
+        "v_on_mv": on_mv,
+        "v_off_mv": off_mv,
+        "offset_mv": 0.0,
+        "t_on_us": on_us,
+        "t_off_us": off_us,
+        "noise_uv": need(blocks["noise"], "noise_uv")[0],
+        "q_burst_pc": burst_pc,
+        "i_vdd_open_na": vdd_na,
+        "i_vdd_closed_na": 1e9 * closed,
+        "i_vout_na": vout_na,
+    }
+    candidates = []
+    for leg in blocks["legs"]:
+        upper, lower = need(leg, "r_upper_ohm", "r_lower_ohm")
+        candidates.append(model.Parameters.from_figures({**common, "r_upper_ohm": upper, "r_lower_ohm": lower}))
+    return candidates
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    try:
+        blocks = block_figures(folder)
+        results = {}
+        for mode, frequency in MODES.items():
+            candidates = parameters(blocks, mode)
+            started = time.process_time()
+            chosen, results[mode] = model.worst(candidates, frequency, 1.5 * vdd, vdd)
+            # CPU seconds of one model point, for the comparison with the transistor deck below
+            print(f"{mode}_model_point_s = {(time.process_time() - started) / len(candidates):.4g}")
+            for name, value in vars(chosen).items():
+                print(f"{mode}_{name} = {value:.6g}")
+            print(f"{mode}_model_efficiency_pct = {results[mode]['efficiency_pct']:.6g}")
+            print(f"{mode}_model_bursts_per_s = {results[mode]['bursts_per_s']:.6g}")
+        if corner == "tt":
+            started = time.monotonic()
+            simulate("efficiency_slow", "efficiency slow\n" + deck_body("benches/efficiency_slow.sp"), folder)
+            # wall seconds of one ngspice run on one thread: the transistor deck's CPU time
+            print(f"transistor_point_s = {time.monotonic() - started:.4g}")
+            waves = measure.read_waves(folder / "waves.txt", ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn"])
+            transistors = measure.efficiency(waves, MODES["slow"])["efficiency_pct"]
+            difference = results["slow"]["efficiency_pct"] - transistors
+            print(f"transistor_efficiency_pct = {transistors:.6g}")
+            print(f"difference_pp = {difference:.6g}")
+            print(f"error_pp = {abs(difference):.6g}")
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
