@@ -97,7 +97,10 @@ def simulate(name, title_and_body, folder, extra=""):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b|failed|timestep too small", line, re.I)]
+    # ngspice's errors start their line; its warnings (a failed gmin step before the transient's own
+    # start, say) do not void a run, and a measurement that failed leaves its figure missing for need()
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)
+              or re.search(r"timestep too small", line, re.I)]
     if done.returncode or errors:
         raise BenchError(f"{deck}: ngspice {'; '.join(errors[:3]) or f'exit {done.returncode}'}")
     return model.read_figures(log)
