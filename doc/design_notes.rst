@@ -210,3 +210,18 @@ Extracted against schematic
    With all four blocks extracted, every row of the rectifier moved by less than a tenth of a point or a tenth of a millisecond against the schematic run (the README gives both). The largest shifts are the reverse charge in fast mode at ss_cold (0.24 to 0.27 %) and the turn-on delays, which grew by 0.7 to 1.1 us in fast mode and by 4 to 8 us in slow mode, so the closure drop rose by 5 to 8 mV and the peak switch current at ff_hot from 1.40 to 1.62 mA. The mean of the offset row's 30 samples fell from 2.87 to 2.31 mV, but the 300-seed means are 2.44 mV (schematic) and 2.46 mV (extracted), so that shift lies in the sample and not in the circuit. All 300 seeds finished on the extracted netlist, including the two (273 and 282) that stopped on the schematic.
 
    The comparator's own bench gives the delays on the extracted comparator (tabled in the comparator section above). A smaller designed capacitor on ``sense`` (30 fF instead of 100 fF), to make up for the 77 fF that the layout adds there, brought the fast turn-on at tt only from 2.14 to 2.01 us and at ss_cold from 3.52 to 3.34 us (``comparator_timing`` on a copy), so most of the extra delay lies elsewhere and the capacitor was kept.
+
+Behavioural model
+-----------------
+
+Trip point lost after the noise analysis
+   The ``model`` bench's noise deck computed the trip point in millivolts after ``setplot noise2``, where the dc sweep's vectors are out of scope, and ngspice stopped with ``RHS "1e3*trip" invalid``. The figure is now computed and printed right after the dc measurement.
+
+Warnings taken for errors
+   The ``model`` bench voided a run on any log line containing "failed". At ss_cold the comparator timing deck logs failed gmin and source stepping before its transient starts, which is a warning, so the bench stopped (run of 2026-12-22 in a copy, ``signoff run`` of the rectifier). It now voids a run only on lines that start with an error, or on "timestep too small"; a failed measurement leaves its figure missing, and the bench fails on that. The fixed bench has not yet been run at ss_cold.
+
+Benches over their time limits under load
+   With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). On their own these take about 20 minutes. Runs of the whole rectifier are now made with nothing else on the machine.
+
+Where the model and the transistors differ
+   At tt, slow mode, 100 Hz, the model gives 97.34 % from the block decks (``model`` bench, run of 2026-12-22 in a copy), and the transistors 97.34 % (``efficiency_slow``, CI run of the extracted rectifier). The model takes each burst's vdd charge and delays from one burst edge of the comparator's bench at a single slew (2 mV/us), whereas the transistors' bursts see a range of slews over the half-wave; it holds the switch and bridge as fixed resistances taken at 1 mA, whereas the burst current peaks differ; and its noise is a ``.noise`` estimate at the trip point, not a periodic analysis. At ff_hot the model gives 96.60 % against 96.53 % for the transistors (same runs). At ss_cold the model has not yet run.
