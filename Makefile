@@ -1,7 +1,7 @@
 DRAWN := bridge series_switch comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep datasheet-plots record
+.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check datasheet-plots record record-offset record-sweep-check
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -45,10 +45,20 @@ crossings:
 sweep:
 	python3 -m rectifier.sweep --parameters doc/data/model_parameters.csv --out doc/data/sweep.csv --plots doc
 
+# a few sweep points against transistor decks at each corner
+sweep-check:
+	signoff sim characterisation/sweep_check.toml sweep_check --corner tt,ss_cold,ff_hot -j 3 --out build/characterisation/sweep_check
+
 # the datasheet's other plots from the recorded data
 datasheet-plots:
 	python3 doc/plots.py --data doc/data --out doc
 
-# copy a finished signoff run's figures into doc/data: make record RUN_NAME="..."
+# copy finished runs' figures into doc/data, each named by RUN_NAME="..."
 record:
-	python3 -m rectifier.record --run build/signoff/rectifier --name "$(RUN_NAME)" --offset build/characterisation/offset_mismatch --out doc/data
+	python3 -m rectifier.record --run build/signoff/rectifier --name "$(RUN_NAME)" --out doc/data
+
+record-offset:
+	python3 -m rectifier.record --offset build/characterisation/offset_mismatch --offset-name "$(RUN_NAME)" --out doc/data
+
+record-sweep-check:
+	python3 -m rectifier.record --sweep-check build/characterisation/sweep_check --sweep-check-name "$(RUN_NAME)" --out doc/data

@@ -1,12 +1,15 @@
 """Copy the figures that the datasheet and the sweep use from signoff runs into doc/data.
 
-    python3 -m rectifier.record --run build/signoff/rectifier --name "RUN" \
-        [--offset build/characterisation/offset_mismatch] [--out doc/data]
+    python3 -m rectifier.record [--run build/signoff/rectifier --name "RUN"]
+        [--offset build/characterisation/offset_mismatch --offset-name "RUN"]
+        [--sweep-check build/characterisation/sweep_check --sweep-check-name "RUN"] [--out doc/data]
 
 --run is a `signoff run signoff/rectifier.toml` folder; --name says which run it was, and every
-file written names it on its first line. From it come spec/values.csv, the `model` bench's
+file written names its run on its first lines. From it come spec/values.csv, the `model` bench's
 parameters at each corner and the cold-start curves at each corner (thinned to 400 points).
 --offset is a `make offset-mismatch` folder, from which each sample's threshold comes.
+--sweep-check is a `make sweep-check` folder, from which the model and transistor figures of each
+checked sweep point come.
 A missing file or figure stops the copy with its name.
 """
 
@@ -18,6 +21,7 @@ from pathlib import Path
 
 from rectifier import model
 from rectifier.sweep import MODES, NAMES
+from rectifier.sweep_check import POINTS
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CURVE_POINTS = 400
@@ -79,12 +83,12 @@ def curves(run, out, name):
                 handle.write(",".join(f"{float(word):.5g}" for word in line.split()) + "\n")
 
 
-def offsets(folder, out):
+def offsets(folder, out, name):
     samples = sorted((folder / "spec" / "offset").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if not samples:
         raise RecordError(f"{folder}: no samples")
     with open(out / "offset_samples.csv", "w") as handle:
-        header(handle, "make offset-mismatch, 300 samples at tt, extracted", folder)
+        header(handle, name, folder)
         handle.write("sample,threshold_mv\n")
         for sample in samples:
             figures = model.read_figures(sample / "run.log")
@@ -93,20 +97,57 @@ def offsets(folder, out):
             handle.write(f"{sample.name.split('_')[-1]},{figures['threshold_mv']:.5g}\n")
 
 
+def sweep_checks(folder, out, name):
+    rows = []
+    for corner in CORNERS:
+        log = folder / "spec" / "sweep_check" / corner / "command.log"
+        figures = model.read_figures(log)
+        for point, mode, frequency, ratio, corners in POINTS:
+            if corners is not None and corner not in corners:
+                continue
+            keys = [f"{point}_{key}" for key in ("model_pct", "transistor_pct", "difference_pp", "model_reverse_pct",
+                                                 "transistor_reverse_pct")]
+            missing = [key for key in keys if key not in figures]
+            if missing:
+                raise RecordError(f"{log}: no {', '.join(missing)}")
+            rows.append([corner, point, mode, f"{frequency:g}", f"{ratio:g}", *(f"{figures[key]:.5g}" for key in keys)])
+    with open(out / "sweep_check.csv", "w") as handle:
+        header(handle, name, folder)
+        handle.write("corner,point,mode,frequency_hz,v_p_ratio,model_pct,transistor_pct,difference_pp,"
+                     "model_reverse_pct,transistor_reverse_pct\n")
+        for row in rows:
+            handle.write(",".join(row) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rectifier.record", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", type=Path, required=True)
-    parser.add_argument("--name", required=True)
+    parser.add_argument("--run", type=Path)
+    parser.add_argument("--name")
     parser.add_argument("--offset", type=Path)
+    parser.add_argument("--offset-name")
+    parser.add_argument("--sweep-check", type=Path)
+    parser.add_argument("--sweep-check-name")
     parser.add_argument("--out", type=Path, default=Path("doc/data"))
     arguments = parser.parse_args(argv)
+    sources = [(arguments.run, arguments.name, "--run", "--name"),
+               (arguments.offset, arguments.offset_name, "--offset", "--offset-name"),
+               (arguments.sweep_check, arguments.sweep_check_name, "--sweep-check", "--sweep-check-name")]
+    for folder, name, folder_flag, name_flag in sources:
+        if (folder is None) != (name is None):
+            parser.error(f"{folder_flag} and {name_flag} go together")
+    if all(folder is None for folder, *_ in sources):
+        parser.error("nothing to record: give --run, --offset or --sweep-check")
+
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
-        values(arguments.run, arguments.out, arguments.name)
-        parameters(arguments.run, arguments.out, arguments.name)
-        curves(arguments.run, arguments.out, arguments.name)
+        if arguments.run:
+            values(arguments.run, arguments.out, arguments.name)
+            parameters(arguments.run, arguments.out, arguments.name)
+            curves(arguments.run, arguments.out, arguments.name)
         if arguments.offset:
-            offsets(arguments.offset, arguments.out)
+            offsets(arguments.offset, arguments.out, arguments.offset_name)
+        if arguments.sweep_check:
+            sweep_checks(arguments.sweep_check, arguments.out, arguments.sweep_check_name)
     except (RecordError, model.ModelError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
