@@ -5,18 +5,18 @@ Active full-wave rectifier for IHP SG13G2: datasheet
 Overview
 ========
 
-An active full-wave rectifier that harvests a piezoelectric transducer (a freight-wagon bearing's
-vibration) into a storage capacitor of 1.2 to 3.3 V, which is also its supply. A cross-coupled
-sg13_hv bridge converts the negative half-wave; one sg13_hv PMOS series switch with bulk switching
-replaces the output diode; a continuous-time common-gate comparator with hysteresis closes the
-switch while the rectified node is above storage and opens it at a designed turn-off threshold
-(+13 mV slow, +2.5 mV fast); a beta-multiplier reference on rhigh biases the comparator at a slow
-(20 to 200 Hz) or fast (200 Hz to 2 kHz) level chosen by the ``mode`` pin.
+The rectifier harvests a piezoelectric transducer on a freight-wagon bearing into a storage
+capacitor of 1.2 to 3.3 V, which is also its supply. A cross-coupled sg13_hv bridge turns the
+negative half-wave positive at ``vrect``, and one sg13_hv PMOS series switch with bulk switching
+takes the place of the output diode. A continuous-time common-gate comparator closes the switch
+while ``vrect`` is above storage and opens it at a designed turn-off threshold, just before the
+current would reverse. The threshold is +13 mV in slow mode and +2.5 mV in fast mode. A
+beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz
+to 2 kHz) level chosen by the ``mode`` pin.
 
-The IP has no clocked logic, so no logic bench, reset test or synthesis flow applies to it.
-
-Block diagram
-=============
+The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
+This IP is not signed off: its sign-off run ends in SIGNOFF OPEN, and the open items are listed
+under Open items.
 
 ::
 
@@ -32,6 +32,13 @@ Block diagram
                                    |                     | ready |             |
                                    +---------------------+       +-------------+
 
+While the transducer is below storage no current flows. Once ``vrect`` passes storage by the
+turn-on threshold the switch closes, and it opens again when its drop falls below the turn-off
+threshold. At low current the drop never reaches the turn-on threshold, so the switch closes in
+bursts between the two thresholds. This is the normal slow-mode operation. From 0 V the comparator
+is unpowered and a weak pull holds the switch as a diode-connected PMOS, so storage charges
+passively until the reference is ready and the comparator takes over.
+
 Pins
 ====
 
@@ -40,22 +47,31 @@ Pins
 
    * - Pin
      - Direction
+     - Range
      - Function
    * - ``inp``, ``inn``
      - analog in
+     - -0.7 V to ``vout`` + 0.7 V
      - transducer terminals
    * - ``vout``
-     - analog out
-     - rectified output, to the storage capacitor
+     - power out
+     - 0 to 3.3 V
+     - series switch drain, tied to storage outside the IP
    * - ``vdd``
      - supply
-     - the storage node, the IP's supply (1.2 to 3.3 V)
+     - 0 to 3.3 V
+     - supply of the comparator, reference and driver, tied to storage outside the IP
    * - ``mode``
      - digital in
-     - high: fast bias (200 Hz to 2 kHz); low: slow bias (20 to 200 Hz)
+     - ``vss`` or ``vdd``
+     - low selects slow mode (20 to 200 Hz), high selects fast mode (200 Hz to 2 kHz)
    * - ``vss``
      - ground
-     - substrate and ground
+     - 0 V
+     - ground and substrate
+
+``vout`` and ``vdd`` are separate pins on the same storage net. The quiescent current is the sum of
+both, because the comparator's vout-side leg draws its bias through ``vout``.
 
 Operating conditions
 ====================
@@ -66,103 +82,132 @@ Operating conditions
    * - Quantity
      - Range
    * - storage (``vdd``, ``vout``)
-     - 1.2 to 3.3 V, 2.0 V typical; 3.3 V is the sg13_hv rating
+     - 1.2 to 3.3 V, 2.0 V typical
    * - temperature
      - -40 to 85 C
    * - transducer
-     - I_P sin(2 pi f t), I_P = 2 pi f C_P V_P, C_P = 20 nF, R_P = 10 MOhm; V_P 1.5 times storage unless stated
+     - I_P sin(2 pi f t) with I_P = 2 pi f C_P V_P, in parallel with C_P = 20 nF and R_P = 10 Mohm
+   * - V_P
+     - 1.5 times storage unless stated
    * - frequency
      - 20 to 200 Hz in slow mode, 200 Hz to 2 kHz in fast mode
-   * - corners
-     - tt at 2.0 V and 27 C, ss_cold at 1.2 V and -40 C, ff_hot at 3.3 V and 85 C
+   * - sign-off corners
+     - tt at 2.0 V and 27 C, ss_cold (ss, worst-case passives) at 1.2 V and -40 C, ff_hot (ff, best-case passives) at 3.3 V and 85 C
+
+Every device is sg13_hv, rated at 3.3 V. At 3.3 V storage and ff_hot the terminals reach 3.37 V
+during the overshoot at each closure (efficiency benches, extracted).
 
 Electrical characteristics
 ==========================
 
-Every row of the rectifier's sign-off configuration at every corner it names, from signoff's
-``spec/values.csv`` of the run named below. The last column says which netlist each figure came
-from: ``configured`` is the extracted netlist of the four drawn blocks, ``schematic`` the passive
-bridge test cell, which is not drawn. The offset rows give the two ends of 3 sigma about the mean
-of 30 samples. Rows whose figure is empty were not measured in that run.
+The table gives every row of the rectifier's sign-off configuration at every corner it names,
+from signoff's ``spec/values.csv`` of the sign-off run that ``.ci/run`` made in a fresh clone of
+763ced1, on the extracted blocks. Min, Typ and Max are the
+least value, the tt value and the greatest value over the corners. The last column names the
+netlist: ``configured`` is the extraction of the four drawn blocks with their fingers merged, and
+``schematic`` is the passive bridge, a test cell that is not drawn. The offset row's two values at
+tt are the ends of 3 sigma about the mean of 30 mismatch samples. The ``model_efficiency`` rows are
+the behavioural model's figures, with its parameters from block decks at each corner.
 
 .. include:: data/characteristics.rst
-
-Items still open are printed by ``make pending`` (``signoff/pending``): among them every
-comparator turn-on delay misses its budget, the vdd charge of a burst at ff_hot is over its
-budget, and the terminals reach 3.37 V at ff_hot.
 
 Behavioural model
 =================
 
-``rectifier/model.py`` integrates the transducer, the bridge's two drops, the switch's
-on-resistance and the comparator's thresholds, offset, delays and input noise, stepping from one
-event to the next in closed form, with the vdd charge of each burst and the quiescent draw of both
-pins. Its parameters come from the ``model`` bench at each corner (block decks on the extracted
-netlists). The noise term is an estimate: ngspice has no periodic noise analysis, so a ``.noise``
-run of the comparator at its slow-mode trip point (383 uV rms integrated to 1 MHz at tt, an upper
-bound) is divided by the slew of the sensed voltage at each crossing.
+``rectifier/model.py`` steps the transducer, the bridge's two drops, the switch's on-resistance and
+the comparator from one event to the next in closed form. The comparator is held as turn-on and
+turn-off thresholds with offset, turn-on and turn-off delays, and input noise turned into timing
+error. The vdd charge of each burst and the quiescent draw of both pins complete the power
+balance. The ``model`` bench of the sign-off run measures every parameter at each corner on the
+extracted blocks and prints it with the model's efficiency.
 
-At tt, slow mode, 100 Hz, V_P 4.0 V, the model gives MODEL_TT against TRANSISTOR_TT for the
-transistors on the extracted netlists (error ERROR_TT points, limit 3), in RUN_NAME. The model's
-point against the transistor deck's, measured side by side in that run: MODEL_S s of CPU for the
-model's slow-mode point, TRANSISTOR_S s for the transistor deck on one thread.
+The noise term is an estimate. ngspice has no periodic noise analysis, so the input noise of a
+``.noise`` run of the comparator at its slow-mode trip point (integrated to 1 MHz, an upper bound)
+is divided by the slew of the sensed voltage at each crossing.
 
-Sweep points checked against transistor runs, each corner's own point (V_P 1.5 times storage),
-same run:
+The table holds the model against transistor runs at each corner's own points (the sign-off run
+of 763ced1) and at the checked sweep points (``make sweep-check`` at b92786f). Both sides of each row come from the same
+corner and the same extracted netlists.
 
-.. list-table::
-   :header-rows: 1
+.. include:: data/model_checks.rst
 
-   * - Corner
-     - Mode
-     - Model (%)
-     - Transistors, extracted (%)
-     - Difference (points)
-CHECK_ROWS
+Every checked point lies within 0.76 points of the transistors, against the 3 points that the
+specification allows at the slow-mode point at tt. The model reads high in fast mode, by 0.14 to
+0.18 points at 2 kHz and at V_P 2.5 times storage and by 0.48 to 0.75 points at 500 Hz, and it
+agrees within 0.16 points in slow mode at tt. At 2 kHz and ss_cold it gives 0.31 % of reverse
+charge where the transistors give 0.95 %. There the model opens the switch 6.0 us after the trip,
+the delay of the comparator's own bench, while the transistor decks open it later (the design
+notes give the figures).
 
-No sweep point away from these has been checked against a transistor run
-(``sweep_off_corner_check`` in ``signoff/pending``). The storage sweep holds each corner's
-parameters, measured at that corner's storage, as storage moves.
+One efficiency point of the model took 1.23 s of CPU in slow mode and 0.15 s in fast mode at tt,
+against 1,835 s for the slow-mode transistor deck on one thread, both in the sign-off run of
+763ced1.
 
 Curves
 ======
 
-Efficiency against V_P (from storage to three times storage), at 100 Hz slow and 1 kHz fast, the
-corner's storage. Model, parameters from RUN_NAME (``make sweep``):
+Efficiency against V_P, from 1.1 to 3 times storage, at 100 Hz in slow mode and 1 kHz in fast
+mode, with the corner's storage. Model, with each corner's parameters from the sign-off run
+(``make sweep``):
 
 .. image:: efficiency_v_p.png
 
-Efficiency against frequency, 20 Hz to 2 kHz (each mode's band and the band beyond), V_P 1.5 times
-the corner's storage. Model, same parameters:
+Efficiency against frequency from 20 Hz to 2 kHz, each mode over its own band and the other's,
+with V_P 1.5 times the corner's storage. Model, same parameters:
 
 .. image:: efficiency_frequency.png
 
-Efficiency against storage, 1.2 to 3.3 V, V_P 1.5 times storage. Model, same parameters:
+Efficiency against storage from 1.2 to 3.3 V, with V_P 1.5 times storage. Model, same parameters.
+Each corner's parameters are measured at that corner's own storage and held as storage moves, so
+this curve is an estimate away from that point:
 
 .. image:: efficiency_storage.png
 
 Cold start of storage and of the switch's gate from 0 V into 100 nF, no load, V_P 2.5 V, 100 Hz.
-Extracted layout, ``cold_start`` bench of RUN_NAME (``make datasheet-plots``):
+Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plots``):
 
 .. image:: cold_start.png
 
-Fast-mode turn-off threshold over 300 mismatch samples at tt. Extracted layout, ``make
-offset-mismatch`` of 2026-12-22 (``make datasheet-plots``):
+Fast-mode turn-off threshold over 300 mismatch samples at tt, every one of which finished. Extracted
+layout, ``make offset-mismatch`` at b92786f (``make datasheet-plots``):
 
 .. image:: offset_histogram.png
 
-Layouts (``make plots``), each block's drawn GDS:
+Layouts of the four drawn blocks (``make plots``):
 
 .. image:: bridge_layout.png
 .. image:: series_switch_layout.png
 .. image:: comparator_layout.png
 .. image:: bias_layout.png
 
+Open items
+==========
+
+Every row of the specification is met at every corner that it names. The project's own budgets
+that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. Every
+comparator turn-on delay misses its budget (1 us fast, 10 us slow), and the slow turn-off at
+ss_cold takes 58 us against 50 us. The vdd charge of a burst at ff_hot is 22.8 pC in slow mode and
+17.4 pC in fast mode, against 10 pC. The terminals reach 3.37 V at ff_hot, above the 3.3 V rating.
+Before ``ready`` rises at ss_cold the switch's gate sits up to 0.71 V below storage, with no charge
+returned through ``vout``. The switch leaks 2.3 nA in reverse at ff_hot.
+
 Reproduction
 ============
 
-``make record RUN_NAME="..."`` copies a finished ``signoff run signoff/rectifier.toml`` and a
-``make offset-mismatch`` into ``doc/data``; ``make sweep`` runs the model from
-``doc/data/model_parameters.csv`` and writes ``doc/data/sweep.csv`` and the efficiency plots;
-``make datasheet-plots`` writes the cold-start and offset plots and the characteristics table.
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it writes
+   * - ``make record RUN_NAME="..."``
+     - ``doc/data/values.csv``, ``model_parameters.csv`` and the cold-start curves from a finished ``signoff run signoff/rectifier.toml``
+   * - ``make record-offset RUN_NAME="..."``
+     - ``doc/data/offset_samples.csv`` from ``make offset-mismatch``
+   * - ``make record-sweep-check RUN_NAME="..."``
+     - ``doc/data/sweep_check.csv`` from ``make sweep-check``
+   * - ``make sweep``
+     - ``doc/data/sweep.csv`` and the three efficiency plots, from ``doc/data/model_parameters.csv``
+   * - ``make datasheet-plots``
+     - the cold-start and offset plots, ``doc/data/characteristics.rst`` and ``doc/data/model_checks.rst``
+
 Every file in ``doc/data`` names its generator and its run on its first lines.

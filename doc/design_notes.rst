@@ -218,10 +218,16 @@ Trip point lost after the noise analysis
    The ``model`` bench's noise deck computed the trip point in millivolts after ``setplot noise2``, where the dc sweep's vectors are out of scope, and ngspice stopped with ``RHS "1e3*trip" invalid``. The figure is now computed and printed right after the dc measurement.
 
 Warnings taken for errors
-   The ``model`` bench voided a run on any log line containing "failed". At ss_cold the comparator timing deck logs failed gmin and source stepping before its transient starts, which is a warning, so the bench stopped (run of 2026-12-22 in a copy, ``signoff run`` of the rectifier). It now voids a run only on lines that start with an error, or on "timestep too small"; a failed measurement leaves its figure missing, and the bench fails on that. The fixed bench has not yet been run at ss_cold.
+   The ``model`` bench voided a run on any log line containing "failed". At ss_cold the comparator timing deck logs failed gmin and source stepping before its transient starts, which is a warning, so the bench stopped (run of 2026-12-22 in a copy, ``signoff run`` of the rectifier). It now voids a run only on lines that start with an error, or on "timestep too small". A failed measurement leaves its figure missing, and the bench fails on that. The fixed bench ran at every corner in the clean-clone ``.ci/run`` of 763ced1.
 
 Benches over their time limits under load
-   With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). On their own these take about 20 minutes. Runs of the whole rectifier are now made with nothing else on the machine.
+   With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). In the clean-clone ``.ci/run`` of 763ced1, with the three runs of ``make sweep-check`` beside it, they took 42.0 and 33.9 minutes, and the model bench's slow-mode transistor deck alone took 1,835 s at tt. Both benches now have 60 minutes.
 
 Where the model and the transistors differ
-   At tt, slow mode, 100 Hz, the model gives 97.34 % from the block decks (``model`` bench, run of 2026-12-22 in a copy), and the transistors 97.34 % (``efficiency_slow``, CI run of the extracted rectifier). The model takes each burst's vdd charge and delays from one burst edge of the comparator's bench at a single slew (2 mV/us), whereas the transistors' bursts see a range of slews over the half-wave; it holds the switch and bridge as fixed resistances taken at 1 mA, whereas the burst current peaks differ; and its noise is a ``.noise`` estimate at the trip point, not a periodic analysis. At ff_hot the model gives 96.60 % against 96.53 % for the transistors (same runs). At ss_cold the model has not yet run.
+   The datasheet tables the model against the transistors at each corner's own points (clean-clone ``.ci/run`` of 763ced1) and at ten sweep points (``make sweep-check`` at b92786f). In slow mode the two agree within 0.16 points at tt at 100 Hz and 200 Hz, and the model reads 0.15 points high at ss_cold and 0.07 at ff_hot. In fast mode the model reads high at every checked point, by 0.29 to 0.37 points at 1 kHz, by 0.14 to 0.18 points at 2 kHz and at V_P 2.5 times storage, and by 0.48 to 0.75 points at 500 Hz.
+
+   Part of the fast-mode excess is the closed-state vdd draw. The ``model`` bench reads it with vrect 150 mV above storage, where the comparator is fully switched, so it equals the open draw (216 nA at tt), while ``efficiency_fast`` reads 532 nA with the switch closed at a drop of a few mV. With the transistors' closed draw in its place (532 nA at tt and 1,032 nA at ff_hot), the model's fast-mode efficiency from the recorded parameters falls by 0.14 points at tt and 0.12 points at ff_hot, about a third of its excess. At ss_cold the two draws are equal. The larger excess at 500 Hz, where the switch runs in more bursts a half-cycle, is not traced. The model takes each burst's vdd charge and delays from one burst edge of the comparator's bench at a single slew, and it holds the switch and bridge as fixed resistances taken at 1 mA.
+
+   At 2 kHz and ss_cold the model gives 0.31 % of reverse charge and the transistors 0.95 %. The model opens the switch 6.0 us after the drop falls through its 0.81 mV trip, the comparator bench's delay at ss_cold. ``efficiency_fast`` at 1 kHz and ss_cold gives a median turn-off of 20.2 us, timed from the designed threshold scaled with absolute temperature, which sits above the real trip, so that figure overstates the delay. A turn-off timed from the drop's zero crossing has not yet been measured.
+
+   The noise term is a ``.noise`` estimate at the slow-mode trip, not a periodic analysis.

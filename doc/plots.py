@@ -7,6 +7,7 @@ Each PNG's title and its Description name the run recorded in the data file's he
 import argparse
 import csv
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def offset(data, out):
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7)
     words = f"extracted layout, {len(values)} samples, mean {mean:.2f} mV, sigma {sigma:.2f} mV; {run}"
-    axis.set_title(words, fontsize=6)
+    axis.set_title(textwrap.fill(words, 80), fontsize=6)
     save(figure, out / "offset_histogram.png", words)
 
 
@@ -95,11 +96,18 @@ def characteristics(data, out):
              "     - Min", "     - Typ", "     - Max", "     - Netlist"]
     for row in rows_of_configuration():
         found = [value for value in values if value["row"] == row["name"]]
-        by_corner = {corner: [float(value["value"]) for value in found if value["where"] == corner] for corner in CORNERS}
-        samples = [float(value["value"]) for value in found if value["where"] not in CORNERS]
-        numbers = [float(value["value"]) for value in found]
-        cells = [", ".join(f"{number:.4g}" for number in by_corner[corner]) or ("samples" if samples else "-")
-                 for corner in CORNERS]
+        # a mismatch row's place reads "tt, 3sigma of 30 samples": its corner, then its statistic
+        by_corner, statistic = {corner: [] for corner in CORNERS}, {}
+        for value in found:
+            corner, _, words = value["where"].partition(", ")
+            if corner not in by_corner:
+                raise SystemExit(f"plots: values.csv: {row['name']} at {value['where']}, which is no corner")
+            by_corner[corner].append(float(value["value"]))
+            if words:
+                statistic[corner] = words
+        numbers = [number for corner in CORNERS for number in by_corner[corner]]
+        cells = [" to ".join(f"{number:.4g}" for number in by_corner[corner])
+                 + (f" ({statistic[corner]})" if corner in statistic else "") or "-" for corner in CORNERS]
         typical = by_corner["tt"][0] if len(by_corner["tt"]) == 1 else None
         netlists = sorted({value["netlist"] for value in found}) or ["not measured in this run"]
         lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}: {row.get('about', '')}",
@@ -132,9 +140,10 @@ def checks(data):
     for corner in CORNERS:
         for mode, (frequency, row, model_row) in own.items():
             model, transistors = figure(model_row, corner), figure(row, corner)
+            # adding zero turns a rounded -0.00 into +0.00
+            difference = round(model - transistors, 2) + 0
             lines += [f"   * - {corner}", f"     - {mode}", f"     - {frequency}", "     - 1.5",
-                      f"     - {model:.2f}", f"     - {transistors:.2f}", f"     - {model - transistors:+.2f}",
-                      f"     - {run}"]
+                      f"     - {model:.2f}", f"     - {transistors:.2f}", f"     - {difference:+.2f}", f"     - {run}"]
     for point in points:
         lines += [f"   * - {point['corner']}", f"     - {point['mode']}", f"     - {point['frequency_hz']}",
                   f"     - {point['v_p_ratio']}", f"     - {float(point['model_pct']):.2f}",

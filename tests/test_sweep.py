@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from rectifier import model, sweep
+from rectifier import model, record, sweep
 from rectifier.model_bench import BenchError
-from rectifier.sweep_check import point_deck
+from rectifier.sweep_check import POINTS, point_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -73,3 +73,37 @@ def test_point_deck_without_its_param_line_fails(monkeypatch):
     monkeypatch.setattr("rectifier.sweep_check.deck_body", lambda path: "tran 1u 15m 0 1u\n")
     with pytest.raises(BenchError, match="no single .param or tran line"):
         point_deck("fast", 2000.0, 1.5)
+
+
+# recording the checked points
+
+def write_check_logs(folder, drop=None):
+    for corner in record.CORNERS:
+        lines = []
+        for point, _, _, _, corners in POINTS:
+            if corners is not None and corner not in corners:
+                continue
+            for key, value in (("model_pct", 97.5), ("transistor_pct", 97.0), ("difference_pp", 0.5),
+                               ("model_reverse_pct", 0.3), ("transistor_reverse_pct", 0.4)):
+                if f"{point}_{key}" != drop:
+                    lines.append(f"{point}_{key} = {value}")
+        log = folder / "spec" / "sweep_check" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("\n".join(lines) + "\n")
+
+
+def test_checked_points_are_recorded_with_their_run(tmp_path):
+    write_check_logs(tmp_path / "run")
+    record.sweep_checks(tmp_path / "run", tmp_path, "check run")
+    lines = (tmp_path / "sweep_check.csv").read_text().splitlines()
+    assert lines[1] == "# run: check run"
+    rows = [line.split(",") for line in lines[3:]]
+    expected = sum(1 for corner in record.CORNERS for *_, corners in POINTS if corners is None or corner in corners)
+    assert len(rows) == expected
+    assert ["tt", "slow_200hz", "slow", "200", "1.5", "97.5", "97", "0.5", "0.3", "0.4"] in rows
+
+
+def test_a_missing_checked_figure_stops_the_record(tmp_path):
+    write_check_logs(tmp_path / "run", drop="fast_500hz_transistor_pct")
+    with pytest.raises(record.RecordError, match="fast_500hz_transistor_pct"):
+        record.sweep_checks(tmp_path / "run", tmp_path, "check run")

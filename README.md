@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of the tree as committed, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). That run ended in SIGNOFF OPEN with every transistor row met at every corner the locked limits name. Only SIGNOFF PASS is signed off, so this IP is not signed off: the model and the items in `signoff/pending` are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 763ced1, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every figure of that run, the budget figures below included, equals to the digits tabled that of the earlier clean-clone run of 9f88bad on the same netlists. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations. The items in `signoff/pending` are the project's own budgets and checks beyond the specification's rows, and they are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -36,9 +36,13 @@ Every figure below is simulated on the extracted netlists of all four drawn bloc
 | Quiescent current, fast mode, 2.0 V | at most 1.2 uA | extracted | 0.575 uA (vout 358.8 nA, vdd 216.3 nA) (0.575) | | |
 | Passive bridge against the formula | at most 10 % | schematic test cell | 0.42 % (drops 423 mV and 888 mV at 2.75 uA) | | |
 | Bias start-up after 10 ms and 1 s ramps | at most 1 ms | extracted | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
-| Model against transistors | at most 3 points | | model not built | | |
+| Model against transistors, slow mode, 100 Hz | at most 3 points | model, parameters from the extracted blocks | 0.005 points (model 97.34 %, transistors 97.34 %) | | |
+| Model efficiency, slow mode, 100 Hz (project row) | at least 70 % | model, parameters from the extracted blocks | 97.34 % | 97.65 % | 96.60 % |
+| Model efficiency, fast mode, 1 kHz (project row) | at least 65 % | model, parameters from the extracted blocks | 98.31 % | 97.42 % | 98.45 % |
 
 No figure moved by more than a tenth of a point against the schematic, and the mean of the offset row's 30 samples moved by 0.56 mV (see `doc/design_notes.rst`, Layout).
+
+The model rows come from the `model` bench of the same run. At each corner it measures the switch and bridge drops, both thresholds and delays, the vdd charge of a burst, the quiescent draw of both pins and the comparator's input noise on the extracted blocks, and runs the behavioural model `rectifier/model.py` on them. At tt it also runs the slow-mode transistor deck, so that `model_agreement` compares the two in one run. There one efficiency point of the model took 1.23 s of CPU in slow mode and 0.15 s in fast mode, against 1,835 s for the transistor deck on one thread. At ten sweep points away from the corners' own points (`make sweep-check` at b92786f) the model lies within 0.76 points of the transistors, and it reads high in fast mode (`doc/datasheet.rst`, Behavioural model, and `doc/design_notes.rst`). The datasheet `doc/datasheet.rst` gives every row at every corner from the recorded run, the model's sweeps and the cold-start and offset curves.
 
 The efficiency benches also print the figures that the design budgets watch, from the same run. Delays run from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as medians over the bursts of the window. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures are too short to read a closed draw, so their extra draw counts in the burst charge.
 
@@ -59,9 +63,9 @@ The efficiency benches also print the figures that the design budgets watch, fro
 
 The comparator's own bench (`make comparator-timing`, on the extracted comparator, bias and switch driver alone) gives its thresholds, delays and burst charge at each corner. They are tabled in `doc/design_notes.rst`. Every turn-on delay, the slow turn-off at ss_cold and the burst charge at ff_hot miss their budgets (`comparator_delays` and `burst_budget` in `signoff/pending`).
 
-The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV.
+The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch` at b92786f, recorded in `doc/data/offset_samples.csv`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV.
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 19.7 minutes (ff_hot), `cold_start` 5.0 minutes (ff_hot), `cold_start_low` 3.8 minutes (ff_hot), `efficiency_fast` 1.4 minutes (ss_cold), `bias_start` 1.1 minutes, `quiescent` 0.9 minutes, `offset` under 20 seconds a sample. Each bench's `minutes` in `signoff/rectifier.toml` comes from an earlier timed run of the same netlists with other jobs on the machine (23.9 minutes for `efficiency_slow` at ff_hot), with margin. `.ci/run` in a fresh clone took 22.4 minutes of wall time on 8 cores, including the four block configurations (about 2 minutes together), set by the slow-mode bench at ff_hot.
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 42.0 minutes (ff_hot), `model` 33.9 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` 10.4 minutes (ff_hot), `cold_start_low` 8.6 minutes (ff_hot), `efficiency_fast` 3.3 minutes (tt). The sweep check (three ngspice runs) shared the machine for most of it. The same benches took about half as long in the earlier run of 9f88bad (19.7 minutes for `efficiency_slow` at ff_hot), with nothing beside them. The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are 60, from this run with margin, and the others come from earlier timed runs. `.ci/run` in that clone took 47 minutes of wall time on 8 cores, set by the slow-mode bench at ff_hot, against the 30-minute aim (`burst_budget` in `signoff/pending`).
 
 ## Layout
 
@@ -83,7 +87,7 @@ The switch and bridge rows split the 300 ohm that the budget allows the two toge
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Two faults are planted by the sign-off runs, each as a patch on a copy of the tree. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
+Three faults are planted by the sign-off runs, each as a patch on a copy of the tree. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered with five fingers instead of twenty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail. The same patch moves the behavioural model's switch resistance: the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, against the clean-clone run above). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
 
 ## Commands
 
@@ -96,9 +100,13 @@ Two faults are planted by the sign-off runs, each as a patch on a copy of the tr
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores). |
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
+| `make sweep` | Runs the behavioural model over V_P, frequency and storage at each corner in both modes, from the recorded model parameters, and writes `doc/data/sweep.csv` and the datasheet's efficiency plots (about 2 minutes on one core). |
+| `make sweep-check` | Runs the model and the transistor efficiency decks side by side at sweep points away from each corner's own point (about 25 minutes on 3 cores). |
+| `make record`, `make record-offset`, `make record-sweep-check` | Copy a finished sign-off run, `make offset-mismatch` or `make sweep-check` into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
+| `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables from `doc/data`. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`doc/crossings.rst`, about 4 minutes on 3 cores). |
 
-None of the last four is part of CI. Each writes its report under `build/characterisation/` or `build/crossings/`.
+None of the commands after `make plots` is part of CI. The simulations write their reports under `build/characterisation/` or `build/crossings/`.
 
 ## Tools
 
@@ -106,7 +114,7 @@ None of the last four is part of CI. Each writes its report under `build/charact
 |---|---|
 | ngspice 45 with the OSDI models of the PDK | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | the efficiency measurement and its tests |
+| Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | the efficiency measurement, the behavioural model, its sweep, the datasheet plots and their tests |
 | KLayout's Python module (`klayout`, in `requirements.txt`) and the PDK's SG13_dev PCells | the layout scripts |
 | Magic, Netgen and the PDK's KLayout DRC deck, as `signoff` runs them | DRC, LVS and extraction |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
@@ -119,10 +127,10 @@ None of the last four is part of CI. Each writes its report under `build/charact
 |---|---|
 | `cells/` | one block a file, as SPICE subcircuits, and the top level `rectifier` |
 | `benches/` | plain ngspice testbenches, one a row group |
-| `rectifier/` | the efficiency, reverse-charge, burst, delay, diode-drop and start-up measurements |
+| `rectifier/` | the efficiency, reverse-charge, burst, delay, diode-drop and start-up measurements, the behavioural model, its command benches, its sweep and the recorder of datasheet data |
 | `layout/` | one KLayout script a drawn block, the kit loader they share, the finger merge of the extracted netlists and the plot script |
 | `signoff/` | the sign-off configurations (the rectifier and one a drawn block), the locked limits and the list of open items |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `characterisation/` | the configuration of the comparator's block bench, run outside CI |
+| `characterisation/` | the configurations of the comparator's block bench and of the sweep check, run outside CI |
 | `crossings/` | the configuration and script of the crossing runs, outside CI |
-| `doc/` | the design review, the design notes and the crossing results |
+| `doc/` | the datasheet with its plots and recorded data (`doc/data`), the design review, the design notes and the crossing results |
