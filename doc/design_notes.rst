@@ -221,7 +221,7 @@ Warnings taken for errors
    The ``model`` bench voided a run on any log line containing "failed". At ss_cold the comparator timing deck logs failed gmin and source stepping before its transient starts, which is a warning, so the bench stopped (run of 2026-12-22 in a copy, ``signoff run`` of the rectifier). It now voids a run only on lines that start with an error, or on "timestep too small". A failed measurement leaves its figure missing, and the bench fails on that. The fixed bench ran at every corner in the clean-clone ``.ci/run`` of 763ced1.
 
 Benches over their time limits under load
-   With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). In the clean-clone ``.ci/run`` of 763ced1, with the three runs of ``make sweep-check`` beside it, they took 42.0 and 33.9 minutes, and the model bench's slow-mode transistor deck alone took 1,835 s at tt. Both benches now have 60 minutes.
+   With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). In the clean-clone ``.ci/run`` of 763ced1, with the three runs of ``make sweep-check`` beside it, they took 42.0 and 33.9 minutes, and the model bench's slow-mode transistor deck alone took 1,835 s at tt. With nothing beside it, in the clean-clone ``.ci/run`` of 38b3293, they took 37.4 and 29.0 minutes. Both benches now have 60 minutes.
 
 Where the model and the transistors differ
    The datasheet tables the model against the transistors at each corner's own points (clean-clone ``.ci/run`` of 763ced1) and at ten sweep points (``make sweep-check`` at b92786f). In slow mode the two agree within 0.16 points at tt at 100 Hz and 200 Hz, and the model reads 0.15 points high at ss_cold and 0.07 at ff_hot. In fast mode the model reads high at every checked point, by 0.29 to 0.37 points at 1 kHz, by 0.14 to 0.18 points at 2 kHz and at V_P 2.5 times storage, and by 0.48 to 0.75 points at 500 Hz.

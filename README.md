@@ -65,7 +65,7 @@ The comparator's own bench (`make comparator-timing`, on the extracted comparato
 
 The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch` at b92786f, recorded in `doc/data/offset_samples.csv`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV.
 
-Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 42.0 minutes (ff_hot), `model` 33.9 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` 10.4 minutes (ff_hot), `cold_start_low` 8.6 minutes (ff_hot), `efficiency_fast` 3.3 minutes (tt). The sweep check (three ngspice runs) shared the machine for most of it. The same benches took about half as long in the earlier run of 9f88bad (19.7 minutes for `efficiency_slow` at ff_hot), with nothing beside them. The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are 60, from this run with margin, and the others come from earlier timed runs. `.ci/run` in that clone took 47 minutes of wall time on 8 cores, set by the slow-mode bench at ff_hot, against the 30-minute aim (`burst_budget` in `signoff/pending`).
+Bench run times in that run, read from the file times of each run's folder, at the slowest corner: `efficiency_slow` 42.0 minutes (ff_hot), `model` 33.9 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` 10.4 minutes (ff_hot), `cold_start_low` 8.6 minutes (ff_hot), `efficiency_fast` 3.3 minutes (tt). The sweep check (three ngspice runs) and one `model` bench on a patched copy shared the machine for most of it. The same benches took about half as long in the earlier run of 9f88bad (19.7 minutes for `efficiency_slow` at ff_hot), with nothing beside them. The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are 60, from this run with margin, and the others come from earlier timed runs. `.ci/run` in that clone took 47 minutes of wall time on 8 cores, set by the slow-mode bench at ff_hot. A later `.ci/run` in a fresh clone of 38b3293 (the same circuits, benches and model, with the recorded data), with nothing beside it, took 43.4 minutes, with `efficiency_slow` at 37.4 minutes (ff_hot) and `model` at 29.0 minutes (tt), and gave the same figures. Both are over the 30-minute aim (`burst_budget` in `signoff/pending`).
 
 ## Layout
 
@@ -93,7 +93,7 @@ Three faults are planted by the sign-off runs, each as a patch on a copy of the 
 
 | Command | What it does |
 |---|---|
-| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (about 15 minutes). |
+| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (31 minutes for the same deck in the `model` bench of the sign-off run of 763ced1). |
 | `make check` | Runs everything CI runs: the pytest suite, `make layout`, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
 | `make layout` | Draws every block into `build/layout/`, extracts it with Magic into `build/extracted/` and merges its fingers into `build/merged/`, the netlists that are simulated (about 20 seconds). |
 | `make plots` | Redraws the layout plots in `doc/` from `build/layout/`. |
