@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 763ced1, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every figure of that run, the budget figures below included, equals to the digits tabled that of the earlier clean-clone run of 9f88bad on the same netlists. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations. The items in `signoff/pending` are the project's own budgets and checks beyond the specification's rows, and they are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 763ced1, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every figure of that run, the budget figures below included, equals to the digits tabled that of the earlier clean-clone run of 9f88bad on the same netlists. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations. The items in `signoff/pending` are the project's own budgets, the design review findings not yet repaired, the unchecked storage sweep and the macro not yet drawn, and they are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
