@@ -36,6 +36,9 @@ xcreadyslow readyslow 0 cparasitic c=20f
 vstoreslow supplyslow 0 pwl(0 0 1 {vdd})
 rstoreslow supplyslow storeslow 10
 
+* only the vectors that the measurement reads
+.save i(vibref) i(vibfast) i(vibslow) v(readyref) v(readyfast) v(readyslow)
+
 .control
 tran 10u 1.005 0 20u
 let i_reference = i(vibref)

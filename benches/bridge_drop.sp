@@ -6,6 +6,9 @@ vrect vrect 0 {vdd}
 * the transducer as a floating source, ramped slowly past storage
 vdiff inp inn pwl(0 0 400u {vdd+1})
 
+* only the vectors that the measurement reads
+.save v(inp) v(inn) v(vrect) i(vrect)
+
 .control
 tran 1u 400u 0 1u
 let across = v(inp)-v(inn)

@@ -20,6 +20,9 @@ cstore store 0 100n
 vmode modedrive 0 0
 rmode modedrive mode 10k
 
+* only the vectors that the measurement reads
+.save v(store) v(xdut.xswitch.gate) v(xdut.ready) i(vvout)
+
 .control
 tran 5u 120m 0 1u uic
 let drive = v(store)-v(xdut.xswitch.gate)

@@ -24,6 +24,9 @@ rramp ramp vrect 1k
 vmode modedrive 0 pwl(0 {vdd} 8m {vdd} 8.001m 0)
 rmode modedrive mode 10k
 
+* only the vectors that the measurement reads
+.save v(store) v(vrect) v(xswitch.gate) i(vvdd)
+
 .control
 tran 0.1u 17.5m 0 0.5u
 let half = 0.5*v(store)[0]

@@ -23,6 +23,9 @@ vsupply supply 0 {vdd}
 vmode modedrive 0 0
 rmode modedrive mode 10k
 
+* only the vectors that the measurement reads
+.save v(store) v(inp) v(inn) v(xdut.vrect) v(xdut.xswitch.gate) v(xdut.xswitch.vwell) i(vinp) i(vinn) i(vvout) i(vvdd)
+
 .control
 tran 1u 150m 0 1u
 let store = v(store)

@@ -20,6 +20,9 @@ rramp ramp vrect 1k
 vmode modedrive 0 {vdd}
 rmode modedrive mode 10k
 
+* only the vectors that the measurement reads
+.save v(store) v(vrect) v(cmp)
+
 .control
 tran 1u 6m 0 1u
 let half = 0.5*v(store)[0]

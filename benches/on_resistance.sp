@@ -10,6 +10,9 @@ vcmp cmp 0 {vdd}
 * 3 mA into vrect, ramped in after the gate has fallen
 iload 0 vrect pwl(0 0 5u 0 10u 3m)
 
+* only the vectors that the measurement reads
+.save v(vrect) v(vout)
+
 .control
 tran 0.1u 30u 0 1u
 let drop = v(vrect) - v(vout)

@@ -17,6 +17,9 @@ cstore store 0 1u
 rstore store supply 10
 vsupply supply 0 2.0
 
+* only the vectors that the measurement reads
+.save v(store) v(inp) v(inn) v(vrect) i(vinp) i(vvout)
+
 .control
 tran 5u 150m
 let store = v(store)

@@ -19,6 +19,9 @@ vsupply supply 0 {vdd}
 vmode modedrive 0 pwl(0 0 20m 0 20.001m {vdd})
 rmode modedrive mode 10k
 
+* only the vectors that the measurement reads
+.save i(vvout) i(vvdd)
+
 .control
 tran 10u 40m 0 1u
 meas tran vout_slow avg i(vvout) from=10m to=20m

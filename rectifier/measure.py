@@ -164,20 +164,61 @@ def efficiency(waves, frequency):
     }
 
 
-def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=-0.05):
+def zero_delays(openings, closings, zeros):
+    """Time from the drop's fall through zero to each opening of the switch.
+
+    The drop vrect - store falls through zero where the switch current would reverse. An opening
+    after such a fall since the previous closing is late by the time since the last of them
+    (positive); an opening before any fall is early by the time to the first fall before the
+    next closing (negative). An opening with neither reclosed while the current still flowed
+    forward, which is a burst, not a turn-off. Returns the delays, the timed openings and the
+    number of burst openings.
+    """
+    found, timed, bursts = [], [], 0
+    for edge in openings:
+        before = closings[closings < edge]
+        since = before[-1] if len(before) else -np.inf
+        after = closings[closings > edge]
+        until = after[0] if len(after) else np.inf
+        late = zeros[(zeros > since) & (zeros <= edge)]
+        early = zeros[(zeros > edge) & (zeros < until)]
+        if len(late):
+            found.append(edge - late[-1])
+        elif len(early):
+            found.append(edge - early[0])
+        else:
+            bursts += 1
+            continue
+        timed.append(edge)
+    return np.array(found), np.array(timed), bursts
+
+
+def switching(waves, frequency, vdd, turn_on, turn_off, turn_off_from="threshold", designed_off=None,
+              settle=50e-6, idle_drop=-0.05):
     """Bursts, delays, vdd charge per burst and the peaks that bound device stress.
 
     A burst begins where the switch's gate falls through half of vdd. The turn-on delay runs
-    from the last rise of vrect - store through turn_on before that edge, the turn-off delay from
-    its last fall through turn_off before the gate rises again. The charge per burst is the vdd
-    charge of the window less the steady draw of each state. The open state's draw is taken while
-    the switch is open, vrect is below storage by more than -idle_drop and no gate edge came in the
-    previous settle seconds, the closed state's while the switch has been closed for settle seconds
-    and stays closed for settle seconds more, so that neither edge's draw counts as steady.
-    Where no closure lasts that long the closed time is charged at the open state's draw, so all
-    of the extra draw counts towards the bursts. The closed state's draw varies with the drop, so
-    with few bursts the figure is only good to about a pC either way.
+    from the last rise of vrect - store through turn_on before that edge. The turn-off delay runs
+    to the gate's rise through half of vdd: with turn_off_from "threshold" from the last fall of
+    vrect - store through turn_off before it (slow mode, whose switch opens while the current
+    still flows), with "zero" from the drop's fall through zero, where the switch current would
+    reverse (fast mode; see zero_delays). A timed delay with no edge to time fails the
+    measurement. The drop at each opening, less the designed turn-off threshold (designed_off,
+    the threshold scaled with absolute temperature), tells how far the comparator's trip sits from
+    the design.
+
+    The charge per burst is the vdd charge of the window less the steady draw of each state. The
+    open state's draw is taken while the switch is open, vrect is below storage by more than
+    -idle_drop and no gate edge came in the previous settle seconds, the closed state's while the
+    switch has been closed for settle seconds and stays closed for settle seconds more, so that
+    neither edge's draw counts as steady. Where no closure lasts that long the closed time is
+    charged at the open state's draw, so all of the extra draw counts towards the bursts. The
+    closed state's draw varies with the drop, so with few bursts the figure is only good to about
+    a pC either way.
     """
+    if turn_off_from not in ("threshold", "zero"):
+        raise MeasureError(f"turn-off timed from {turn_off_from!r}: it is 'threshold' or 'zero'")
+    designed_off = turn_off if designed_off is None else designed_off
     time = waves["time"]
     start, end = window(time, frequency)
     gate = waves["gate"]
@@ -194,10 +235,9 @@ def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=
         "well_above_mv": 1e3 * float(np.max((waves["well"] - higher)[inside])),
         "well_below_mv": 1e3 * float(np.max((higher - waves["well"])[inside])),
     }
-    if not len(closing):
-        print("measure note: the switch never closed in the window, so no delays, charge per burst or closure drop",
-              file=sys.stderr)
-        return figures
+    if not len(closing) or not len(opening):
+        raise MeasureError(f"the switch closed {len(closing)} and opened {len(opening)} times in the window, "
+                           "so the delays and the charge per burst have no edge to time")
 
     all_edges = np.sort(np.concatenate((crossings(time, gate, vdd / 2, 0, end, rising=False),
                                         crossings(time, gate, vdd / 2, 0, end, rising=True))))
@@ -224,22 +264,36 @@ def switching(waves, frequency, vdd, turn_on, turn_off, settle=50e-6, idle_drop=
     gate_falls = crossings(time, gate, vdd / 2, 0, end, rising=False)
     gate_rises = crossings(time, gate, vdd / 2, 0, end, rising=True)
     on_delays, on_missing = delays(closing, gate_rises, rises)
-    off_delays, off_missing = delays(opening, gate_falls, falls)
+    threshold_off, threshold_missing = delays(opening, gate_falls, falls)
 
     figures.update({
         "vdd_charge_per_burst_pc": 1e12 * charge / len(closing),
         "open_vdd_na": 1e9 * open_idle,
         "closure_drop_mv": 1e3 * float(np.max(np.interp(closing, time, drop))),
         "closures_before_turn_on": float(on_missing),
-        "openings_before_turn_off": float(off_missing),
     })
+    if turn_off_from == "zero":
+        zeros = crossings(time, drop, 0.0, 0, end, rising=False)
+        off_delays, timed, bursts = zero_delays(opening, gate_falls, zeros)
+        figures["openings_before_reversal"] = float(bursts)
+        # the delay from the designed threshold, as the benches timed it before, printed beside the new one
+        if len(threshold_off):
+            figures["turn_off_threshold_delay_us"] = 1e6 * float(np.median(threshold_off))
+        figures["openings_before_turn_off"] = float(threshold_missing)
+    else:
+        off_delays, timed = threshold_off, opening
+        figures["openings_before_turn_off"] = float(threshold_missing)
     for name, found in (("turn_on", on_delays), ("turn_off", off_delays)):
-        if len(found):
-            figures[f"{name}_delay_us"] = 1e6 * float(np.median(found))
-            figures[f"{name}_delay_max_us"] = 1e6 * float(np.max(found))
-        else:
-            print(f"measure note: every gate edge came before vrect - store crossed the designed {name.replace('_', '-')} "
-                  "threshold, so that delay is not printed", file=sys.stderr)
+        if not len(found):
+            edge = "vrect - store crossing the designed turn-on threshold" if name == "turn_on" else (
+                "a fall of vrect - store through zero" if turn_off_from == "zero"
+                else "vrect - store crossing the designed turn-off threshold")
+            raise MeasureError(f"no {name.replace('_', '-')} delay: no gate edge in the window follows or precedes {edge}")
+        figures[f"{name}_delay_us"] = 1e6 * float(np.median(found))
+        figures[f"{name}_delay_max_us"] = 1e6 * float(np.max(found))
+    trip = 1e3 * np.interp(timed, time, drop)
+    figures["turn_off_trip_mv"] = float(np.median(trip))
+    figures["turn_off_trip_from_designed_mv"] = float(np.median(trip)) - 1e3 * designed_off
     return figures
 
 
@@ -339,6 +393,9 @@ def main(argv=None):
     parser.add_argument("--capacitance", type=float, default=20e-9, help="C_P of the transducer")
     parser.add_argument("--turn-on-mv", type=float, default=28.0, help="designed turn-on threshold at 27 C")
     parser.add_argument("--turn-off-mv", type=float, default=13.0, help="designed turn-off threshold at 27 C")
+    parser.add_argument("--turn-off-from", choices=["threshold", "zero"], default="threshold",
+                        help="time the turn-off from the designed threshold (slow mode) or from the drop's zero "
+                             "crossing (fast mode)")
     parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")),
                         help="corner temperature in C, from SIGNOFF_TEMP by default")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
@@ -356,7 +413,8 @@ def main(argv=None):
             figures = efficiency(waves, arguments.frequency)
             figures.update(switching(waves, arguments.frequency, vdd,
                                      threshold_at(arguments.turn_on_mv, arguments.temperature),
-                                     threshold_at(arguments.turn_off_mv, arguments.temperature)))
+                                     threshold_at(arguments.turn_off_mv, arguments.temperature),
+                                     turn_off_from=arguments.turn_off_from))
         elif arguments.kind == "bias_start":
             names = ["i_reference", "i_fast", "i_slow", "ready_reference", "ready_fast", "ready_slow"]
             figures = bias_start(read_waves(arguments.file, names), float(os.environ.get("SIGNOFF_VDD", "nan")))

@@ -276,6 +276,7 @@ class Rectifier:
         self.charge_in = 0.0
         self.charge_back = 0.0
         self.closed_time = 0.0
+        self.switch_charge = 0.0
         self.draw = 1e-9 * parameters.i_vout_na
 
     def current_threshold(self, drop):
@@ -443,6 +444,7 @@ class Rectifier:
         s, vs, r = self.polarity, self.storage, self.resistance
         self.input_energy += (voltage.square_integral(start, stop) - s * vs * voltage.integral(start, stop)) / r
         self.closed_time += stop - start
+        self.switch_charge += (s * voltage.integral(start, stop) - vs * (stop - start)) / r
         # i = i_vout draw where s v = V_S + R i_vout
         edges = [start] + sign_changes(voltage, s * (vs + r * self.draw), start, stop, self.step) + [stop]
         for left, right in zip(edges[:-1], edges[1:]):
@@ -453,6 +455,7 @@ class Rectifier:
         """|v| = V_S, so the bridge takes V_S i."""
         self.input_energy += self.storage * current.integral(start, stop)
         self.closed_time += stop - start
+        self.switch_charge += current.integral(start, stop)
         edges = [start] + sign_changes(current, self.draw, start, stop, self.step) + [stop]
         for left, right in zip(edges[:-1], edges[1:]):
             self.tally(current.integral(left, right) - self.draw * (right - left))
@@ -470,6 +473,8 @@ def efficiency(parameters, frequency, v_p, v_store, c_p=20e-9, r_p=10e6, seed=1)
     P_in  = mean(v i), i the current into the rectifier's terminals
     P_out = V_S (mean(i_vout) - mean(i_vdd))
     i_vout = i_switch - i_vout_na, i_vdd = i_vdd_open_na or i_vdd_closed_na + q_burst_pc per closure
+
+    closed_current_ua is the mean of i_switch over the time the switch is closed.
     """
     conditions = {"frequency": frequency, "v_p": v_p, "v_store": v_store, "c_p": c_p}
     bad = [f"{name} ({value})" for name, value in conditions.items() if not (math.isfinite(value) and value > 0)]
@@ -501,6 +506,8 @@ def efficiency(parameters, frequency, v_p, v_store, c_p=20e-9, r_p=10e6, seed=1)
         "bursts_per_s": model.closures / span,
         "input_uw": 1e6 * power_in,
         "output_uw": 1e6 * power_out,
+        # the switch's mean current while closed, which sets the drop the comparator sees in conduction
+        "closed_current_ua": 1e6 * model.switch_charge / model.closed_time if model.closed_time > 0 else 0.0,
     }
 
 

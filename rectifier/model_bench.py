@@ -25,6 +25,7 @@ vvout vout 0 {vdd}
 vvdd vdd 0 {vdd}
 vcmp cmp 0 {vdd}
 iload 0 vrect 0
+.save v(vrect) v(vout) i(vvout)
 .control
 dc iload 0.1m 1.5m 0.1m
 let ron = (v(vrect) - v(vout))/i(vvout)
@@ -38,6 +39,7 @@ BRIDGE = """bridge drops against current, vrect held at storage
 xbridge {pins} vrect 0 bridge
 vrect vrect 0 {vdd}
 vdiff inp inn pwl(0 0 400u {vdd+1})
+.save v(inp) v(inn) v(vrect) i(vrect)
 .control
 tran 1u 400u 0 1u
 let upper = v(inp) - v(vrect)
@@ -58,6 +60,8 @@ vvdd store vdd 0
 vstore store 0 {vdd}
 vsense vrect store dc 40m ac 1
 .control
+* a .save line would leave the noise analysis nothing to write, so each analysis names its own vectors
+save v(xcomp.sense) v(cmp)
 dc vsense 40m -5m -0.05m
 let gain = abs(deriv(v(xcomp.sense)))
 meas dc peak max gain
@@ -68,10 +72,39 @@ print trip_mv
 alter vsense dc = $&trip
 op
 let cmp_v = v(cmp)
+save onoise_spectrum inoise_spectrum onoise_total inoise_total
 noise v(xcomp.sense) vsense dec 20 10 1meg
 setplot noise2
 let noise_uv = 1e6*inoise_total
 print noise_uv
+.endc
+"""
+
+
+# fast mode's closed state as conduction holds it: vrect comes down from above the turn-on
+# threshold, which closes the switch, to the switch's drop at the mode's mean current, inside the
+# hysteresis band, and the vdd draw is read once the comparator has settled there
+CLOSED = """fast-mode closed-state vdd draw at the conduction drop
+xbias ibias ready vdd 0 bias
+xcomp vrect store cmp mode ibias ready vdd 0 comparator
+xswitch store store cmp vdd 0 series_switch
+vvdd store vdd 0
+cstore store 0 1u
+rstore store supply 10
+vsupply supply 0 {vdd}
+vramp ramp store pwl(0 -20m 1m -20m 1.0085m 150m 1.1m 150m 1.11m {drop}m 1.6m {drop}m)
+rramp ramp vrect 1k
+vmode mode 0 {vdd}
+.save v(xswitch.gate) i(vvdd)
+.control
+tran 0.1u 1.6m 0 0.5u
+meas tran closed_vdd avg i(vvdd) from=1.4m to=1.6m
+meas tran overdriven_vdd avg i(vvdd) from=1.05m to=1.1m
+meas tran gate_highest max v(xswitch.gate) from=1.11m to=1.6m
+let closed_vdd_na = 1e9*closed_vdd
+let overdriven_vdd_na = 1e9*overdriven_vdd
+let gate_highest_v = gate_highest
+print closed_vdd_na overdriven_vdd_na gate_highest_v
 .endc
 """
 
@@ -113,9 +146,9 @@ def need(figures, *names):
     return [figures[name] for name in names]
 
 
-def block_figures(folder):
+def block_figures(folder, vdd):
     """Every block deck's figures, run once for both modes."""
-    return {
+    blocks = {
         "switch": simulate("switch", SWITCH, folder),
         "legs": [simulate(f"bridge_{name}", BRIDGE.replace("{pins}", pins), folder)
                  for name, pins in (("inp_high", "inp inn"), ("inn_high", "inn inp"))],
@@ -124,17 +157,44 @@ def block_figures(folder):
         "quiet": simulate("quiescent", "quiescent\n" + deck_body("benches/quiescent.sp"), folder),
         "noise": simulate("noise", NOISE, folder),
     }
+    blocks["closed"] = closed_state(blocks, folder, vdd)
+    return blocks
 
 
-def parameters(blocks, mode):
+def closed_state(blocks, folder, vdd):
+    """The fast-mode closed-state vdd draw with vrect held at the switch's drop at the mean current
+    that the model gives the switch while it is closed (1 kHz, V_P 1.5 times storage).
+
+    The mean current comes from the model with the closed draw taken fully overdriven, which
+    moves the current by far less than the draw's own change.
+    """
+    _, first = model.worst(parameters(blocks, "fast", overdriven=True), MODES["fast"], 1.5 * vdd, vdd)
+    drop_mv = 1e-3 * first["closed_current_ua"] * need(blocks["switch"], "r_switch_ohm")[0]
+    if not drop_mv > 0:
+        raise BenchError(f"the model's switch carries {first['closed_current_ua']:.4g} uA while closed")
+    figures = simulate("closed_state", CLOSED.replace("{drop}", f"{drop_mv:.6g}"), folder)
+    closed_na, overdriven_na, gate_v = need(figures, "closed_vdd_na", "overdriven_vdd_na", "gate_highest_v")
+    if not gate_v < vdd / 2:
+        raise BenchError(f"the switch opened with vrect held {drop_mv:.3g} mV above storage (gate {gate_v:.3g} V), "
+                         "so there is no closed state at the conduction drop")
+    return {"drop_mv": drop_mv, "current_ua": first["closed_current_ua"], "closed_vdd_na": closed_na,
+            "overdriven_vdd_na": overdriven_na}
+
+
+def parameters(blocks, mode, overdriven=False):
     """The model's parameter sets in one mode ("slow" or "fast"), one for each leg of the bridge.
 
     The noise comes from the slow-mode trip and stands for both modes: the fast mode's larger
-    bias current only lowers it.
+    bias current only lowers it. The closed-state draw is the comparator-timing deck's, 150 mV
+    (fast) or 300 mV (slow) above storage, except in fast mode once the closed-state deck has run
+    (overdriven False): fast mode stays closed through the conduction, inside the hysteresis band.
+    Slow mode is closed only within its bursts, whose charge counts the rest.
     """
     on_mv, off_mv, on_us, off_us, burst_pc, closed = need(
         blocks["timing"], f"{mode}_on_mv", f"{mode}_off_mv", f"{mode}_on_delay_us", f"{mode}_off_delay_us",
         f"{mode}_burst_pc", f"{mode}_idle_closed")
+    if mode == "fast" and not overdriven:
+        closed = 1e-9 * blocks["closed"]["closed_vdd_na"]
     vdd_na, vout_na = need(blocks["quiet"], f"vdd_pin_{mode}_na", f"vout_pin_{mode}_na")
     common = {
         "r_switch_ohm": need(blocks["switch"], "r_switch_ohm")[0],
@@ -160,7 +220,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     try:
-        blocks = block_figures(folder)
+        blocks = block_figures(folder, vdd)
+        closed = blocks["closed"]
+        print(f"fast_closed_drop_mv = {closed['drop_mv']:.6g}")
+        print(f"fast_closed_current_ua = {closed['current_ua']:.6g}")
+        print(f"fast_closed_overdriven_vdd_na = {closed['overdriven_vdd_na']:.6g}")
         results = {}
         for mode, frequency in MODES.items():
             candidates = parameters(blocks, mode)

@@ -21,9 +21,6 @@ POINTS = [
 ]
 CYCLES = 15
 WAVES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn"]
-# only what the deck's own control block reads, so that a long run keeps a few vectors a time point
-SAVES = ".save v(store) v(inp) v(inn) v(xdut.vrect) v(xdut.xswitch.gate) v(xdut.xswitch.vwell) " \
-        "i(vinp) i(vinn) i(vvout) i(vvdd)\n"
 
 PARAM_LINE = re.compile(r"^\.param freq=\S+ (cp=\S+) vp=\{[0-9.]+\*vdd\} (ip=.*)$", re.M)
 TRAN_LINE = re.compile(r"^tran 1u \S+ 0 1u$", re.M)
@@ -44,12 +41,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     try:
-        blocks = block_figures(folder)
+        blocks = block_figures(folder, vdd)
         for name, mode, frequency, ratio, corners in POINTS:
             if corners is not None and corner not in corners:
                 continue
             _, figures = model.worst(parameters(blocks, mode), frequency, ratio * vdd, vdd)
-            simulate(name, point_deck(mode, frequency, ratio), folder, extra=SAVES)
+            simulate(name, point_deck(mode, frequency, ratio), folder)
             waves = measure.read_waves(folder / "waves.txt", WAVES)
             transistors = measure.efficiency(waves, frequency)
             (folder / "waves.txt").rename(folder / f"{name}_waves.txt")

@@ -180,11 +180,60 @@ def test_closure_before_the_threshold_is_counted():
     assert figures["turn_on_delay_max_us"] == pytest.approx(10, abs=1)
 
 
-def test_openings_before_the_threshold_leave_out_the_turn_off_delay():
-    figures = measure.switching(bursts([10e-6], [-30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+def test_openings_before_the_threshold_fail_the_turn_off_delay():
+    with pytest.raises(MeasureError, match="no turn-off delay"):
+        measure.switching(bursts([10e-6], [-30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
+
+
+# the triangle falls 0.6 mV/us, so it passes through zero 21.7 us before it passes through 13 mV
+SLOPE = 2 * 0.3 / 1e-3
+
+
+def test_turn_off_from_the_zero_crossing_when_late():
+    figures = measure.switching(bursts([10e-6], [30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF, turn_off_from="zero")
+    assert figures["turn_off_delay_us"] == pytest.approx(30 - 1e6 * TURN_OFF / SLOPE, abs=1)
+    assert figures["turn_off_threshold_delay_us"] == pytest.approx(30, abs=1)
+    assert figures["turn_off_trip_mv"] == pytest.approx(1e3 * (TURN_OFF - SLOPE * 30e-6), abs=0.5)
+    assert figures["turn_off_trip_from_designed_mv"] == pytest.approx(-1e3 * SLOPE * 30e-6, abs=0.5)
+    assert figures["openings_before_reversal"] == 0
+
+
+def test_turn_off_from_the_zero_crossing_when_early_is_negative():
+    figures = measure.switching(bursts([10e-6], [-30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF, turn_off_from="zero")
+    assert figures["turn_off_delay_us"] == pytest.approx(-30 - 1e6 * TURN_OFF / SLOPE, abs=1)
+    assert figures["turn_off_trip_from_designed_mv"] == pytest.approx(1e3 * SLOPE * 30e-6, abs=0.5)
     assert figures["openings_before_turn_off"] == 100
-    assert "turn_off_delay_us" not in figures
-    assert figures["turn_on_delay_us"] == pytest.approx(10, abs=1)
+    assert "turn_off_threshold_delay_us" not in figures
+
+
+def test_turn_off_from_the_zero_crossing_takes_the_worst_in_both_orders():
+    for order in ((10e-6, 20e-6), (20e-6, 10e-6)):
+        figures = measure.switching(bursts([10e-6], order), FREQUENCY, 2.0, TURN_ON, TURN_OFF, turn_off_from="zero")
+        assert figures["turn_off_delay_max_us"] == pytest.approx(20 - 1e6 * TURN_OFF / SLOPE, abs=1)
+
+
+def test_burst_openings_are_not_turn_offs():
+    waves = bursts([10e-6], [30e-6])
+    time = waves["time"]
+    phase = time / 1e-3 - np.floor(time / 1e-3 + 1e-9)
+    # a 10 us opening in the middle of each conduction, while the drop is near its top
+    waves["gate"] = np.where((phase >= 0.45) & (phase < 0.46), 2.0, waves["gate"])
+    figures = measure.switching(waves, FREQUENCY, 2.0, TURN_ON, TURN_OFF, turn_off_from="zero")
+    assert figures["openings_before_reversal"] == 100
+    assert figures["turn_off_delay_us"] == pytest.approx(30 - 1e6 * TURN_OFF / SLOPE, abs=1)
+    assert figures["bursts_per_s"] == pytest.approx(2000)
+
+
+def test_turn_off_with_no_zero_crossing_fails():
+    waves = bursts([10e-6], [30e-6])
+    waves["vrect"] = waves["store"] + np.abs(waves["vrect"] - waves["store"]) + 0.001
+    with pytest.raises(MeasureError):
+        measure.switching(waves, FREQUENCY, 2.0, 0.15, 0.05, turn_off_from="zero")
+
+
+def test_unknown_turn_off_reference_fails():
+    with pytest.raises(MeasureError, match="turn-off timed from"):
+        measure.switching(bursts([10e-6], [30e-6]), FREQUENCY, 2.0, TURN_ON, TURN_OFF, turn_off_from="gate")
 
 
 def test_well_and_peaks_take_the_worst_in_both_orders():
@@ -199,10 +248,9 @@ def test_well_and_peaks_take_the_worst_in_both_orders():
         assert figures["peak_vrect_v"] == pytest.approx(2.1, abs=1e-3)
 
 
-def test_switch_that_never_closes_gives_no_delays():
-    figures = measure.switching(sine_into_resistor(), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
-    assert figures["bursts_per_s"] == 0
-    assert "turn_on_delay_us" not in figures
+def test_switch_that_never_closes_fails_its_delays():
+    with pytest.raises(MeasureError, match="no edge to time"):
+        measure.switching(sine_into_resistor(), FREQUENCY, 2.0, TURN_ON, TURN_OFF)
 
 
 def test_threshold_scales_with_absolute_temperature():
@@ -272,10 +320,24 @@ def test_command_prints_nothing_on_bad_file(capsys):
 
 def test_command_prints_figures(tmp_path, capsys):
     path = tmp_path / "waves.txt"
-    write(path, sine_into_resistor())
-    assert measure.main(["efficiency", "--frequency", "100", "--temperature", "27", "--file", str(path)]) == 0
+    waves = bursts([10e-6], [30e-6])
+    write(path, waves)
+    assert measure.main(["efficiency", "--frequency", "100", "--temperature", "27", "--turn-off-from", "zero",
+                         "--file", str(path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["efficiency_pct"]) == pytest.approx(79.92, abs=0.05)
+    expected = measure.efficiency(waves, FREQUENCY)["efficiency_pct"]
+    assert float(lines["efficiency_pct"]) == pytest.approx(expected, rel=1e-5)
+    assert float(lines["turn_off_delay_us"]) == pytest.approx(30 - 1e6 * TURN_OFF / SLOPE, abs=1)
+    assert float(lines["turn_off_threshold_delay_us"]) == pytest.approx(30, abs=1)
+
+
+def test_command_fails_where_the_switch_never_closes(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    write(path, sine_into_resistor())
+    assert measure.main(["efficiency", "--frequency", "100", "--temperature", "27", "--file", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no edge to time" in captured.err
 
 
 def test_command_without_temperature_fails(tmp_path, capsys, monkeypatch):
