@@ -119,8 +119,11 @@ def deck_body(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include") and line.strip() != ".end")
 
 
-def simulate(name, title_and_body, folder, extra=""):
-    """Run one deck through the corner's header and netlist and return every figure it printed."""
+def simulate(name, title_and_body, folder, extra="", usage=None):
+    """Run one deck through the corner's header and netlist and return every figure it printed.
+
+    With a dict as usage, it receives the run's CPU seconds and peak resident memory in MB.
+    """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     title, _, body = title_and_body.partition("\n")
     deck = folder / f"{name}.sp"
@@ -128,14 +131,20 @@ def simulate(name, title_and_body, folder, extra=""):
                     f"{extra}{body}\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own resources, where getrusage would give the most of every child so far
+        _, status, resources = os.wait4(process.pid, 0)
+        returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+        usage["peak_mb"] = resources.ru_maxrss / 1024
     text = log.read_text(errors="replace")
     # ngspice's errors start their line; its warnings (a failed gmin step before the transient's own
     # start, say) do not void a run, and a measurement that failed leaves its figure missing for need()
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)
               or re.search(r"timestep too small", line, re.I)]
-    if done.returncode or errors:
-        raise BenchError(f"{deck}: ngspice {'; '.join(errors[:3]) or f'exit {done.returncode}'}")
+    if returncode or errors:
+        raise BenchError(f"{deck}: ngspice {'; '.join(errors[:3]) or f'exit {returncode}'}")
     return model.read_figures(log)
 
 
