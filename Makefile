@@ -1,7 +1,7 @@
 DRAWN := bridge series_switch comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check datasheet-plots record record-offset record-sweep-check
+.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -48,6 +48,26 @@ sweep:
 # a few sweep points against transistor decks at each corner
 sweep-check:
 	signoff sim characterisation/sweep_check.toml sweep_check --corner tt,ss_cold,ff_hot -j 3 --out build/characterisation/sweep_check
+
+# each mode at the edges of its band at each corner, transistors beside the model, with each run's CPU time and memory
+band-edges:
+	signoff sim characterisation/band_edges.toml slow_20hz slow_200hz fast_200hz fast_2khz --corner tt,ss_cold,ff_hot -j 6 --out build/characterisation/band_edges
+	python3 -m rectifier.band_edges --report build/characterisation/band_edges
+
+# fast mode on 30 mismatch seeds at ss_cold at 1 and 2 kHz, each with the threshold of its own comparator
+reverse-mismatch:
+	signoff sim characterisation/reverse_mismatch.toml reverse_mismatch --corner ss_cold --samples 30 -j 6 --out build/characterisation/reverse_mismatch
+	python3 -m rectifier.reverse_mismatch --report build/characterisation/reverse_mismatch
+
+# the fast-mode threshold with one of temperature, process and supply moved from tt at a time, and with the reference forced
+THRESHOLD_CAUSES := signoff sim characterisation/threshold_causes.toml threshold_causes
+threshold-causes:
+	$(THRESHOLD_CAUSES) --corner tt,ss_cold,ff_hot -j 3 --out build/characterisation/threshold_causes/corners
+	$(THRESHOLD_CAUSES) --corner tt --at temp=-40,85 -j 2 --out build/characterisation/threshold_causes/tt_temperature
+	$(THRESHOLD_CAUSES) --corner tt --at vdd=1.2,3.3 -j 2 --out build/characterisation/threshold_causes/tt_supply
+	$(THRESHOLD_CAUSES) --corner ss_cold,ff_hot --at temp=27 --at vdd=2.0 -j 2 --out build/characterisation/threshold_causes/process
+	$(THRESHOLD_CAUSES) --corner ss_cold --at temp=27 -j 1 --out build/characterisation/threshold_causes/ss_cold_warm
+	$(THRESHOLD_CAUSES) --corner ss_cold --at vdd=2.0 -j 1 --out build/characterisation/threshold_causes/ss_cold_supply
 
 # the datasheet's other plots from the recorded data
 datasheet-plots:

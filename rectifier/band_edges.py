@@ -26,12 +26,51 @@ RATIO = 1.5
 # the designed thresholds at 27 C and the turn-off's reference, as the efficiency benches' post lines give them
 TIMING = {"slow": (28.0, 13.0, "threshold"), "fast": (20.0, 2.5, "zero")}
 WAVES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "well"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLUMNS = ["model_efficiency_pct", "transistor_efficiency_pct", "difference_pp", "model_reverse_charge_pct",
+           "transistor_reverse_charge_pct", "model_bursts_per_s", "transistor_bursts_per_s",
+           "transistor_turn_off_delay_us", "transistor_cpu_min", "transistor_peak_mb"]
+
+
+def points(folder):
+    """Each point's figures by corner, from a `make band-edges` folder; a point not run is left out."""
+    found = {}
+    for corner in CORNERS:
+        for point in POINTS:
+            log = Path(folder) / "spec" / point / corner / "command.log"
+            if log.is_file():
+                found[corner, point] = model.read_figures(log)
+    if not found:
+        raise BenchError(f"{folder}: no band-edge point")
+    return found
+
+
+def report(folder, out=sys.stdout):
+    """One line a corner and point, missing figures as 'none'; returns the number of incomplete points."""
+    found = points(folder)
+    incomplete = 0
+    out.write("corner point " + " ".join(COLUMNS) + "\n")
+    for corner in CORNERS:
+        for point in POINTS:
+            figures = found.get((corner, point), {})
+            incomplete += any(name not in figures for name in COLUMNS)
+            out.write(f"{corner} {point} " + " ".join(f"{figures[name]:.5g}" if name in figures else "none"
+                                                     for name in COLUMNS) + "\n")
+    if incomplete:
+        out.write(f"{incomplete} of {len(CORNERS) * len(POINTS)} points are incomplete\n")
+    return incomplete
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[0] == "--report":
+        try:
+            return 1 if report(argv[1]) else 0
+        except BenchError as error:
+            print(f"band edges: {error}", file=sys.stderr)
+            return 1
     if len(argv) != 1 or argv[0] not in POINTS:
-        print(f"band edges: give one point of {', '.join(POINTS)}", file=sys.stderr)
+        print(f"band edges: give one point of {', '.join(POINTS)}, or --report FOLDER", file=sys.stderr)
         return 2
     point = argv[0]
     mode, frequency = POINTS[point]
