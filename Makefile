@@ -1,7 +1,7 @@
 DRAWN := bridge series_switch comparator bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check
+.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -82,3 +82,12 @@ record-offset:
 
 record-sweep-check:
 	python3 -m rectifier.record --sweep-check build/characterisation/sweep_check --sweep-check-name "$(RUN_NAME)" --out doc/data
+
+record-band-edges:
+	python3 -m rectifier.record --band-edges build/characterisation/band_edges --band-edges-name "$(RUN_NAME)" --out doc/data
+
+record-reverse-mismatch:
+	python3 -m rectifier.record --reverse-mismatch build/characterisation/reverse_mismatch --reverse-mismatch-name "$(RUN_NAME)" --out doc/data
+
+record-threshold-causes:
+	python3 -m rectifier.record --threshold-causes build/characterisation/threshold_causes --threshold-causes-name "$(RUN_NAME)" --out doc/data

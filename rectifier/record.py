@@ -2,7 +2,10 @@
 
     python3 -m rectifier.record [--run build/signoff/rectifier --name "RUN"]
         [--offset build/characterisation/offset_mismatch --offset-name "RUN"]
-        [--sweep-check build/characterisation/sweep_check --sweep-check-name "RUN"] [--out doc/data]
+        [--sweep-check build/characterisation/sweep_check --sweep-check-name "RUN"]
+        [--band-edges build/characterisation/band_edges --band-edges-name "RUN"]
+        [--reverse-mismatch build/characterisation/reverse_mismatch --reverse-mismatch-name "RUN"]
+        [--threshold-causes build/characterisation/threshold_causes --threshold-causes-name "RUN"] [--out doc/data]
 
 --run is a `signoff run signoff/rectifier.toml` folder; --name says which run it was, and every
 file written names its run on its first lines. From it come spec/values.csv, the `model` bench's
@@ -10,16 +13,20 @@ parameters at each corner and the cold-start curves at each corner (thinned to 4
 --offset is a `make offset-mismatch` folder, from which each sample's threshold comes.
 --sweep-check is a `make sweep-check` folder, from which the model and transistor figures of each
 checked sweep point come.
+--band-edges, --reverse-mismatch and --threshold-causes are the folders of the make targets of the
+same names: each band-edge point at each corner, each mismatch seed, and each condition of the
+threshold-cause runs (read from the header that its run was given).
 A missing file or figure stops the copy with its name.
 """
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
-from rectifier import model
+from rectifier import band_edges, model, reverse_mismatch
 from rectifier.sweep import MODES, NAMES
 from rectifier.sweep_check import POINTS
 
@@ -119,6 +126,66 @@ def sweep_checks(folder, out, name):
             handle.write(",".join(row) + "\n")
 
 
+def write_table(path, name, source, columns, rows):
+    with open(path, "w") as handle:
+        header(handle, name, source)
+        handle.write(",".join(columns) + "\n")
+        for row in rows:
+            handle.write(",".join(row) + "\n")
+
+
+def need_figures(log, figures, names):
+    missing = [key for key in names if key not in figures]
+    if missing:
+        raise RecordError(f"{log}: no {', '.join(missing)}")
+    return [f"{figures[key]:.5g}" for key in names]
+
+
+def band_edge_points(folder, out, name):
+    rows = []
+    for corner in CORNERS:
+        for point, (mode, frequency) in band_edges.POINTS.items():
+            log = folder / "spec" / point / corner / "command.log"
+            figures = model.read_figures(log)
+            rows.append([corner, point, mode, f"{frequency:g}", *need_figures(log, figures, band_edges.COLUMNS)])
+    write_table(out / "band_edges.csv", name, folder, ["corner", "point", "mode", "frequency_hz", *band_edges.COLUMNS],
+                rows)
+
+
+def mismatch_seeds(folder, out, name):
+    rows = []
+    for seed, figures in reverse_mismatch.samples(folder).items():
+        rows.append([str(seed), *need_figures(f"{folder} sample {seed}", figures, reverse_mismatch.COLUMNS)])
+    write_table(out / "reverse_mismatch.csv", name, folder, ["seed", *reverse_mismatch.COLUMNS], rows)
+
+
+CAUSE_FIGURES = ["reference_na", "threshold_mv", "hysteresis_mv", "threshold_10na_mv", "threshold_37na_mv"]
+
+
+def condition(header_file):
+    """Process, temperature and storage of a run, from the header that signoff gave it."""
+    text = Path(header_file).read_text()
+    process = re.search(r"cornerMOShv\.lib mos_(\w+?)(_mismatch)?$", text, re.M)
+    temperature = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    storage = re.search(r"^\.param vdd=(\S+)", text, re.M)
+    if not (process and temperature and storage):
+        raise RecordError(f"{header_file}: no process, .temp or vdd")
+    return process.group(1), float(temperature.group(1)), float(storage.group(1))
+
+
+def threshold_conditions(folder, out, name):
+    found = {}
+    for log in sorted(folder.glob("*/spec/threshold_causes/*/command.log")):
+        process, temperature, storage = condition(log.parent / "header.spice")
+        found[process, temperature, storage] = need_figures(log, model.read_figures(log), CAUSE_FIGURES)
+    if not found:
+        raise RecordError(f"{folder}: no threshold_causes run")
+    rows = [[process, f"{temperature:g}", f"{storage:g}", *figures]
+            for (process, temperature, storage), figures in sorted(found.items())]
+    write_table(out / "threshold_causes.csv", name, folder, ["process", "temperature_c", "storage_v", *CAUSE_FIGURES],
+                rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rectifier.record", description=__doc__.splitlines()[0])
     parser.add_argument("--run", type=Path)
@@ -127,16 +194,28 @@ def main(argv=None):
     parser.add_argument("--offset-name")
     parser.add_argument("--sweep-check", type=Path)
     parser.add_argument("--sweep-check-name")
+    parser.add_argument("--band-edges", type=Path)
+    parser.add_argument("--band-edges-name")
+    parser.add_argument("--reverse-mismatch", type=Path)
+    parser.add_argument("--reverse-mismatch-name")
+    parser.add_argument("--threshold-causes", type=Path)
+    parser.add_argument("--threshold-causes-name")
     parser.add_argument("--out", type=Path, default=Path("doc/data"))
     arguments = parser.parse_args(argv)
     sources = [(arguments.run, arguments.name, "--run", "--name"),
                (arguments.offset, arguments.offset_name, "--offset", "--offset-name"),
-               (arguments.sweep_check, arguments.sweep_check_name, "--sweep-check", "--sweep-check-name")]
+               (arguments.sweep_check, arguments.sweep_check_name, "--sweep-check", "--sweep-check-name"),
+               (arguments.band_edges, arguments.band_edges_name, "--band-edges", "--band-edges-name"),
+               (arguments.reverse_mismatch, arguments.reverse_mismatch_name, "--reverse-mismatch",
+                "--reverse-mismatch-name"),
+               (arguments.threshold_causes, arguments.threshold_causes_name, "--threshold-causes",
+                "--threshold-causes-name")]
     for folder, name, folder_flag, name_flag in sources:
         if (folder is None) != (name is None):
             parser.error(f"{folder_flag} and {name_flag} go together")
     if all(folder is None for folder, *_ in sources):
-        parser.error("nothing to record: give --run, --offset or --sweep-check")
+        parser.error("nothing to record: give --run, --offset, --sweep-check, --band-edges, --reverse-mismatch "
+                     "or --threshold-causes")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
@@ -148,7 +227,13 @@ def main(argv=None):
             offsets(arguments.offset, arguments.out, arguments.offset_name)
         if arguments.sweep_check:
             sweep_checks(arguments.sweep_check, arguments.out, arguments.sweep_check_name)
-    except (RecordError, model.ModelError) as error:
+        if arguments.band_edges:
+            band_edge_points(arguments.band_edges, arguments.out, arguments.band_edges_name)
+        if arguments.reverse_mismatch:
+            mismatch_seeds(arguments.reverse_mismatch, arguments.out, arguments.reverse_mismatch_name)
+        if arguments.threshold_causes:
+            threshold_conditions(arguments.threshold_causes, arguments.out, arguments.threshold_causes_name)
+    except (RecordError, model.ModelError, band_edges.BenchError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
     return 0
