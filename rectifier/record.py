@@ -188,28 +188,17 @@ def threshold_conditions(folder, out, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rectifier.record", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", type=Path)
-    parser.add_argument("--name")
-    parser.add_argument("--offset", type=Path)
-    parser.add_argument("--offset-name")
-    parser.add_argument("--sweep-check", type=Path)
-    parser.add_argument("--sweep-check-name")
-    parser.add_argument("--band-edges", type=Path)
-    parser.add_argument("--band-edges-name")
-    parser.add_argument("--reverse-mismatch", type=Path)
-    parser.add_argument("--reverse-mismatch-name")
-    parser.add_argument("--threshold-causes", type=Path)
-    parser.add_argument("--threshold-causes-name")
+    # each source folder and the name of the run that made it
+    flags = [("--run", "--name"), ("--offset", "--offset-name"), ("--sweep-check", "--sweep-check-name"),
+             ("--band-edges", "--band-edges-name"), ("--reverse-mismatch", "--reverse-mismatch-name"),
+             ("--threshold-causes", "--threshold-causes-name")]
+    for folder_flag, name_flag in flags:
+        parser.add_argument(folder_flag, type=Path)
+        parser.add_argument(name_flag)
     parser.add_argument("--out", type=Path, default=Path("doc/data"))
     arguments = parser.parse_args(argv)
-    sources = [(arguments.run, arguments.name, "--run", "--name"),
-               (arguments.offset, arguments.offset_name, "--offset", "--offset-name"),
-               (arguments.sweep_check, arguments.sweep_check_name, "--sweep-check", "--sweep-check-name"),
-               (arguments.band_edges, arguments.band_edges_name, "--band-edges", "--band-edges-name"),
-               (arguments.reverse_mismatch, arguments.reverse_mismatch_name, "--reverse-mismatch",
-                "--reverse-mismatch-name"),
-               (arguments.threshold_causes, arguments.threshold_causes_name, "--threshold-causes",
-                "--threshold-causes-name")]
+    sources = [(getattr(arguments, folder_flag[2:].replace("-", "_")), getattr(arguments, name_flag[2:].replace("-", "_")),
+                folder_flag, name_flag) for folder_flag, name_flag in flags]
     for folder, name, folder_flag, name_flag in sources:
         if (folder is None) != (name is None):
             parser.error(f"{folder_flag} and {name_flag} go together")
