@@ -143,6 +143,42 @@ One efficiency point of the model took 1.23 s of CPU in slow mode and 0.15 s in 
 against 1,835 s for the slow-mode transistor deck on one thread, both in the sign-off run of
 763ced1.
 
+Band edges
+==========
+
+Each mode at the edges of its band, 20 and 200 Hz in slow mode and 200 Hz and 2 kHz in fast mode,
+V_P 1.5 times the corner's storage, at every corner on the extracted netlists (``make band-edges``).
+Each transistor run is the committed efficiency deck of its mode with the transducer moved, measured
+as the efficiency benches measure it, and the model runs beside it on parameters from the same
+block decks as the ``model`` bench. CPU time and peak memory are those of the one ngspice run.
+
+.. include:: data/band_edges.rst
+
+BE_DATASHEET
+
+Fast mode under mismatch at ss_cold
+===================================
+
+``efficiency_fast`` at 1 and 2 kHz on 30 mismatch seeds at ss_cold, each with the turn-off
+threshold of its own comparator, read from the offset deck with its cells in the rectifier's order
+(the kit draws mismatch in netlist order). The turn-off is timed from the drop's zero crossing,
+negative where the switch opens before the current reverses (``make reverse-mismatch``), in order of
+threshold.
+
+.. include:: data/reverse_mismatch.rst
+
+RM_DATASHEET
+
+Fast-mode threshold by condition
+================================
+
+The fast-mode turn-off threshold from the offset deck with no mismatch, at each corner and with one
+of temperature, process and supply moved at a time, with the reference block as drawn and replaced
+by an ideal 10 nA or 37 nA (``make threshold-causes``). The design notes split the fall at ss_cold
+into its causes.
+
+.. include:: data/threshold_causes.rst
+
 Curves
 ======
 
@@ -207,7 +243,13 @@ Reproduction
      - ``doc/data/sweep_check.csv`` from ``make sweep-check``
    * - ``make sweep``
      - ``doc/data/sweep.csv`` and the three efficiency plots, from ``doc/data/model_parameters.csv``
+   * - ``make record-band-edges RUN_NAME="..."``
+     - ``doc/data/band_edges.csv`` from ``make band-edges``
+   * - ``make record-reverse-mismatch RUN_NAME="..."``
+     - ``doc/data/reverse_mismatch.csv`` from ``make reverse-mismatch``
+   * - ``make record-threshold-causes RUN_NAME="..."``
+     - ``doc/data/threshold_causes.csv`` from ``make threshold-causes``
    * - ``make datasheet-plots``
-     - the cold-start and offset plots, ``doc/data/characteristics.rst`` and ``doc/data/model_checks.rst``
+     - the cold-start and offset plots and the generated tables ``characteristics.rst``, ``model_checks.rst``, ``band_edges.rst``, ``reverse_mismatch.rst`` and ``threshold_causes.rst`` in ``doc/data``
 
 Every file in ``doc/data`` names its generator and its run on its first lines.

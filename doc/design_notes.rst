@@ -97,6 +97,53 @@ Fast mode burst through the whole conduction
 Slow-mode burst rate against run time
    In slow mode the switch drop is about 1 mV, so every conduction is a train of bursts, each delivering C_P times the hysteresis and the overshoot at closure. The old comparator's 155 us turn-off held the switch closed long after the trip, which gave few bursts (1,800 a second at tt) at the cost of reverse charge at ss_cold. With the faster comparator slow mode bursts 6,400 times a second at tt and 10,200 at ff_hot (30 ms runs), within the 20,000 budget, but at about 400 time points a burst the 150 ms bench then takes several times longer. Two ways to fewer bursts were tried on the block testbench and in 30 ms runs. A weaker first-stage pull-up in slow mode (a quarter and an eighth of the reference current) lengthened the turn-off to 67 to 98 us at tt and 176 to 253 us at ss_cold, and the slow rise of ``decb`` let the second stage draw 43 to 58 pC a burst at ff_hot. Twenty-two more hysteresis fingers in slow mode cut the bursts by 30 % (4,800 and 7,200 a second) and the run time by 13 %, and raised the turn-on threshold above 50 mV, which adds dump loss in every burst. Neither was kept. The merge of the sink units into multi-finger devices (above) cut the time of each point instead: the 150 ms bench at tt took 32.6 minutes at 7,600 bursts a second before the merge and 21.2 minutes at 6,000 after it (``signoff sim`` and the signoff run, both with other jobs on the machine). The cost of the faster comparator in slow mode is efficiency at tt and ss_cold, 97.39 % and 97.55 % against 98.31 % and 98.38 % before, because each burst now dumps C_P over the hysteresis instead of conducting the transducer current at a millivolt for the old 155 us. At ff_hot the smaller charge a burst wins, 96.52 % against 95.64 % (signoff runs).
 
+Fast-mode threshold in the cold
+   The fast-mode turn-off threshold is 2.45 mV at tt but 0.82 mV at ss_cold on the extracted comparator, and the offset row's 30 seeds at ss_cold average 0.64 mV, so a seed whose threshold lies below zero keeps the switch closed after the current reverses. Scaling with absolute temperature explains 0.55 mV of the fall. Nominal runs of the committed offset deck with one condition moved at a time, and with the reference block replaced by an ideal 10 nA or 37 nA, split the rest (``make threshold-causes`` at 98e40c4, recorded in ``doc/data/threshold_causes.csv`` and tabled in the datasheet):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Reference (nA)
+        - Threshold (mV)
+        - With 37 nA forced (mV)
+      * - tt, 27 C, 2.0 V
+        - 19.9
+        - 2.45
+        - 2.79
+      * - tt, -40 C, 2.0 V
+        - 13.3
+        - 1.51
+        - 2.01
+      * - tt, 27 C, 1.2 V
+        - 19.7
+        - 2.22
+        - 2.54
+      * - tt, 27 C, 3.3 V
+        - 20.2
+        - 1.74
+        - 2.02
+      * - ss, 27 C, 2.0 V
+        - 15.7
+        - 3.02
+        - 3.34
+      * - ss, 27 C, 1.2 V
+        - 15.6
+        - 1.80
+        - 2.34
+      * - ss, -40 C, 2.0 V
+        - 10.5
+        - 1.96
+        - 2.42
+      * - ss, -40 C, 1.2 V (ss_cold)
+        - 10.4
+        - 0.82
+        - 1.74
+
+   The ss process alone raises the threshold (3.02 mV against 2.45 mV). From there the 1.2 V supply takes off 1.22 mV and the cold 1.07 mV, and the two together 2.20 mV, so at ss_cold the supply and the temperature each carry about half of the fall and add up. At tt the 1.2 V supply costs only 0.24 mV and at ss 1.22 mV, which points to the headroom of the comparator's stacked legs where the device thresholds are high; the node voltages were not traced. The temperature term is 1.7 times what absolute-temperature scaling gives at tt (0.94 mV against 0.55 mV). The reference current falls with both, from 19.9 nA to 10.4 nA, and forcing 37 nA at ss_cold restores 0.92 mV of the 1.63 mV fall. At tt the same forcing moves the threshold by 0.34 mV, so the comparator's ratio depends on its bias little at tt and much in the ss corner at 1.2 V. So the margin work designs against the supply term at ss and the temperature term together, not against a fixed offset, which would stack on the 3.36 mV at tt and 85 C.
+
+   signoff's mismatch seed N draws each device's mismatch in netlist order, so the offset row's seed N, in a deck that instantiates the reference before the comparator, is not the comparator of seed N in an efficiency deck, which instantiates the bridge, the switch, the comparator and then the reference. ``make reverse-mismatch`` therefore reads each seed's threshold from the offset deck with its cells in the rectifier's order.
+
 Bias reference
 --------------
 
@@ -137,7 +184,42 @@ Measurement
 -----------
 
 Delays undefined at a crossing
-   The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement now prints the count of such edges and leaves out only the delay that cannot be measured, with a note.
+   The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement then printed the count of such edges and left out only the delay that could not be measured, with a note. That let a timed figure vanish, and the fast-mode turn-off is now timed from the drop's zero crossing (next entry), which every opening has. A delay that still has no edge to time fails the measurement, after the efficiency figures are computed.
+
+Turn-off timed from the designed threshold
+   The efficiency benches timed the fast-mode turn-off from the fall of vrect less storage through the designed 2.5 mV scaled with absolute temperature (1.94 mV at -40 C, 2.98 mV at 85 C). The comparator's real trip lies elsewhere (0.82 mV at ss_cold and 2.16 mV at ff_hot in the threshold-cause runs above), so at ss_cold most of the 20.2 us median was the drop's slow fall from 1.94 mV to the real trip, and where the switch opened above the scaled level nothing was printed. The fast-mode bench now times each opening from the drop's fall through zero, where the switch current would reverse: a positive delay is late (reverse current flows), a negative one early. An opening with no fall through zero before the next closing is a burst, not a turn-off, and is counted as ``openings_before_reversal``. The drop at the opening less the scaled designed threshold is printed beside it (``turn_off_trip_from_designed_mv``), and the old figure stays for one run as ``turn_off_threshold_delay_us``. Slow mode opens before the reversal by design, so its turn-off is still timed from its designed threshold. On the same waveforms (``signoff sim`` of ``efficiency_fast`` at f921845):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - From the zero crossing (us)
+        - From the scaled threshold, old (us)
+        - Drop at opening less the scaled threshold (mV)
+        - Burst openings in the window
+      * - tt
+        - -17.7
+        - 3.56
+        - +0.29
+        - 21 of 40
+      * - ss_cold
+        - +3.30
+        - 20.2
+        - -2.07
+        - 0 of 20
+      * - ff_hot
+        - -21.3
+        - 7.64
+        - +0.60
+        - 21 of 40
+
+   So at ss_cold the switch opens 3.3 us after the current reverses, not 20 us, and at tt and ff_hot it opens about 20 us before. There the fast-mode switch does not stay closed through the conduction: each half-cycle it opens once near 4.9 mV (88 uA at tt), vrect rises to the turn-on threshold and the switch closes again 11 us later, and it opens for good near 2.8 mV, 17.7 us before the current would reverse, which is why fast mode shows 4,000 closures a second at 1 kHz. The efficiency figures are unchanged by the new measurement.
+
+Every node saved
+   The bench decks saved every node of the rectifier, about 6 kB a time point, so the 150 ms slow-mode bench held 4.0 GB at ff_hot and the ``model`` bench 2.9 GB at tt, and a 750 ms run at 20 Hz would reach several times that. Three such runs at once would fill this 23 GB machine, and CI runs up to eight benches side by side. Every deck now saves only the vectors that its measurement reads (``.save``). Peak resident memory of one run before and after, each read by GNU time around ``signoff sim`` at the bench's slowest corner: ``efficiency_slow`` 4,003 MB before, AFTER_SLOW after (ff_hot); ``model`` 2,879 MB before, AFTER_MODEL after (tt); ``cold_start`` 1,231 MB and 116 MB, ``cold_start_low`` 1,125 MB and 116 MB (ff_hot); ``efficiency_fast`` 280 MB and 116 MB (tt). The figures are unchanged.
+
+Noise analysis under a save list
+   With a ``.save`` line in the ``model`` bench's noise deck, ngspice stopped with "no data saved for Noise analysis", because the noise analysis writes only its own spectra and a ``.save`` list names none of them. The deck now names the vectors of each analysis with a ``save`` command before it: the sense node and ``cmp`` for the dc sweep and the operating point, and ``onoise_spectrum``, ``inoise_spectrum``, ``onoise_total`` and ``inoise_total`` for the noise analysis. The trip and the noise came out as before (13.68 mV and 383.3 uV at tt, ``signoff sim`` of a test bench).
 
 Closed draw read at the end of a closure
    The steady closed-state draw was first read from every sample after the switch had been closed for 50 us. On the extracted netlists the slow-mode turn-off at ss_cold takes about 58 us, so the samples just before each opening, where the comparator is already switching, were read as the steady draw (121 nA against 30 nA open), and the charge a burst came out at -2.5 pC. The closed draw is now read only where the switch has been closed for 50 us and stays closed for 50 us more. The slow-mode figure at ss_cold became 3.1 pC and the fast-mode figures rose from 4.7, 1.2 and 12.5 pC to 6.9, 3.1 and 17.4 pC at tt, ss_cold and ff_hot (the same waveforms measured again), which agree within 1 and 3.4 pC with the 7.3, 3.1 and 20.8 pC of the comparator's own bench. A pytest case with a draw before each opening covers it.

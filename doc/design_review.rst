@@ -109,3 +109,53 @@ The first circuit on transistors was read as a netlist and its benches were run 
      - Both modes. The turn-off threshold lies above the switch drop for most of each half-wave, so the switch runs in bursts, and each burst costs about 400 time points.
      - A fast-mode turn-off threshold of 2.5 mV (ratio 22:21), so the switch stays closed through the fast-mode conduction, a faster comparator with smaller starved-node capacitors, and the sink units merged into multi-finger devices, which halves the device count and the time of each point. The efficiency cost of each step is in the design notes.
      - Bursts a second: 5,000, 2,600 and 8,000 in slow mode and 4,000, 2,000 and 4,000 in fast mode at tt, ss_cold and ff_hot, within budget. vdd charge a burst: 8.1, 3.1 and 22.8 pC in slow mode and 6.9, 3.1 and 17.4 pC in fast mode, over budget at ff_hot. The slow-mode bench takes 20 minutes at ff_hot and the whole .ci/run 22 minutes on 8 cores (extracted, fresh clone). Open for the charge at ff_hot (``burst_budget`` in ``signoff/pending``).
+
+Review of the margins on the extracted rectifier
+------------------------------------------------
+
+With every row met on the extracted netlists, the figures were read away from the rows' own points: the burst loss in slow mode, the cold corner under mismatch, the model's closed state, the way the turn-off is timed, the band edges, the CI time and the memory of the long benches. R21 concerns the macro, which is not yet drawn, and stays with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R15
+     - serious
+     - Slow mode, every corner. In the burst regime each burst loses its vdd charge q_b and dumps the transducer capacitance C_P from the drop dV at closure, so the loss per delivered charge is q_b V_S / (C_P dV) + dV / 2, smallest at dV = sqrt(2 q_b V_S / C_P). At ff_hot the 22.8 pC of vdd charge a burst sets the 96.53 %, and the designed capacitors on nodes that swing rail to rail in each burst (``decb``, ``dec``, ``decb2``, ``on``, ``openb``, ``nand``, ``hystp`` and ``hystn`` in the comparator, ``trigger``, ``drive`` and the two limiter nodes in the driver) add up to about 2.3 pF in the netlists, about 7.7 pC a burst at 3.3 V, a third of it. At tt and ss_cold the slow turn-on delay (23.2 and 41.5 us against a 10 us budget) sets dV, and the dump costs about 1.2 % and 2.5 %.
+     - Budget the burst charge per volt of storage (2.5 pC/V) and the slow turn-on delay (10 us), and take designed capacitance off every node whose Newton log does not need it. A circuit change, not made in this part.
+     - ``efficiency_slow`` prints the charge a burst, the drop at closure and both delays at every corner (signoff run): 8.1, 3.1 and 22.8 pC, 47, 59 and 44 mV, turn-on 23.2, 41.5 and 14.4 us at tt, ss_cold and ff_hot. Open (``burst_budget`` and ``comparator_delays`` in ``signoff/pending``).
+   * - R16
+     - serious
+     - ss_cold, fast mode, under mismatch. The fast-mode threshold falls from 2.45 mV at tt to 0.82 mV at ss_cold (0.64 mV over the offset row's 30 seeds there), more than absolute-temperature scaling explains, so a seed whose threshold lies below zero keeps the switch closed after the current reverses.
+     - Split the fall into its causes with nominal runs, then design against the term that dominates. The threshold-cause runs put it at the 1.2 V supply in the ss corner (-1.22 mV from ss, 27 C, 2.0 V) and the cold (-1.07 mV), with the reference's fall to 10.4 nA inside both (design notes, fast-mode threshold in the cold). A circuit change, not made in this part; the aim is at most 1 % reverse charge on the worst of 30 seeds at ss_cold at 1 and 2 kHz.
+     - ``make reverse-mismatch`` (each seed's own threshold, cells in the rectifier's order) and ``make threshold-causes``, both recorded in ``doc/data``. RM_SUMMARY Open (``threshold_mismatch_cold`` in ``signoff/pending``).
+   * - R17
+     - minor
+     - Model, fast mode. The ``model`` bench read the closed-state vdd draw with vrect 150 mV above storage, where the comparator is fully switched, so it equalled the open draw (216 nA at tt), while in conduction the drop sits a few mV above storage, inside the hysteresis band, and the transistors draw 532 nA closed.
+     - The ``model`` bench runs a closed-state deck that closes the switch from 150 mV and comes down to the switch's drop at the mean current that the model gives it while closed (8.1 mV at tt), and reads the draw there.
+     - ``model`` bench at every corner: MODEL_SUMMARY Repaired; the rest of the fast-mode gap is in the design notes (behavioural model).
+   * - R18
+     - serious
+     - Turn-off timing, ss_cold and ff_hot. The benches timed the fast-mode turn-off from the designed threshold scaled with absolute temperature, not from the comparator's real trip: at ss_cold most of the 20.2 us median was the gap between the two, and where the switch opened above the scaled level no delay was printed.
+     - The fast-mode turn-off is timed from the drop's fall through zero, where the switch current would reverse, the drop at opening less the scaled designed threshold is printed beside it, and a timed delay with no edge fails the measurement.
+     - ``efficiency_fast`` at every corner: -17.7, +3.30 and -21.3 us at tt, ss_cold and ff_hot (negative where the switch opens before the current reverses), against 3.56, 20.2 and 7.64 us timed the old way, which is printed beside it for one run. Covered (pytest cases for late, early, burst and missing edges).
+   * - R19
+     - serious
+     - Band edges. The output falls with frequency while the quiescent draw stays, so slow mode at 20 Hz loses several points, and fast mode at 200 Hz bursts many times a half-cycle with reverse charge from the comparator's steady draw through vout.
+     - Efficiency of at least 95 % at every band edge and corner is the aim, with the quiescent budgets of 50 nA slow and 0.4 uA fast at tt. A circuit change, not made in this part.
+     - ``make band-edges``, transistors beside the model with each run's CPU time and peak memory, recorded and tabled in the datasheet: BE_SUMMARY Open (``band_edges`` in ``signoff/pending``).
+   * - R20
+     - serious
+     - CI time. The slow-mode bench at ff_hot grows with the burst rate, and a lower burst charge moves the best dV down and the rate up; the macro's configuration will add whole-macro runs.
+     - At most 10,000 bursts a second and 25 minutes for the slow bench at ff_hot, and the macro's configuration run beside the rectifier's.
+     - The README gives each long bench's minutes and peak memory. The slow bench at ff_hot took SLOW_MINUTES minutes in the clean-clone run, and the whole ``.ci/run`` CI_MINUTES minutes. Open (``burst_budget`` in ``signoff/pending``).
+   * - R22
+     - serious
+     - Memory, every long bench. The decks saved every node, about 6 kB a time point: the slow-mode bench held 4.0 GB at ff_hot, and three 750 ms runs at 20 Hz at once would fill the 23 GB machine.
+     - Every deck saves only the vectors that its measurement reads.
+     - Peak memory of each long bench before and after, in the README and the design notes (measurement): ``efficiency_slow`` at ff_hot 4,003 MB before and AFTER_SLOW MB after. Covered.

@@ -102,8 +102,11 @@ Three faults are planted by the sign-off runs, each as a patch on a copy of the 
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
 | `make sweep` | Runs the behavioural model over V_P, frequency and storage at each corner in both modes, from the recorded model parameters, and writes `doc/data/sweep.csv` and the datasheet's efficiency plots (about 2 minutes on one core). |
 | `make sweep-check` | Runs the model and the transistor efficiency decks side by side at sweep points away from each corner's own point (about 25 minutes on 3 cores). |
-| `make record`, `make record-offset`, `make record-sweep-check` | Copy a finished sign-off run, `make offset-mismatch` or `make sweep-check` into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
-| `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables from `doc/data`. |
+| `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (BAND_WALL on 8 cores). |
+| `make reverse-mismatch` | Runs `efficiency_fast` at 1 kHz and at 2 kHz on 30 mismatch seeds at ss_cold, with each seed's threshold from the offset deck with its cells in the rectifier's order, and prints one seed a line (RM_WALL on 3 cores). |
+| `make threshold-causes` | Runs the offset deck nominally at each corner and with one of temperature, process and supply moved from tt at a time, with the reference as drawn and forced to 10 and 37 nA (about 5 minutes). |
+| `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
+| `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables (rows, model checks, band edges, mismatch seeds, threshold causes) from `doc/data`. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`doc/crossings.rst`, about 4 minutes on 3 cores). |
 
 None of the commands after `make plots` is part of CI. The simulations write their reports under `build/characterisation/` or `build/crossings/`.
@@ -131,6 +134,6 @@ None of the commands after `make plots` is part of CI. The simulations write the
 | `layout/` | one KLayout script a drawn block, the kit loader they share, the finger merge of the extracted netlists and the plot script |
 | `signoff/` | the sign-off configurations (the rectifier and one a drawn block), the locked limits and the list of open items |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `characterisation/` | the configurations of the comparator's block bench and of the sweep check, run outside CI |
+| `characterisation/` | the configurations of the comparator's block bench, the sweep check, the band edges, the mismatch runs at ss_cold and the threshold-cause runs, all outside CI |
 | `crossings/` | the configuration and script of the crossing runs, outside CI |
 | `doc/` | the datasheet with its plots and recorded data (`doc/data`), the design review, the design notes and the crossing results |
