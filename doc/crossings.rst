@@ -229,4 +229,4 @@ Budgets are those of the design review (items R5, R6, R8 and R14).
      - 18.0 nA
      - 21.9 nA
 
-The delays are counted from the designed thresholds (20 mV on and 2.5 mV off at 27 C, scaled with absolute temperature) to the gate crossing half of storage. At fast_hot_low the fast-mode turn-off threshold comes out at 3.2 mV against 3.0 mV designed, so the switch opens before the drop reaches the designed value and no turn-off delay is printed. The turn-off delays in the whole rectifier are longer than at the comparator's block bench because the drop falls slowly at the end of a continuous conduction. At ff_worst_passives the terminals reach 3.37 V, above the 3.3 V rating, as at ff_hot (``device_voltage`` in ``signoff/pending``).
+The delays are counted from the designed thresholds (20 mV on and 2.5 mV off at 27 C, scaled with absolute temperature) to the gate crossing half of storage, as the efficiency benches timed them when these runs were made; the fast-mode bench now times the turn-off from the drop's zero crossing instead (design notes, measurement), and the crossings have not been run again since. At fast_hot_low the fast-mode turn-off threshold comes out at 3.2 mV against 3.0 mV designed, so the switch opens before the drop reaches the designed value and no turn-off delay is printed. The turn-off delays in the whole rectifier are longer than at the comparator's block bench because the drop falls slowly at the end of a continuous conduction. At ff_worst_passives the terminals reach 3.37 V, above the 3.3 V rating, as at ff_hot (``device_voltage`` in ``signoff/pending``).

@@ -102,7 +102,7 @@ Electrical characteristics
 
 The table gives every row of the rectifier's sign-off configuration at every corner it names,
 from signoff's ``spec/values.csv`` of the sign-off run that ``.ci/run`` made in a fresh clone of
-763ced1, on the extracted blocks. Min, Typ and Max are the
+5a93f70, on the extracted blocks. Min, Typ and Max are the
 least value, the tt value and the greatest value over the corners. The last column names the
 netlist: ``configured`` is the extraction of the four drawn blocks with their fingers merged, and
 ``schematic`` is the passive bridge, a test cell that is not drawn. The offset row's two values at
@@ -119,29 +119,32 @@ the comparator from one event to the next in closed form. The comparator is held
 turn-off thresholds with offset, turn-on and turn-off delays, and input noise turned into timing
 error. The vdd charge of each burst and the quiescent draw of both pins complete the power
 balance. The ``model`` bench of the sign-off run measures every parameter at each corner on the
-extracted blocks and prints it with the model's efficiency.
+extracted blocks and prints it with the model's efficiency. The fast-mode closed-state draw comes
+from a deck that closes the switch and then holds vrect at the switch's drop at the mean current
+that the model gives the closed switch, inside the comparator's hysteresis band, as in conduction.
 
 The noise term is an estimate. ngspice has no periodic noise analysis, so the input noise of a
 ``.noise`` run of the comparator at its slow-mode trip point (integrated to 1 MHz, an upper bound)
 is divided by the slew of the sensed voltage at each crossing.
 
 The table holds the model against transistor runs at each corner's own points (the sign-off run
-of 763ced1) and at the checked sweep points (``make sweep-check`` at b92786f). Both sides of each row come from the same
-corner and the same extracted netlists.
+of 5a93f70) and at the checked sweep points (``make sweep-check`` at b92786f). Both sides of each row come
+from the same corner and the same extracted netlists. The sweep-check points predate the
+closed-state deck of the ``model`` bench, so their fast-mode model figures take the closed-state
+draw fully overdriven; the band-edge table below uses the deck.
 
 .. include:: data/model_checks.rst
 
-Every checked point lies within 0.76 points of the transistors, against the 3 points that the
-specification allows at the slow-mode point at tt. The model reads high in fast mode, by 0.14 to
-0.18 points at 2 kHz and at V_P 2.5 times storage and by 0.48 to 0.75 points at 500 Hz, and it
-agrees within 0.16 points in slow mode at tt. At 2 kHz and ss_cold it gives 0.31 % of reverse
-charge where the transistors give 0.95 %. There the model opens the switch 6.0 us after the trip,
-the delay of the comparator's own bench, while the transistor decks open it later (the design
-notes give the figures).
+At the corners' own points the model lies within 0.01 points of the transistors in slow mode at tt
+and reads 0.23 to 0.29 points high in fast mode. In fast mode it reads high at every checked point,
+most at the band's lower edge (1.19 to 1.36 points at 200 Hz). At 2 kHz and ss_cold it gives
+0.31 % of reverse charge where the transistors give 0.95 %: the model opens the switch 6.0 us
+after its trip, the delay of the comparator's own bench at a 20 mV/us edge, while on transistors the
+switch opens 8.4 us after the current reverses (the design notes give the figures).
 
-One efficiency point of the model took 1.23 s of CPU in slow mode and 0.15 s in fast mode at tt,
-against 1,835 s for the slow-mode transistor deck on one thread, both in the sign-off run of
-763ced1.
+One efficiency point of the model took 0.78 s of CPU in slow mode and 0.086 s in fast mode at tt,
+against 1,601 s for the slow-mode transistor deck on one thread, both in the sign-off run of
+5a93f70.
 
 Band edges
 ==========
@@ -154,7 +157,11 @@ block decks as the ``model`` bench. CPU time and peak memory are those of the on
 
 .. include:: data/band_edges.rst
 
-BE_DATASHEET
+Slow mode at 20 Hz loses 2 to 7 points against 100 Hz, because the output falls with frequency while
+the quiescent draw stays, and fast mode at 200 Hz bursts up to 18,000 times a second; both stay
+below 95 % except fast mode at 200 Hz and ss_cold. At the upper edges (slow 200 Hz, fast 2 kHz) every
+corner gives 95.69 % or more. At the lower edges the model reads high, by 0.50 to 0.92 points at
+20 Hz and by 1.19 to 1.36 points at fast 200 Hz; the design notes split the gap.
 
 Fast mode under mismatch at ss_cold
 ===================================
@@ -167,7 +174,10 @@ threshold.
 
 .. include:: data/reverse_mismatch.rst
 
-RM_DATASHEET
+The threshold of these 30 comparators has a mean of 0.69 mV and sigma 1.00 mV at ss_cold. The
+reverse charge reaches 1.62 % at 1 kHz and 2.11 % at 2 kHz, against the 3 % limit of the fast-mode
+reverse-charge row at its own point, and the seeds whose threshold lies below zero are the worst.
+The efficiency moves by less than 0.2 points over the seeds.
 
 Fast-mode threshold by condition
 ================================
@@ -225,7 +235,11 @@ comparator turn-on delay misses its budget (1 us fast, 10 us slow), and the slow
 ss_cold takes 58 us against 50 us. The vdd charge of a burst at ff_hot is 22.8 pC in slow mode and
 17.4 pC in fast mode, against 10 pC. The terminals reach 3.37 V at ff_hot, above the 3.3 V rating.
 Before ``ready`` rises at ss_cold the switch's gate sits up to 0.71 V below storage, with no charge
-returned through ``vout``. The switch leaks 2.3 nA in reverse at ff_hot.
+returned through ``vout``. The switch leaks 2.3 nA in reverse at ff_hot. Under mismatch at ss_cold
+the worst of 30 seeds returns 1.62 % of the charge at 1 kHz and 2.11 % at 2 kHz, above the 1 %
+aimed for. At the lower band edges (slow 20 Hz, fast 200 Hz) the efficiency falls below the 95 %
+aimed for at every corner but one. The model's storage sweep is not checked against transistors
+away from each corner's own storage, and the rectifier is not yet drawn as one macro.
 
 Reproduction
 ============

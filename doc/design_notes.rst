@@ -216,7 +216,7 @@ Turn-off timed from the designed threshold
    So at ss_cold the switch opens 3.3 us after the current reverses, not 20 us, and at tt and ff_hot it opens about 20 us before. There the fast-mode switch does not stay closed through the conduction: each half-cycle it opens once near 4.9 mV (88 uA at tt), vrect rises to the turn-on threshold and the switch closes again 11 us later, and it opens for good near 2.8 mV, 17.7 us before the current would reverse, which is why fast mode shows 4,000 closures a second at 1 kHz. The efficiency figures are unchanged by the new measurement.
 
 Every node saved
-   The bench decks saved every node of the rectifier, about 6 kB a time point, so the 150 ms slow-mode bench held 4.0 GB at ff_hot and the ``model`` bench 2.9 GB at tt, and a 750 ms run at 20 Hz would reach several times that. Three such runs at once would fill this 23 GB machine, and CI runs up to eight benches side by side. Every deck now saves only the vectors that its measurement reads (``.save``). Peak resident memory of one run before and after, each read by GNU time around ``signoff sim`` at the bench's slowest corner: ``efficiency_slow`` 4,003 MB before, AFTER_SLOW after (ff_hot); ``model`` 2,879 MB before, AFTER_MODEL after (tt); ``cold_start`` 1,231 MB and 116 MB, ``cold_start_low`` 1,125 MB and 116 MB (ff_hot); ``efficiency_fast`` 280 MB and 116 MB (tt). The figures are unchanged.
+   The bench decks saved every node of the rectifier, about 6 kB a time point, so the 150 ms slow-mode bench held 4.0 GB at ff_hot and the ``model`` bench 2.9 GB at tt, and a 750 ms run at 20 Hz would reach several times that. Three such runs at once would fill this 23 GB machine, and CI runs up to eight benches side by side. Every deck now saves only the vectors that its measurement reads (``.save``). Peak resident memory of one run before and after, each read by GNU time around ``signoff sim`` at the bench's slowest corner: ``efficiency_slow`` 4,003 MB before and 601 MB after (ff_hot); ``model`` 2,879 MB and 492 MB (tt); ``cold_start`` 1,231 MB and 116 MB, ``cold_start_low`` 1,125 MB and 116 MB (ff_hot); ``efficiency_fast`` 280 MB and 116 MB (tt). The before runs are of 8ec2a41 and the after runs of f921845, each beside four to eight other runs, so their minutes compare only roughly: 44.4 and 40.5 minutes, 33.0 and 40.1, 8.2 and 7.0, 7.4 and 6.3, 2.8 and 2.8. The figures that the benches print are unchanged. The 750 ms runs at 20 Hz of the band-edge run peaked at 245 to 362 MB.
 
 Noise analysis under a save list
    With a ``.save`` line in the ``model`` bench's noise deck, ngspice stopped with "no data saved for Noise analysis", because the noise analysis writes only its own spectra and a ``.save`` list names none of them. The deck now names the vectors of each analysis with a ``save`` command before it: the sense node and ``cmp`` for the dc sweep and the operating point, and ``onoise_spectrum``, ``inoise_spectrum``, ``onoise_total`` and ``inoise_total`` for the noise analysis. The trip and the noise came out as before (13.68 mV and 383.3 uV at tt, ``signoff sim`` of a test bench).
@@ -306,10 +306,19 @@ Benches over their time limits under load
    With the 300-sample offset run and a second model bench beside the whole rectifier run, ``efficiency_slow`` at ff_hot passed its 45 minutes and the ``model`` bench at tt its 40 (run of 2026-12-22 in a copy). In the clean-clone ``.ci/run`` of 763ced1, with the three runs of ``make sweep-check`` beside it, they took 42.0 and 33.9 minutes, and the model bench's slow-mode transistor deck alone took 1,835 s at tt. With nothing beside it, in the clean-clone ``.ci/run`` of 38b3293, they took 37.4 and 29.0 minutes. Both benches now have 60 minutes.
 
 Where the model and the transistors differ
-   The datasheet tables the model against the transistors at each corner's own points (clean-clone ``.ci/run`` of 763ced1) and at ten sweep points (``make sweep-check`` at b92786f). In slow mode the two agree within 0.16 points at tt at 100 Hz and 200 Hz, and the model reads 0.15 points high at ss_cold and 0.07 at ff_hot. In fast mode the model reads high at every checked point, by 0.29 to 0.37 points at 1 kHz, by 0.14 to 0.18 points at 2 kHz and at V_P 2.5 times storage, and by 0.48 to 0.75 points at 500 Hz.
+   The datasheet tables the model against the transistors at each corner's own points (clean-clone ``.ci/run``), at ten sweep points (``make sweep-check`` at b92786f, with the closed-state draw still read overdriven) and at the band edges (``make band-edges`` at f33e61a). In slow mode the two agree within 0.16 points at 100 Hz and 200 Hz at every corner, and at 20 Hz the model reads 0.50, 0.58 and 0.92 points high at tt, ss_cold and ff_hot. In fast mode the model reads high at every point: by 0.23, 0.29 and 0.25 points at 1 kHz, by 0.08 to 0.15 points at 2 kHz, and by 1.19 to 1.36 points at 200 Hz.
 
-   Part of the fast-mode excess is the closed-state vdd draw. The ``model`` bench reads it with vrect 150 mV above storage, where the comparator is fully switched, so it equals the open draw (216 nA at tt), while ``efficiency_fast`` reads 532 nA with the switch closed at a drop of a few mV. With the transistors' closed draw in its place (532 nA at tt and 1,032 nA at ff_hot), the model's fast-mode efficiency from the recorded parameters falls by 0.14 points at tt and 0.12 points at ff_hot, about a third of its excess. At ss_cold the two draws are equal. The larger excess at 500 Hz, where the switch runs in more bursts a half-cycle, is not traced. The model takes each burst's vdd charge and delays from one burst edge of the comparator's bench at a single slew, and it holds the switch and bridge as fixed resistances taken at 1 mA.
+Closed-state draw read fully overdriven
+   The ``model`` bench first read the fast-mode closed-state vdd draw from the comparator bench with vrect 150 mV above storage, where the comparator is fully switched, so it equalled the open draw (216 nA at tt), while ``efficiency_fast`` reads 532 nA with the switch closed at a drop of a few mV, inside the hysteresis band. The bench now runs a closed-state deck: vrect rises to 150 mV, which closes the switch, comes down to the switch's drop at the mean current that the model gives it while closed (231 uA and 8.1 mV at tt), and the draw is read there once the comparator has settled. It gives 531.8, 112.5 and 1,031.8 nA at tt, ss_cold and ff_hot, against 531.9, 112.4 and 1,032 nA read by ``efficiency_fast`` with the switch closed, and the model's fast-mode efficiency falls from 98.31 to 98.17 % at tt and from 98.45 to 98.33 % at ff_hot (97.42 % at ss_cold, where the two draws are equal) (``signoff sim`` of ``model`` at f921845; the clean-clone run gives the same).
 
-   At 2 kHz and ss_cold the model gives 0.31 % of reverse charge and the transistors 0.95 %. The model opens the switch 6.0 us after the drop falls through its 0.81 mV trip, the comparator bench's delay at ss_cold. ``efficiency_fast`` at 1 kHz and ss_cold gives a median turn-off of 20.2 us, timed from the designed threshold scaled with absolute temperature, which sits above the real trip, so that figure overstates the delay. A turn-off timed from the drop's zero crossing has not yet been measured.
+What the rest of the gap is made of
+   Against the waveforms of the same points, loss by loss (read from the waves that the band-edge and efficiency runs left and from the model's own tallies, with a short script that is not part of the tree: the input power, the vdd draw, the charge returned through vout, and the power lost between the terminals and vout, which is the input less storage times the vout current):
+
+   * fast mode, 1 kHz, tt: the vdd draw (0.707 uW against 0.706 uW in the model), the returned charge (0.469 and 0.472 uW) and the closures (40 and 40 in the window) agree, and the remaining 0.23 points lie in the power path, where the transistors lose 2.79 uW of 160.7 uW and the model 2.21 uW of 159.3 uW. At ff_hot the path loses 6.55 uW against 4.87 uW.
+   * fast mode, 200 Hz: the vdd draw and the returned charge agree within 8 %, and the path loses 1.34 uW against 0.89 uW at tt, 0.40 against 0.27 uW at ss_cold and 3.89 against 2.57 uW at ff_hot, so the path carries the whole gap. At tt and ff_hot the transistors and the model burst alike (16,000 and 18,000 closures a second against 18,000 and 17,860). At ss_cold the transistors close five times a half-cycle, once for most of the conduction and then four times as the current tapers, each opening at a trip that falls from 3.7 to 1.6 mV; the model closes 2.3 times (920 a second against 2,000), and the switch is closed 29 % of the time against 34 %.
+   * slow mode, 20 Hz, tt: the path loses 0.081 uW against 0.057 uW of about 3.06 uW, most of the 0.50 points, and the vdd draw is 0.144 against 0.153 uW.
+   * fast mode, 2 kHz, ss_cold: the model gives 0.31 % of reverse charge and the transistors 0.95 %. The transistors open the switch 8.4 us after the drop falls through zero, at a drop of -7.0 mV, while the model opens it 6.0 us after its 0.81 mV trip, about 4 us after the zero crossing, and the reverse charge grows with the square of that time.
+
+   The model takes both delays from one burst edge of the comparator's bench at one slew (20 mV/us fast, 2 mV/us slow). At the band edges the drop moves far more slowly, and the transistors' median turn-on delays are longer: 4.6, 9.2 and 3.5 us in fast mode at 200 Hz against the bench's 2.14, 3.52 and 1.69 us, and 40.4 us in slow mode at 20 Hz and tt against 18.3 us. The turn-off at the end of a 2 kHz conduction is late for the same reason. That is consistent with the larger path loss, which is where each later closure dumps the transducer's capacitance from a larger drop, but the share of each term was not separated further. The model also holds the switch and the bridge as fixed resistances taken at 1 mA.
 
    The noise term is a ``.noise`` estimate at the slow-mode trip, not a periodic analysis.

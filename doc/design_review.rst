@@ -133,12 +133,12 @@ With every row met on the extracted netlists, the figures were read away from th
      - serious
      - ss_cold, fast mode, under mismatch. The fast-mode threshold falls from 2.45 mV at tt to 0.82 mV at ss_cold (0.64 mV over the offset row's 30 seeds there), more than absolute-temperature scaling explains, so a seed whose threshold lies below zero keeps the switch closed after the current reverses.
      - Split the fall into its causes with nominal runs, then design against the term that dominates. The threshold-cause runs put it at the 1.2 V supply in the ss corner (-1.22 mV from ss, 27 C, 2.0 V) and the cold (-1.07 mV), with the reference's fall to 10.4 nA inside both (design notes, fast-mode threshold in the cold). A circuit change, not made in this part; the aim is at most 1 % reverse charge on the worst of 30 seeds at ss_cold at 1 and 2 kHz.
-     - ``make reverse-mismatch`` (each seed's own threshold, cells in the rectifier's order) and ``make threshold-causes``, both recorded in ``doc/data``. RM_SUMMARY Open (``threshold_mismatch_cold`` in ``signoff/pending``).
+     - ``make reverse-mismatch`` (each seed's own threshold, cells in the rectifier's order) and ``make threshold-causes``, both recorded in ``doc/data``. Over the 30 seeds the threshold of each seed's own comparator has a mean of 0.69 mV and sigma 1.00 mV, and five seeds lie below zero. The reverse charge reaches 1.62 % at 1 kHz (mean 0.46 %) and 2.11 % at 2 kHz (mean 1.06 %), within the 3 % limit but above the 1 % aim; the four worst seeds at both frequencies are the four whose threshold lies below -0.9 mV, and the efficiency moves only between 97.04 and 97.20 % at 1 kHz. Open (``threshold_mismatch_cold`` in ``signoff/pending``).
    * - R17
      - minor
      - Model, fast mode. The ``model`` bench read the closed-state vdd draw with vrect 150 mV above storage, where the comparator is fully switched, so it equalled the open draw (216 nA at tt), while in conduction the drop sits a few mV above storage, inside the hysteresis band, and the transistors draw 532 nA closed.
      - The ``model`` bench runs a closed-state deck that closes the switch from 150 mV and comes down to the switch's drop at the mean current that the model gives it while closed (8.1 mV at tt), and reads the draw there.
-     - ``model`` bench at every corner: MODEL_SUMMARY Repaired; the rest of the fast-mode gap is in the design notes (behavioural model).
+     - ``model`` bench at every corner: 531.8, 112.5 and 1,031.8 nA closed at tt, ss_cold and ff_hot, against 531.9, 112.4 and 1,032 nA in ``efficiency_fast``; the model's fast-mode efficiency at 1 kHz is now 98.17, 97.42 and 98.33 % against 97.94, 97.13 and 98.08 % on transistors (0.23, 0.29 and 0.25 points high, from 0.37, 0.29 and 0.37). Repaired; the rest of the fast-mode gap is in the design notes (behavioural model).
    * - R18
      - serious
      - Turn-off timing, ss_cold and ff_hot. The benches timed the fast-mode turn-off from the designed threshold scaled with absolute temperature, not from the comparator's real trip: at ss_cold most of the 20.2 us median was the gap between the two, and where the switch opened above the scaled level no delay was printed.
@@ -148,14 +148,14 @@ With every row met on the extracted netlists, the figures were read away from th
      - serious
      - Band edges. The output falls with frequency while the quiescent draw stays, so slow mode at 20 Hz loses several points, and fast mode at 200 Hz bursts many times a half-cycle with reverse charge from the comparator's steady draw through vout.
      - Efficiency of at least 95 % at every band edge and corner is the aim, with the quiescent budgets of 50 nA slow and 0.4 uA fast at tt. A circuit change, not made in this part.
-     - ``make band-edges``, transistors beside the model with each run's CPU time and peak memory, recorded and tabled in the datasheet: BE_SUMMARY Open (``band_edges`` in ``signoff/pending``).
+     - ``make band-edges``, transistors beside the model with each run's CPU time and peak memory, recorded and tabled in the datasheet: slow mode at 20 Hz gives 92.66, 93.80 and 90.08 % at tt, ss_cold and ff_hot, fast mode at 200 Hz 93.47, 95.25 and 92.25 %, both below the 95 % aim except fast mode at ss_cold; slow mode at 200 Hz gives 97.86, 97.73 and 97.53 % and fast mode at 2 kHz 97.63, 95.69 and 98.18 %. The model reads 0.50 to 0.92 points high at 20 Hz and 1.19 to 1.36 points high at fast 200 Hz. Open (``band_edges`` in ``signoff/pending``).
    * - R20
      - serious
      - CI time. The slow-mode bench at ff_hot grows with the burst rate, and a lower burst charge moves the best dV down and the rate up; the macro's configuration will add whole-macro runs.
      - At most 10,000 bursts a second and 25 minutes for the slow bench at ff_hot, and the macro's configuration run beside the rectifier's.
-     - The README gives each long bench's minutes and peak memory. The slow bench at ff_hot took SLOW_MINUTES minutes in the clean-clone run, and the whole ``.ci/run`` CI_MINUTES minutes. Open (``burst_budget`` in ``signoff/pending``).
+     - The README gives each long bench's minutes and peak memory. In the clean-clone ``.ci/run`` of 5a93f70, with nothing beside it, the slow bench at ff_hot finished 36.4 minutes after the rectifier's run began, and the whole ``.ci/run`` took 41.7 minutes. Open (``burst_budget`` in ``signoff/pending``).
    * - R22
      - serious
      - Memory, every long bench. The decks saved every node, about 6 kB a time point: the slow-mode bench held 4.0 GB at ff_hot, and three 750 ms runs at 20 Hz at once would fill the 23 GB machine.
      - Every deck saves only the vectors that its measurement reads.
-     - Peak memory of each long bench before and after, in the README and the design notes (measurement): ``efficiency_slow`` at ff_hot 4,003 MB before and AFTER_SLOW MB after. Covered.
+     - Peak memory of each long bench before and after, in the README and the design notes (measurement): ``efficiency_slow`` at ff_hot 4,003 MB before and 601 MB after, the 750 ms runs at 20 Hz 245 to 362 MB. Covered.
