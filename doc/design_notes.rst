@@ -184,7 +184,7 @@ Measurement
 -----------
 
 Delays undefined at a crossing
-   The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement then printed the count of such edges and left out only the delay that could not be measured, with a note. That let a timed figure vanish, and the fast-mode turn-off is now timed from the drop's zero crossing (next entry), which every opening has. A delay that still has no edge to time fails the measurement, after the efficiency figures are computed.
+   The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement then printed the count of such edges and left out only the delay that could not be measured, with a note. That let a timed figure vanish, and the fast-mode turn-off is now timed from the drop's zero crossing (next entry), which every opening has. A delay that still has no edge to time now fails the whole measurement again, so the bench prints no figure and its rows fail, rather than losing one figure without notice.
 
 Turn-off timed from the designed threshold
    The efficiency benches timed the fast-mode turn-off from the fall of vrect less storage through the designed 2.5 mV scaled with absolute temperature (1.94 mV at -40 C, 2.98 mV at 85 C). The comparator's real trip lies elsewhere (0.82 mV at ss_cold and 2.16 mV at ff_hot in the threshold-cause runs above), so at ss_cold most of the 20.2 us median was the drop's slow fall from 1.94 mV to the real trip, and where the switch opened above the scaled level nothing was printed. The fast-mode bench now times each opening from the drop's fall through zero, where the switch current would reverse: a positive delay is late (reverse current flows), a negative one early. An opening with no fall through zero before the next closing is a burst, not a turn-off, and is counted as ``openings_before_reversal``. The drop at the opening less the scaled designed threshold is printed beside it (``turn_off_trip_from_designed_mv``), and the old figure stays for one run as ``turn_off_threshold_delay_us``. Slow mode opens before the reversal by design, so its turn-off is still timed from its designed threshold. On the same waveforms (``signoff sim`` of ``efficiency_fast`` at f921845):
