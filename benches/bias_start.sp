@@ -1,14 +1,12 @@
 bias start-up on 10 ms and 1 s storage ramps against a run forced into conduction
 
-* each copy drives the comparator's four bias input units and 20 fF of gates on ready
+* each copy drives the comparator's two bias input units and 20 fF of gates on ready
 
 * reference copy, storage present from the start and the loop kicked into conduction
 xbiasref ibiasref readyref storeref 0 bias
 vibref ibiasref ibiasloadref 0
 xloadref1 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
 xloadref2 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
-xloadref3 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
-xloadref4 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyref readyref 0 cparasitic c=20f
 vstoreref supplyref 0 {vdd}
 rstoreref supplyref storeref 10
@@ -19,8 +17,6 @@ xbiasfast ibiasfast readyfast storefast 0 bias
 vibfast ibiasfast ibiasloadfast 0
 xloadfast1 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
 xloadfast2 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
-xloadfast3 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
-xloadfast4 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyfast readyfast 0 cparasitic c=20f
 vstorefast supplyfast 0 pwl(0 0 10m {vdd})
 rstorefast supplyfast storefast 10
@@ -30,8 +26,6 @@ xbiasslow ibiasslow readyslow storeslow 0 bias
 vibslow ibiasslow ibiasloadslow 0
 xloadslow1 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
 xloadslow2 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
-xloadslow3 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
-xloadslow4 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
 xcreadyslow readyslow 0 cparasitic c=20f
 vstoreslow supplyslow 0 pwl(0 0 1 {vdd})
 rstoreslow supplyslow storeslow 10

@@ -30,7 +30,7 @@ let drop = v(vrect)-v(store)
 meas tran turn_on find drop when v(cmp)=$&half rise=1 td=1m
 meas tran turn_off find drop when v(cmp)=$&half fall=1 td=3m
 let threshold_mv = 1e3*turn_off
-let offset_mv = threshold_mv - 2.5
+let offset_mv = threshold_mv - 5
 let turn_on_mv = 1e3*turn_on
 let hysteresis_mv = turn_on_mv - threshold_mv
 print threshold_mv offset_mv turn_on_mv hysteresis_mv

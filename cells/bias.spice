@@ -1,9 +1,9 @@
 .subckt bias ibias ready vdd vss
 
 * core
-* unit device, weak inversion at 10 nA, sigma(vth) 1.1 mV
+* unit device, weak inversion at 4.8 nA, sigma(vth) 1.1 mV
 xndiode ngate ngate vss vss sg13_hv_nmos w=4u l=10u
-* four units for the ratio of 4, about 39 mV across the resistor at tt
+* four units for the ratio of 4, about 37 mV across the resistor at tt
 xnratio pgate ngate coresrc vss sg13_hv_nmos w=16u l=10u ng=4
 * wide and long, low vsg so the loop runs below 1.0 v at ss_cold
 xpdiode pgate pgate vdd vdd sg13_hv_pmos w=8u l=10u
@@ -11,7 +11,7 @@ xpdiode pgate pgate vdd vdd sg13_hv_pmos w=8u l=10u
 xpmirror ngate pgate vdd vdd sg13_hv_pmos w=8u l=10u
 
 * core resistor
-* 10 x 390 kohm of rhigh, 10 nA in the core at tt
+* 20 x 390 kohm of rhigh, 7.8 Mohm for 4.8 nA in the core at tt
 xrcore1 coresrc core1 vss rhigh w=0.5u l=120u b=0
 xrcore2 core1 core2 vss rhigh w=0.5u l=120u b=0
 xrcore3 core2 core3 vss rhigh w=0.5u l=120u b=0
@@ -21,10 +21,20 @@ xrcore6 core5 core6 vss rhigh w=0.5u l=120u b=0
 xrcore7 core6 core7 vss rhigh w=0.5u l=120u b=0
 xrcore8 core7 core8 vss rhigh w=0.5u l=120u b=0
 xrcore9 core8 core9 vss rhigh w=0.5u l=120u b=0
-xrcore10 core9 vss vss rhigh w=0.5u l=120u b=0
+xrcore10 core9 core10 vss rhigh w=0.5u l=120u b=0
+xrcore11 core10 core11 vss rhigh w=0.5u l=120u b=0
+xrcore12 core11 core12 vss rhigh w=0.5u l=120u b=0
+xrcore13 core12 core13 vss rhigh w=0.5u l=120u b=0
+xrcore14 core13 core14 vss rhigh w=0.5u l=120u b=0
+xrcore15 core14 core15 vss rhigh w=0.5u l=120u b=0
+xrcore16 core15 core16 vss rhigh w=0.5u l=120u b=0
+xrcore17 core16 core17 vss rhigh w=0.5u l=120u b=0
+xrcore18 core17 core18 vss rhigh w=0.5u l=120u b=0
+xrcore19 core18 core19 vss rhigh w=0.5u l=120u b=0
+xrcore20 core19 vss vss rhigh w=0.5u l=120u b=0
 
 * output
-* two diode units, 20 nA into the comparator
+* two diode units, 9.6 nA into the comparator at tt
 xpout ibias pgate vdd vdd sg13_hv_pmos w=16u l=10u ng=2
 
 * loop current copy
@@ -36,7 +46,7 @@ xncopy copy copy vss vss sg13_hv_nmos w=4u l=10u
 * level sense
 * four units, sinks twice the pull-up while the loop is weak
 xnsense sense copy sensesrc vss sg13_hv_nmos w=16u l=10u ng=4
-* 16 x 580 kohm of rhigh, the sink tops out near 3.2 nA against 5.3 nA of pull-up at tt
+* 16 x 580 kohm of rhigh, the sink tops out near 2.2 nA against 2.6 nA of pull-up at tt
 xrsense1 sensesrc sense1 vss rhigh w=0.5u l=180u b=0
 xrsense2 sense1 sense2 vss rhigh w=0.5u l=180u b=0
 xrsense3 sense2 sense3 vss rhigh w=0.5u l=180u b=0
@@ -55,7 +65,7 @@ xrsense15 sense14 sense15 vss rhigh w=0.5u l=180u b=0
 xrsense16 sense15 vss vss rhigh w=0.5u l=180u b=0
 * half the copy current
 xnfold fold copy vss vss sg13_hv_nmos w=4u l=20u
-* narrow and long, its 0.69 v vsg at tt sets the supply that ready waits for
+* narrow and long, its 0.65 v vsg at tt sets the supply that ready waits for (0.68 v on a 1 s ramp)
 xpfold fold fold vdd vdd sg13_hv_pmos w=0.5u l=40u
 * four fold units, pull-up of half the core current
 xpsense sense fold vdd vdd sg13_hv_pmos w=2u l=40u ng=4
@@ -64,7 +74,7 @@ xnhold vss sense vss vss sg13_hv_nmos w=4u l=4u
 
 * start-up kick
 * minimum width, it injects into ngate while sense is low and sits at zero vsg
-* once the loop runs (about 1.5 pA of leakage at ff_hot)
+* once the loop runs (about 1.9 pA of leakage at ff_hot)
 xpkick ngate sense vdd vdd sg13_hv_pmos w=0.3u l=4u
 
 * ready buffer

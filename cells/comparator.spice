@@ -8,13 +8,13 @@ xmodefp fast modeb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xmodefn fast modeb vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * bias input
-* four 2 um fingers, every nmos mirror finger has this width and ratios are set by finger count
-xbiasin ibias ibias vss vss sg13_hv_nmos w=8u l=20u ng=4
+* two 2 um fingers, every nmos mirror finger has this width and ratios are set by finger count
+xbiasin ibias ibias vss vss sg13_hv_nmos w=4u l=20u ng=2
 
-* reference leg, one finger slow and seventeen fast
-* 5 nA a finger at 20 nA input
+* reference leg, one finger slow and thirteen fast
+* 5 nA a finger at 10 nA input
 xrefslow pref ibias vss vss sg13_hv_nmos w=2u l=20u
-xreffast reffast ibias vss vss sg13_hv_nmos w=32u l=20u ng=16
+xreffast reffast ibias vss vss sg13_hv_nmos w=24u l=20u ng=12
 * switch, far below the unit resistance
 xrefswitch pref fast reffast vss sg13_hv_nmos w=1u l=0.45u
 
@@ -24,8 +24,8 @@ xpref pref pref vdd vdd sg13_hv_pmos w=1u l=10u
 xpdiode ndiode pref vdd vdd sg13_hv_pmos w=1u l=10u
 
 * sink reference diode
-* 5 fingers, each sink finger carries a fifth of the reference leg
-xndiode ndiode ndiode vss vss sg13_hv_nmos w=10u l=20u ng=5
+* 6 fingers, each sink finger carries a sixth of the reference leg
+xndiode ndiode ndiode vss vss sg13_hv_nmos w=12u l=20u ng=6
 
 * input pair, each in its own well tied to its source
 * 40 um2 each for 0.7 mV offset sigma, w/l of 10 keeps both modes in weak inversion
@@ -37,10 +37,10 @@ xin2 gate gate vout vout sg13_hv_pmos w=20u l=2u ng=2
 * 640 um2 keeps this side's mismatch well below the pair's
 xsink2 gate ndiode vss vss sg13_hv_nmos w=32u l=20u ng=16
 
-* fast-mode vout-side sink, 5 more fingers
-* 22:21 in fast mode puts the turn-off threshold near 2.5 mV, below the switch drop for most of the
-* conduction, so the switch stays closed instead of bursting
-xsink2f gatefast ndiode vss vss sg13_hv_nmos w=10u l=20u ng=5
+* fast-mode vout-side sink, 4 more fingers
+* 22:20 in fast mode keeps the turn-off threshold above zero at ss_cold under mismatch and below the
+* switch drop for most of the conduction, so the switch stays closed instead of bursting
+xsink2f gatefast ndiode vss vss sg13_hv_nmos w=8u l=20u ng=4
 * switch, far below the unit resistance
 xsink2fswitch gate fast gatefast vss sg13_hv_nmos w=1u l=0.45u
 
@@ -104,22 +104,22 @@ xoutn cmp openb vss vss sg13_hv_nmos w=2u l=0.45u
 * designed capacitors
 * The kit's MOS model has no voltage limiting, so a Newton step on a node that carries nA through a few fF
 * can move it by tens of volts and stop the transient. Each starved node and the logic after it carry a
-* MIM capacitor, which bounds how far one step of 1 us can move them.
-* 200 fF on the starved sources
+* MIM capacitor, which bounds how far one step can move them. Every full-swing node costs C times
+* storage of vdd charge in each burst, so these are the smallest values with which every bench finished.
+* 200 fF on the starved sources, which stay near vdd and cost little charge
 xcs1p s1p vdd cap_cmim w=11.5u l=11.5u
 xcs2p s2p vdd cap_cmim w=11.5u l=11.5u
-* 390 fF on the starved outputs, 200 fF let decb and dec run away in fast mode at tt
-xcdecb decb vss cap_cmim w=16u l=16u
-xcdec dec vss cap_cmim w=16u l=16u
-* 100 fF on sense, which the clamp bounds from above
-xcsense sense vss cap_cmim w=8u l=8u
-* 200 fF on the logic and the hysteresis gates, whose stages are weak at ss_cold, where 50 fF let the
-* logic run away at a cold start
-xcdecb2 decb2 vss cap_cmim w=11.5u l=11.5u
-xcon on vss cap_cmim w=11.5u l=11.5u
-xcopenb openb vss cap_cmim w=11.5u l=11.5u
-xcnand nand vss cap_cmim w=11.5u l=11.5u
-xchystp hystp vss cap_cmim w=11.5u l=11.5u
-xchystn hystn vss cap_cmim w=11.5u l=11.5u
+* 100 fF on the starved outputs
+xcdecb decb vss cap_cmim w=8u l=8u
+xcdec dec vss cap_cmim w=8u l=8u
+* 50 fF on sense, which jumped first in the Newton log of a run without it
+xcsense sense vss cap_cmim w=5.6u l=5.6u
+* 50 fF on the logic and the hysteresis gates, where a run without them stopped on decb2
+xcdecb2 decb2 vss cap_cmim w=5.6u l=5.6u
+xcon on vss cap_cmim w=5.6u l=5.6u
+xcopenb openb vss cap_cmim w=5.6u l=5.6u
+xcnand nand vss cap_cmim w=5.6u l=5.6u
+xchystp hystp vss cap_cmim w=5.6u l=5.6u
+xchystn hystn vss cap_cmim w=5.6u l=5.6u
 
 .ends comparator

@@ -1,7 +1,7 @@
 .subckt series_switch vrect vout cmp vdd vss
 * main switch
-* 200 um for 35 ohm at tt and 80 ohm at ss_cold, 0.34 pF on gate
-xmain vout gate vrect vwell sg13_hv_pmos w=200u l=0.4u ng=20
+* 300 um for 23 ohm at tt and 53 ohm at ss_cold, 0.48 pF on gate at tt and 0.37 pF at ss_cold
+xmain vout gate vrect vwell sg13_hv_pmos w=300u l=0.4u ng=30
 
 * well selection
 * carries junction and gate leakage only
@@ -38,9 +38,9 @@ xbn drive trigger vss vss sg13_hv_nmos w=0.3u l=0.45u
 xbp drive trigger vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 
 * gate driver
-* 18 ns gate fall at ss_cold, slow on purpose to limit the well dip
+* 25 ns gate fall at ss_cold, slow on purpose to limit the well dip
 xdn gate drive vss vss sg13_hv_nmos w=0.4u l=0.45u
-* 10 ns gate rise at ss_cold
+* 14 ns gate rise at ss_cold
 xdp gate drive vdd vdd sg13_hv_pmos w=2u l=0.4u
 
 * designed capacitors, for the same Newton hazard as in the comparator

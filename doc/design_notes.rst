@@ -159,6 +159,9 @@ Narrow copy device
 Core resistor value
    A first estimate of 2.4 Mohm assumed I = n U_T ln(K) / R. With the NMOS bulks at vss the loop current is U_T ln(K) / R, so the core resistor is 3.9 Mohm of rhigh for 10 nA in the core, and a 2:1 mirror sources 20 nA into ``ibias``.
 
+Halved core current
+   The core resistor was doubled to 20 segments (7.8 Mohm) to cut the quiescent draw, and every transistor kept its size. The core now carries 4.8 nA a branch at tt and ``ibias`` 9.6 nA. ``bias_start`` gives 9.6, 5.1 and 18.1 nA at tt, ss_cold and ff_hot, against 19.9, 10.4 and 37.7 nA before. The level-sense resistor was kept, so the degenerated sink falls by less than the pull-up. At tt it tops out at 2.2 nA against 2.6 nA of pull-up (3.2 and 5.3 nA before), which leaves about 19 % of margin at every corner instead of 68 %. ``ready`` still rises at 0.68 V on the 1 s ramp at tt.
+
 Series switch
 -------------
 
@@ -179,6 +182,9 @@ Turn-off threshold against the switch resistance
 
 Starved input inverter against a faster ``cmp``
    With 12 um limiters and 390 fF on its inner nodes the driver's input inverter gave ``trigger`` edges of about 0.5 us at ff_hot, and the buffer after it drew 9 pC a burst of shoot-through (block testbench with separate supply pins). ``cmp`` now has sharp edges from the comparator's output stage, so the limiters are 3 um long and the inner nodes carry 100 fF, which cut that share to 0.8 pC.
+
+Wider main switch
+   The main device was widened from 200 um in 20 fingers to 300 um in 30 fingers, which lowered the extracted on-resistance from 35.0, 78.0 and 21.1 ohm to 23.4, 52.6 and 14.1 ohm at tt, ss_cold and ff_hot. The well selectors, the ntap strip and the well follow the array's right edge. The gate charge of a full swing rose in proportion, from 0.32 to 0.48 pF per volt at tt in the schematic, and the driver was kept. With vrect and vout held at the supply and ``cmp`` stepped, the gate at ss_cold now falls in 25 ns instead of 18 ns and rises in 14 ns instead of 10.5 ns (10 to 90 %, schematic). The delay from ``cmp`` to the gate's midpoint grew by only 3 to 4 ns, to 92 ns on closing and 278 ns on opening, because the starved input inverter sets it. In the same deck the well's dip during the gate fall rose from 67 to 71 mV at ss_cold and from 90 to 103 mV at tt.
 
 Measurement
 -----------

@@ -88,7 +88,7 @@ def span(boxes):
 # resistor array under the nmos row, lying along x with its terminals at the left end
 NMOS_HEIGHT = 4.0
 SEGMENT_PITCH = 1.4
-CORE = [f"core{index}" for index in range(1, 11)]
+CORE = [f"core{index}" for index in range(1, 21)]
 SENSE = [f"sense{index}" for index in range(1, 17)]
 ARRAY = ["dummy_sense"] + SENSE[::-1] + CORE + ["dummy_core"]
 LENGTH = {"core": 120, "sense": 180, "dummy_sense": 180, "dummy_core": 120}

@@ -9,7 +9,7 @@ BUS = 3.0
 RING = 1.0
 GAP = 0.4
 EDGE = 3.0                   # ring outer edge to the array's first diffusion
-COLUMN = 31.0                # one pmos array and its ring
+COLUMN = 56.0                # one pmos array and its ring
 SPACE = 2.0                  # between the two columns
 
 block = kit.Block("bridge")
@@ -70,12 +70,12 @@ PRING = (25.5, 40.5)
 VRECT_BUS = (41.5, 41.5 + BUS)
 WIDTH = 2 * COLUMN + SPACE
 
-nmos = {"w": "160u", "l": "0.45u", "ng": "16"}
-pmos = {"w": "320u", "l": "0.4u", "ng": "32"}
+nmos = {"w": "320u", "l": "0.45u", "ng": "32"}
+pmos = {"w": "640u", "l": "0.4u", "ng": "64"}
 middle = sum(MID_BUS) / 2
 gates = {}
 for side, (left, right) in {"left": (0.0, COLUMN), "right": (COLUMN + SPACE, WIDTH)}.items():
-    nwidth = 16 * 0.83 + 0.3
+    nwidth = 32 * 0.83 + 0.3
     if side == "left":
         ring("ptap1", left, NRING[0], left + nwidth + 2 * EDGE, NRING[1])
     else:
@@ -91,7 +91,7 @@ for side, (left, right) in {"left": (0.0, COLUMN), "right": (COLUMN + SPACE, WID
         block.rect(VIA1, stripe.center().x - 0.095, NRING[0] + 0.4, stripe.center().x + 0.095, NRING[0] + 0.59)
 
     # upper device: drain up to vrect, source down to its terminal bus, ring tied where the drains cross it
-    pwidth = 32 * 0.78 + 0.3
+    pwidth = 64 * 0.78 + 0.3
     x = left + EDGE if side == "left" else right - EDGE - pwidth
     active, stripes, fingers = array("pmosHV", pmos, x, PRING[0] + EDGE, sum(VRECT_BUS) / 2, middle)
     upper_gate = gate_bar(active, fingers, gate_x)

@@ -64,7 +64,7 @@ def device_pins(pins, nets):
 
 # sink and reference arrays
 UNIT_PITCH = 3.0
-REFERENCE_ROWS, SINK_ROWS = 7, 19
+REFERENCE_ROWS, SINK_ROWS = 5, 19
 
 
 def column_pitch(tracks):
@@ -198,9 +198,9 @@ def unit_array(x0, top, plan, rows, gate_net, tracks, left_rail=True):
 SINK_TRACKS = ["vss", None, "sense", None, "vss", "gate", "gatefast", "hyst", "ndiode"]
 REFERENCE_TRACKS = ["ibias", "pref", "reffast"]
 sink_plan = centroid_plan(
-    SINK_ROWS, {"sense": 22, "gate": 16, "gatefast": 5, "hyst": 9, "ndiode": 5}, "hyst",
-    [("gatefast", [(0, 2), (-1, -1), (1, -1)]), ("ndiode", [(0, -2), (1, 1), (-1, 1)])], column_pitch(SINK_TRACKS))
-reference_plan = centroid_plan(REFERENCE_ROWS, {"ibias": 4, "pref": 1, "reffast": 16}, "pref", [],
+    SINK_ROWS, {"sense": 22, "gate": 16, "gatefast": 4, "hyst": 9, "ndiode": 6}, "hyst", [],
+    column_pitch(SINK_TRACKS))
+reference_plan = centroid_plan(REFERENCE_ROWS, {"ibias": 2, "pref": 1, "reffast": 12}, "pref", [],
                                column_pitch(REFERENCE_TRACKS))
 
 sink_pins, sink_right = unit_array(2.0, -3.0, sink_plan, SINK_ROWS, "ndiode", SINK_TRACKS)
@@ -311,9 +311,9 @@ block.rect(THICK_OXIDE, pmos_left - 1.5, PMOS_EDGE - 1.2, pmos_right + 0.5, PMOS
 
 # designed capacitors over the channel, each plate taken down to its bus
 CAPACITORS = [
-    ("hystn", "vss", 11.5), ("hystp", "vss", 11.5), ("nand", "vss", 11.5), ("openb", "vss", 11.5),
-    ("on", "vss", 11.5), ("decb2", "vss", 11.5), ("dec", "vss", 16), ("decb", "vss", 16),
-    ("sense", "vss", 8), ("s1p", "vdd", 11.5), ("s2p", "vdd", 11.5),
+    ("hystn", "vss", 5.6), ("hystp", "vss", 5.6), ("nand", "vss", 5.6), ("openb", "vss", 5.6),
+    ("on", "vss", 5.6), ("decb2", "vss", 5.6), ("dec", "vss", 8), ("decb", "vss", 8),
+    ("sense", "vss", 5.6), ("s1p", "vdd", 11.5), ("s2p", "vdd", 11.5),
 ]
 
 

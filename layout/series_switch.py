@@ -77,7 +77,7 @@ def clear_of_wires(x, y0, y1):
 
 
 # main switch
-array_active, array_stripes, array_fingers = place_mos("pmosHV", 200, 0.4, 0.0, 0.0, fingers=20)
+array_active, array_stripes, array_fingers = place_mos("pmosHV", 300, 0.4, 0.0, 0.0, fingers=30)
 middle = array_active.center().y
 vout_bus = (array_active.bottom + 0.2, middle - BUS_GAP / 2)
 vrect_bus = (middle + BUS_GAP / 2, array_active.top - 0.2)
@@ -101,14 +101,15 @@ square(kit.VIA1, array_gate_x, gate_y0 + 0.16, CUT)
 
 # well selectors and tie
 selectors = []
-for width, x, y, source, gate, side in (
-    (2, 17.5, 3.0, "vrect", "vout", "bottom"),
-    (2, 20.0, 5.0, "vout", "vrect", "top"),
-    (3, 22.5, 5.5, "vrect", "trigger", "top"),
+for width, offset, y, source, gate, side in (
+    (2, 1.6, 3.0, "vrect", "vout", "bottom"),
+    (2, 4.1, 5.0, "vout", "vrect", "top"),
+    (3, 6.6, 5.5, "vrect", "trigger", "top"),
 ):
-    selectors.append((place_mos("pmosHV", width, 0.4, x, y), source, gate, side))
+    selectors.append((place_mos("pmosHV", width, 0.4, array_active.right + offset, y), source, gate, side))
 
-well_tie = place_tap("ntap1", 24.5, 1.0, -0.5, array_active.bottom - 1.8)
+well_right = array_active.right + 8.9
+well_tie = place_tap("ntap1", well_right - 0.3, 1.0, -0.5, array_active.bottom - 1.8)
 
 for (active, stripes, fingers), source, gate, side in selectors:
     low, high = vout_bus if source == "vout" else vrect_bus
@@ -130,7 +131,7 @@ for (active, stripes, fingers), source, gate, side in selectors:
         square(kit.VIA2, x, y, CUT)
 
 # switched well and busses
-well = db.DBox(array_active.left - 1.3, well_tie.bottom - 0.8, 24.8, array_active.top + 1.0)
+well = db.DBox(array_active.left - 1.3, well_tie.bottom - 0.8, well_right, array_active.top + 1.0)
 block.rect(kit.NWELL, well.left, well.bottom, well.right, well.top)
 block.rect(THICK_OXIDE, well.left, well.bottom, well.right, well.top)
 
@@ -166,8 +167,6 @@ row_y = track_y["drive"] + 2.0
 
 m2_wire("gate", array_gate_x, gate_y0 + 0.02, track_y["gate"] + 0.15)
 track_x["gate"].append(array_gate_x)
-m2_wire("trigger", trigger_pad[0], trigger_pad[1] - 0.2, track_y["trigger"] + 0.15)
-track_x["trigger"].append(trigger_pad[0])
 
 block.rect(kit.METAL3, bus_left, vout_bus[0], bus_left + 0.6, track_y["vout"] + 0.15)
 track_x["vout"].append(bus_left)
@@ -227,6 +226,16 @@ for bulk in ("vdd", "vout"):
     block.rect(THICK_OXIDE, box.left, box.bottom, box.right, box.top)
 boxes = groups["vss"]
 block.rect(THICK_OXIDE, boxes[0].left - 1.0, row_y - 0.8, boxes[-1].right + 0.6, max(b.top for b in boxes) + 1.0)
+
+# trigger drop
+# The selector follows the array's right edge and can land under a driver drop, so the trigger drop
+# jogs right on Metal2 to the first clear place.
+pad_x, pad_y = trigger_pad
+trigger_x = next(pad_x + step * 0.05 for step in range(200) if clear_of_wires(pad_x + step * 0.05, pad_y - 0.2, track_y["trigger"] + 0.15))
+if trigger_x > pad_x:
+    block.rect(kit.METAL2, pad_x - 0.2, pad_y - 0.15, trigger_x + WIRE / 2, pad_y + 0.15)
+m2_wire("trigger", trigger_x, pad_y - 0.2, track_y["trigger"] + 0.15)
+track_x["trigger"].append(trigger_x)
 
 # guard ring to vss
 ring_x = next(x / 10 for x in range(20, 160) if clear_of_wires(x / 10, ring_inner.top, track_y["vss"]))

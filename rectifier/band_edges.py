@@ -24,7 +24,7 @@ POINTS = {
 }
 RATIO = 1.5
 # the designed thresholds at 27 C and the turn-off's reference, as the efficiency benches' post lines give them
-TIMING = {"slow": (28.0, 13.0, "threshold"), "fast": (20.0, 2.5, "zero")}
+TIMING = {"slow": (28.0, 13.0, "threshold"), "fast": (20.0, 5.0, "zero")}
 WAVES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "well"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLUMNS = ["model_efficiency_pct", "transistor_efficiency_pct", "difference_pp", "model_reverse_charge_pct",

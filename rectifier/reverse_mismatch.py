@@ -30,7 +30,7 @@ xbias ibias ready vdd 0 bias
 """
 FREQUENCIES = {"fast_1khz": 1000.0, "fast_2khz": 2000.0}
 # the fast-mode bench's designed thresholds at 27 C
-TURN_ON_MV, TURN_OFF_MV = 20.0, 2.5
+TURN_ON_MV, TURN_OFF_MV = 20.0, 5.0
 WAVES = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "well"]
 COLUMNS = ["threshold_mv", "fast_1khz_reverse_charge_pct", "fast_1khz_efficiency_pct", "fast_1khz_turn_off_delay_us",
            "fast_1khz_turn_off_delay_max_us", "fast_2khz_reverse_charge_pct", "fast_2khz_efficiency_pct",

@@ -115,10 +115,10 @@ Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KL
 |---|---|---|---|---|---|---|---|---|
 | comparator | 19,160 um2 | 1,014 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the five diode units in one 3 by 19 common-centroid array with dummy rows; the reference units in a 3 by 7 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 2.45 mV | 0.82 mV | 2.16 mV |
 | series_switch | 1,473 um2 | 135 fF | 20 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 35.0 ohm | 78.0 ohm | 21.1 ohm |
-| bridge | 2,869 um2 | 286 fF | four arrays of 10 um fingers, each in a tap ring, Metal2 on every stripe and 3 um buses, gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 100.0 mV | 180.0 mV | 68.1 mV |
+| bridge | 5,094 um2 | 556 fF | four arrays of 10 um fingers (32 in each NMOS, 64 in each PMOS), each in a tap ring, Metal2 on every stripe and 3 um buses, gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 51.0 mV | 99.8 mV | 34.2 mV |
 | bias | 13,916 um2 | 840 fF | 26 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
 
-The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 68 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 52 ohm, within their 100 ohm budget there. The bridge was drawn at twice its former width (320 um NMOS and 640 um PMOS devices, from 160 um and 320 um), which took its drop from 100.0, 180.0 and 68.1 mV to the figures above. The rectifier figures in the tables above and in the datasheet were simulated with the former bridge and have not been rerun since. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
 
 ![comparator](doc/comparator_layout.png)
 ![series switch](doc/series_switch_layout.png)
