@@ -105,7 +105,8 @@ xoutn cmp openb vss vss sg13_hv_nmos w=2u l=0.45u
 * The kit's MOS model has no voltage limiting, so a Newton step on a node that carries nA through a few fF
 * can move it by tens of volts and stop the transient. Each starved node and the logic after it carry a
 * MIM capacitor, which bounds how far one step can move them. Every full-swing node costs C times
-* storage of vdd charge in each burst, so these are the smallest values with which every bench finished.
+* storage of vdd charge in each burst, so this is the lightest placement tried with which every bench
+* finished.
 * 200 fF on the starved sources, which stay near vdd and cost little charge
 xcs1p s1p vdd cap_cmim w=11.5u l=11.5u
 xcs2p s2p vdd cap_cmim w=11.5u l=11.5u

@@ -230,3 +230,39 @@ Budgets are those of the design review (items R5, R6, R8 and R14).
      - 21.9 nA
 
 The delays are counted from the designed thresholds (20 mV on and 2.5 mV off at 27 C, scaled with absolute temperature) to the gate crossing half of storage, as the efficiency benches timed them when these runs were made; the fast-mode bench now times the turn-off from the drop's zero crossing instead (design notes, measurement), and the crossings have not been run again since. At fast_hot_low the fast-mode turn-off threshold comes out at 3.2 mV against 3.0 mV designed, so the switch opens before the drop reaches the designed value and no turn-off delay is printed. The turn-off delays in the whole rectifier are longer than at the comparator's block bench because the drop falls slowly at the end of a continuous conduction. At ff_worst_passives the terminals reach 3.37 V, above the 3.3 V rating, as at ff_hot (``device_voltage`` in ``signoff/pending``).
+
+Fast mode on the present circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the margin work of the design notes, ``efficiency_fast`` alone was run again at the four crossings on the extracted blocks (``signoff sim crossings/rectifier.toml efficiency_fast`` at 05174f4, beside the band-edge and mismatch runs, with the time-out raised to 90 minutes for that run because the machine was loaded). No run stopped. The other benches of the table above were not run again, and their figures stay those of the former circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - ss_best_passives
+     - ff_worst_passives
+   * - Efficiency
+     - 98.23 %
+     - 96.61 %
+     - 97.88 %
+     - 98.95 %
+   * - Reverse charge
+     - 0.17 %
+     - 0.62 %
+     - 0.26 %
+     - 0.13 %
+   * - Bursts a second
+     - 4,000
+     - 20,000
+     - 4,000
+     - 18,000
+   * - Turn-off from the zero crossing, median
+     - +0.00 us
+     - -24.6 us
+     - -20.4 us
+     - -13.3 us
+
+At fast_hot_low the 5 mV design gives a 6.1 mV threshold at 1.2 V and 85 C (offset deck, schematic), so the switch bursts through the tail of each conduction, and the efficiency is 96.61 % against 95.16 % for the former circuit (design review R19).

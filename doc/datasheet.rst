@@ -10,13 +10,14 @@ capacitor of 1.2 to 3.3 V, which is also its supply. A cross-coupled sg13_hv bri
 negative half-wave positive at ``vrect``, and one sg13_hv PMOS series switch with bulk switching
 takes the place of the output diode. A continuous-time common-gate comparator closes the switch
 while ``vrect`` is above storage and opens it at a designed turn-off threshold, just before the
-current would reverse. The threshold is +13 mV in slow mode and +2.5 mV in fast mode. A
+current would reverse. The threshold is +13 mV in slow mode and +5 mV in fast mode. A
 beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz
 to 2 kHz) level chosen by the ``mode`` pin.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
-This IP is not signed off: its sign-off run ends in SIGNOFF OPEN, and the open items are listed
-under Open items.
+Every sign-off configuration of the IP ends in SIGNOFF PASS (the clean-clone ``.ci/run`` of
+05174f4). The project's own budgets and margin targets that are not yet met, and the macro that is
+not yet drawn, are listed under Open items.
 
 ::
 
@@ -94,7 +95,7 @@ Operating conditions
    * - sign-off corners
      - tt at 2.0 V and 27 C, ss_cold (ss, worst-case passives) at 1.2 V and -40 C, ff_hot (ff, best-case passives) at 3.3 V and 85 C
 
-Every device is sg13_hv, rated at 3.3 V. At 3.3 V storage and ff_hot the terminals reach 3.37 V
+Every device is sg13_hv, rated at 3.3 V. At 3.3 V storage and ff_hot the terminals reach 3.36 V
 during the overshoot at each closure (efficiency benches, extracted).
 
 Electrical characteristics
@@ -102,7 +103,7 @@ Electrical characteristics
 
 The table gives every row of the rectifier's sign-off configuration at every corner it names,
 from signoff's ``spec/values.csv`` of the sign-off run that ``.ci/run`` made in a fresh clone of
-5a93f70, on the extracted blocks. Min, Typ and Max are the
+05174f4, on the extracted blocks. Min, Typ and Max are the
 least value, the tt value and the greatest value over the corners. The last column names the
 netlist: ``configured`` is the extraction of the four drawn blocks with their fingers merged, and
 ``schematic`` is the passive bridge, a test cell that is not drawn. The offset row's two values at
@@ -128,40 +129,34 @@ The noise term is an estimate. ngspice has no periodic noise analysis, so the in
 is divided by the slew of the sensed voltage at each crossing.
 
 The table holds the model against transistor runs at each corner's own points (the sign-off run
-of 5a93f70) and at the checked sweep points (``make sweep-check`` at b92786f). Both sides of each row come
-from the same corner and the same extracted netlists. The sweep-check points predate the
+of 05174f4) and at the checked sweep points (``make sweep-check`` at b92786f). The sweep-check
+points are of the former circuit, before the margin work of the design notes, and predate the
 closed-state deck of the ``model`` bench, so their fast-mode model figures take the closed-state
-draw fully overdriven; the band-edge table below uses the deck.
+draw fully overdriven. They were not run again on the present circuit. The band-edge table below
+is of the present circuit.
 
 .. include:: data/model_checks.rst
 
-At the corners' own points the model lies within 0.01 points of the transistors in slow mode at tt
-and reads 0.23 to 0.29 points high in fast mode. In fast mode it reads high at every checked point,
-most at the band's lower edge (1.19 to 1.36 points at 200 Hz). At 2 kHz and ss_cold it gives
-0.31 % of reverse charge where the transistors give 0.95 %: the model opens the switch 6.0 us
-after its trip, the delay of the comparator's own bench at a 20 mV/us edge, while on transistors the
-switch opens 8.4 us after the current reverses (the design notes give the figures).
+At the corners' own points the model reads 0.04, 0.15 and 0.28 points high in slow mode and
+0.13, 0.15 and 0.15 points high in fast mode at tt, ss_cold and ff_hot. At the band edges it reads high at the lower edges (0.43 to 1.09 points at 20 Hz and 0.65, 0.58, 0.79 points in fast mode at 200 Hz) and lies within 0.16 points at the upper edges.
 
-One efficiency point of the model took 0.78 s of CPU in slow mode and 0.086 s in fast mode at tt,
-against 1,601 s for the slow-mode transistor deck on one thread, both in the sign-off run of
-5a93f70.
+One efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode at tt,
+against 2,471 s for the slow-mode transistor deck on one thread beside other runs, both in the
+sign-off run of 05174f4.
 
 Band edges
 ==========
 
 Each mode at the edges of its band, 20 and 200 Hz in slow mode and 200 Hz and 2 kHz in fast mode,
-V_P 1.5 times the corner's storage, at every corner on the extracted netlists (``make band-edges``).
+V_P 1.5 times the corner's storage, at every corner on the extracted netlists (``make band-edges`` at
+05174f4).
 Each transistor run is the committed efficiency deck of its mode with the transducer moved, measured
 as the efficiency benches measure it, and the model runs beside it on parameters from the same
 block decks as the ``model`` bench. CPU time and peak memory are those of the one ngspice run.
 
 .. include:: data/band_edges.rst
 
-Slow mode at 20 Hz loses 2 to 7 points against 100 Hz, because the output falls with frequency while
-the quiescent draw stays, and fast mode at 200 Hz bursts up to 18,000 times a second; both stay
-below 95 % except fast mode at 200 Hz and ss_cold. At the upper edges (slow 200 Hz, fast 2 kHz) every
-corner gives 95.69 % or more. At the lower edges the model reads high, by 0.50 to 0.92 points at
-20 Hz and by 1.19 to 1.36 points at fast 200 Hz; the design notes split the gap.
+Slow mode at 20 Hz gives 94.94, 95.46 and 93.07 % at tt, ss_cold and ff_hot, because the output falls with frequency while the quiescent draw stays, and fast mode at 200 Hz gives 95.60, 96.43, 94.76 % with 20,400, 10,400 and 28,800 bursts a second. Below the 95 % aim: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. At the upper edges (slow 200 Hz, fast 2 kHz) every corner gives 97.37 % or more. The model reads high at the lower edges, by 0.43 to 1.09 points at 20 Hz and by 0.65, 0.58, 0.79 points at fast 200 Hz. Every point is above the former circuit's (f33e61a).
 
 Fast mode under mismatch at ss_cold
 ===================================
@@ -169,23 +164,26 @@ Fast mode under mismatch at ss_cold
 ``efficiency_fast`` at 1 and 2 kHz on 30 mismatch seeds at ss_cold, each with the turn-off
 threshold of its own comparator, read from the offset deck with its cells in the rectifier's order
 (the kit draws mismatch in netlist order). The turn-off is timed from the drop's zero crossing,
-negative where the switch opens before the current reverses (``make reverse-mismatch``), in order of
-threshold.
+negative where the switch opens before the current reverses (``make reverse-mismatch`` at 05174f4),
+in order of threshold.
 
 .. include:: data/reverse_mismatch.rst
 
-The threshold of these 30 comparators has a mean of 0.69 mV and sigma 1.00 mV at ss_cold. The
-reverse charge reaches 1.62 % at 1 kHz and 2.11 % at 2 kHz, against the 3 % limit of the fast-mode
-reverse-charge row at its own point, and the seeds whose threshold lies below zero are the worst.
-The efficiency moves by less than 0.2 points over the seeds.
+The threshold of these 30 comparators has a mean of 2.54 mV and sigma 1.06 mV at ss_cold, from
+0.24 to 4.87 mV, so none lies below zero. The reverse charge reaches 0.29 % at 1 kHz and 0.71 % at
+2 kHz, against the 3 % limit of the fast-mode reverse-charge row at its own point and the 1 % aim,
+and the efficiency moves by less than 0.2 points over the seeds. The latest turn-off is that of the
+seed with the lowest threshold, 4.07 us late at 1 kHz and 7.33 us late at 2 kHz. Seeds 1 to 5 were
+run again by ``signoff sim --samples 5`` after their first runs timed out on the loaded machine.
 
 Fast-mode threshold by condition
 ================================
 
 The fast-mode turn-off threshold from the offset deck with no mismatch, at each corner and with one
 of temperature, process and supply moved at a time, with the reference block as drawn and replaced
-by an ideal 10 nA or 37 nA (``make threshold-causes``). The design notes split the fall at ss_cold
-into its causes.
+by an ideal 10 nA or 37 nA (``make threshold-causes`` at 98e40c4). These are figures of the former
+circuit, with its 2.5 mV design and 20 nA reference, and they set the margin work of the design
+notes. The run was not repeated on the present circuit.
 
 .. include:: data/threshold_causes.rst
 
@@ -214,8 +212,10 @@ Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plo
 
 .. image:: cold_start.png
 
-Fast-mode turn-off threshold over 300 mismatch samples at tt, every one of which finished. Extracted
-layout, ``make offset-mismatch`` at b92786f (``make datasheet-plots``):
+Fast-mode turn-off threshold over 300 mismatch samples at tt, every one of which finished, on the
+former circuit with its 2.5 mV design. Extracted layout, ``make offset-mismatch`` at b92786f
+(``make datasheet-plots``). The 300 samples were not run again on the present circuit, whose 30
+samples in the sign-off run give a mean of 4.77 mV against the 5 mV design:
 
 .. image:: offset_histogram.png
 
@@ -229,17 +229,7 @@ Layouts of the four drawn blocks (``make plots``):
 Open items
 ==========
 
-Every row of the specification is met at every corner that it names. The project's own budgets
-that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. Every
-comparator turn-on delay misses its budget (1 us fast, 10 us slow), and the slow turn-off at
-ss_cold takes 58 us against 50 us. The vdd charge of a burst at ff_hot is 22.8 pC in slow mode and
-17.4 pC in fast mode, against 10 pC. The terminals reach 3.37 V at ff_hot, above the 3.3 V rating.
-Before ``ready`` rises at ss_cold the switch's gate sits up to 0.71 V below storage, with no charge
-returned through ``vout``. The switch leaks 2.3 nA in reverse at ff_hot. Under mismatch at ss_cold
-the worst of 30 seeds returns 1.62 % of the charge at 1 kHz and 2.11 % at 2 kHz, above the 1 %
-aimed for. At the lower band edges (slow 20 Hz, fast 200 Hz) the efficiency falls below the 95 %
-aimed for at every corner but one. The model's storage sweep is not checked against transistors
-away from each corner's own storage, and the rectifier is not yet drawn as one macro.
+Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.32 % at ff_hot against the 97.5 % aim. Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, several characterisation runs are of the former circuit, and the rectifier is not yet drawn as one macro.
 
 Reproduction
 ============

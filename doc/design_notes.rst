@@ -267,6 +267,71 @@ Capacitor sizing
 
    With the hysteresis gates driven by 1 um inverters from the logic, 3 of the 300 mismatch samples of ``offset`` (``make offset-mismatch``, seeds 64, 68 and 279) stopped with "timestep too small" at a trip, two at turn-on (2.13 ms) and one at turn-off (5.39 ms), while all 30 samples of the sign-off run finished. The Newton log of seed 64 showed ``openb`` and ``cmp`` swinging by 0.3 to 1.5 V between iterations at ns steps, as the hysteresis gates switched the leg within the output edge, before the bias block's nodes ran away. With 4 um inverters all three seeds finished, but a new 300-sample run stopped on seed 79 (2.18 ms). Seed 79 finished with 10 um inverters and with the old current-starved drive, and not with 390 fF on the hysteresis gates or on the logic instead. The 10 um inverters are used, but a 300-seed run with them stopped on seeds 273 and 282 (both at turn-on, near 2.2 ms). Their Newton log shows the step collapsing to fs on the ``cmp`` edge and then an internal node of a ``rhigh`` resistor in the bias block moving by 133 V in one iteration. The cause is not cured, and the two seeds are listed in ``signoff/pending``. All 30 seeds of the sign-off run finish.
 
+Margins
+-------
+
+The margin work changed five things together: the comparator's designed capacitors, the fast-mode threshold, the bias current, and the widths of the bridge and the series switch. Each was tried first on the schematics with ``signoff sim`` of one bench (figures marked as schematic), and the whole circuit was then drawn again and run on its extraction. The final figures are those of the README's budget table.
+
+Designed capacitors against the burst charge
+   Every designed capacitor on a node that swings in a burst costs C times storage of vdd charge, and the 390 fF on ``decb`` and ``dec`` and 200 fF on the logic also slowed every internal edge, which set the slow turn-on delay. A split of the vdd pin into one supply a stage (``comparator_timing`` at ff_hot, schematic, slow mode, with the capacitors of the third row below and the new threshold and bias) put 1.8 pC of a burst in the second stage, 1.3 pC in the long-channel inverter after ``dec``, 1.3 pC in the switch's gate driver, 0.8 pC in its buffer, 0.8 pC in the NAND and 0.5 pC in each of the last inverter and the output stage, so shoot-through and designed capacitors share the charge. The trials, on the comparator's own bench and in whole-rectifier runs of ``efficiency_fast``, each with a Newton log where a run stopped:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors
+        - Slow turn-on, tt / ss_cold / ff_hot (``comparator_timing``)
+        - Charge a burst, slow / fast, ff_hot (``comparator_timing``)
+        - Whole-rectifier runs
+      * - As drawn before: 200 fF on ``s1p`` and ``s2p``, 390 fF on ``decb`` and ``dec``, 100 fF on ``sense``, 200 fF on the logic and the hysteresis gates
+        - 14.2 / 24.4 / 10.8 us
+        - 22.2 / 19.5 pC
+        - finished at every corner
+      * - None
+        - 5.2 / 6.6 / 3.7 us
+        - 4.7 / 8.7 pC
+        - ``efficiency_fast`` stopped at 2.97 ms (tt) and 4.98 ms (ff_hot), ``cold_start`` at tt and ff_hot
+      * - 100 fF on the starved sources and outputs, 50 fF on the logic and the hysteresis gates, none on ``sense``
+        - 6.6 / 9.7 / 5.2 us
+        - 9.5 / 11.5 pC
+        - ``efficiency_fast`` finished at tt (98.06 %) and ss_cold and stopped at 8.31 ms at ff_hot, where ``sense`` moved 0.33 V in one iteration and ``decb``, ``s1p`` (to 9.9 V) and ``dec`` followed; ``cold_start`` finished at every corner
+      * - As above with 50 fF on ``sense`` and none on the logic or the hysteresis gates, with the new threshold and bias
+        - not run
+        - not run
+        - ``efficiency_fast`` finished at ff_hot (98.20 %) and stopped at 13.98 ms at tt, where ``sense``, ``decb`` and ``s1p`` moved first and ``decb2``, driven by the long-channel inverter, went to 798 V
+      * - 200 fF on the starved sources and outputs, 50 fF on ``sense``, 100 fF on ``decb2`` and the hysteresis gates, 50 fF on the rest of the logic, with the new threshold, bias and bridge and the 200 um switch
+        -
+        - fast 9.4 pC (``efficiency_fast``)
+        - finished at tt (98.48 %) and ff_hot (98.57 %)
+      * - As above with 100 fF on the starved outputs
+        -
+        - fast 8.0 pC (``efficiency_fast``)
+        - finished at tt (98.49 %) and ff_hot (98.58 %)
+      * - As above with 50 fF on ``decb2`` and the hysteresis gates (kept)
+        - 13.5 / 17.2 / 11.1 us on the extraction (``make comparator-timing`` at 05174f4)
+        - 13.2 / 8.9 pC on the extraction (same run)
+        - finished at tt (98.49 %) and ff_hot (98.58 %), and ``cold_start`` and ``cold_start_low`` at ss_cold; on the extraction every bench of the sign-off run finished
+
+   The rows up to the kept one are schematics, with the old threshold and bias where a row does not say otherwise. With the new threshold and bias and the first placement's capacitors, ``comparator_timing`` gave 7.1, 10.2 and 5.6 us of slow turn-on and 8.3 and 6.8 pC at ff_hot on the schematic, so the extraction roughly doubles the delays and adds half to the charge. The layout adds 76 fF on ``sense``, 28 fF on each of ``decb`` and ``dec`` and 15 to 31 fF on each logic node (the merged extraction at 05174f4). Two more cuts were run on the extraction alone, with each capacitor taken out of the schematic and the merged netlist together and not drawn: without the 50 fF on ``sense`` the slow turn-on came to 12.6, 15.9 and 10.4 us and the charge at ff_hot to 13.1 and 8.9 pC, and without the 50 fF on the logic and the hysteresis gates as well to 12.4, 15.1 and 10.3 us and 11.8 and 7.7 pC. Neither reaches the 10 us aim at tt and ss_cold, so the delay is set by the starved stages and by ``sense``'s own capacitance at the slow-mode bias, not by the designed capacitors that remain. Halving it would take about twice the slow-mode bias in the first stages and the input pair, which the 50 nA quiescent budget does not leave, and the schematic runs above show how close the remaining capacitors are to the ones the Newton iterates need.
+
+   The starved sources stay near vdd, so their 200 fF costs little charge and bounds the first stage's Newton steps, and ``sense`` swings only a few hundred mV. Two changes of the stages themselves were tried on the comparator's bench and not kept: twice the second-stage pull-up (24 um) sped the turn-on by 0.05 us at tt but raised the charge at ff_hot to 8.6 and 7.5 pC, and the long-channel inverter at 20 um instead of 8 um slowed every edge (slow turn-on 7.8, 11.7 and 6.1 us) and raised the charge to 8.4 and 7.3 pC, because the next stage then draws the shoot-through.
+
+Fast-mode threshold against the supply and the cold
+   The threshold-cause runs put the fall at ss_cold on the 1.2 V supply and the cold, about half each. A probe of the branch currents at the trip (offset deck with an ammeter in each leg, schematic, no mismatch) showed where the supply term comes from. At 2.0 V the clamp on ``sense`` carries 5.6 nA of the 398 nA in the vrect-side input at tt and 7.8 nA of 317 nA at ss and 27 C, which adds 1.4 to 2.5 % to the vrect-side sink. At 1.2 V it carries 0.05 nA, because the first stage trips lower on the lower supply. That term is worth 0.5 to 0.85 mV at 2.0 V and nothing at 1.2 V. The temperature term is the slope n U_T of the pair, 46 mV at 27 C and 34 mV at -40 C from the same probe, times the logarithm of the sink ratio.
+
+   Removing the clamp would lengthen the turn-off, so the ratio was raised instead, from 22:21 to 22:20, with six diode fingers so that the sink array stays at 57 units. That adds n U_T ln(21/20), about 1.7 mV at ss_cold and 2.2 mV at 27 C, and the designed threshold becomes 5 mV at 27 C. Without designed capacitors the probe gave 1.69 mV at ss_cold at 22:21 and 3.33 mV at 22:20 (5.76, 4.70 and 4.05 mV at ss with 27 C and 2.0 V, 27 C and 1.2 V, and -40 C and 2.0 V). With the kept capacitors the offset deck gives 4.87, 2.78 and 5.10 mV at tt, ss_cold and ff_hot and 6.06 mV at ff, 1.2 V and 85 C (schematic). A higher threshold opens the switch earlier in the tail of each fast-mode conduction and adds bursts there, which costs little charge each once the capacitors are cut.
+
+Quiescent draw
+   The slow-mode draw is the bias block and the comparator's slow legs, and the fast-mode draw adds 17 reference currents into both mirrors. First the bias output was halved to 10 nA, into two bias input fingers so that each finger still carries 5 nA, the fast leg went from 17 to 13 reference currents, and the six diode fingers cut every sink finger to a sixth of the reference: 60.35 nA slow and 0.387 uA fast at tt (``quiescent``, schematic). The bias core was then halved as well (see the bias reference): 45.90 nA and 0.360 uA (schematic).
+
+Fast mode at ss_cold
+   At ss_cold the fast-mode loss is mostly conduction through the bridge and the switch, at 47 uA of mean output on 1.2 V. With the capacitors cut, ``efficiency_fast`` gave 97.32 % at ss_cold (schematic). The bridge at twice its width gave 97.89 % and the switch at 300 um as well 98.21 % (schematic). The wider switch adds 0.16 pF of gate, about 0.5 pC a burst at 3.3 V.
+
+Burst rate and run time
+   The faster comparator overshoots less at closure, so each slow-mode burst delivers less charge and there are more of them. With the first capacitor trial the slow-mode bench at tt gave 97.68 % at 9,600 bursts a second (5,000 before) and a 30 mV drop at closure (47 mV before), and took 41 CPU minutes beside ten other runs. The CPU time of a slow-mode run is about 400 time points a burst, so it grew in proportion.
+
+On the extraction
+   The clean-clone ``.ci/run`` of 05174f4 gives 97.85, 97.96 and 97.32 % in slow mode and 98.56, 98.23 and 98.59 % in fast mode at tt, ss_cold and ff_hot (97.34, 97.50, 96.53 and 97.94, 97.13, 98.08 % before), 45.9 nA and 0.360 uA of quiescent draw at tt, and an offset of -3.35 to +2.88 mV about the designed 5 mV over 30 samples. Slow mode bursts 6,400, 3,800 and 9,800 times a second, and the burst charge is 4.09, 1.48 and 13.55 pC in slow mode and 3.58, 1.47 and 14.67 pC in fast mode, so ff_hot stays over the 2.5 pC/V aim in both modes. At ff_hot in fast mode the closures between the tail bursts are too short to read a closed draw, so that figure holds the comparator's closed-state draw as well. The median slow turn-on is 18.1, 29.4 and 10.9 us. At the band edges (``make band-edges`` at 05174f4) slow mode gives 94.94, 95.46 and 93.07 % at 20 Hz and fast mode 95.60, 96.43, 94.76 % at 200 Hz, every point above the former circuit's. On 30 mismatch seeds at ss_cold (``make reverse-mismatch`` at 05174f4) the thresholds have a mean of 2.54 mV and sigma 1.06 mV with none below zero, the reverse charge reaches 0.29 % at 1 kHz and 0.71 % at 2 kHz (1.62 % and 2.11 % before), and the seed with the lowest threshold (0.24 mV) still opens 4.07 and 7.33 us after the current reverses.
+
 Layout
 ------
 

@@ -127,13 +127,13 @@ With every row met on the extracted netlists, the figures were read away from th
    * - R15
      - serious
      - Slow mode, every corner. In the burst regime each burst loses its vdd charge q_b and dumps the transducer capacitance C_P from the drop dV at closure, so the loss per delivered charge is q_b V_S / (C_P dV) + dV / 2, smallest at dV = sqrt(2 q_b V_S / C_P). At ff_hot the 22.8 pC of vdd charge a burst sets the 96.53 %, and the designed capacitors on nodes that swing rail to rail in each burst (``decb``, ``dec``, ``decb2``, ``on``, ``openb``, ``nand``, ``hystp`` and ``hystn`` in the comparator, ``trigger``, ``drive`` and the two limiter nodes in the driver) add up to about 2.3 pF in the netlists, about 7.7 pC a burst at 3.3 V, a third of it. At tt and ss_cold the slow turn-on delay (23.2 and 41.5 us against a 10 us budget) sets dV, and the dump costs about 1.2 % and 2.5 %.
-     - Budget the burst charge per volt of storage (2.5 pC/V) and the slow turn-on delay (10 us), and take designed capacitance off every node whose Newton log does not need it. A circuit change, not made in this part.
-     - ``efficiency_slow`` prints the charge a burst, the drop at closure and both delays at every corner (signoff run): 8.1, 3.1 and 22.8 pC, 47, 59 and 44 mV, turn-on 23.2, 41.5 and 14.4 us at tt, ss_cold and ff_hot. Open (``burst_budget`` and ``comparator_delays`` in ``signoff/pending``).
+     - Budget the burst charge per volt of storage (2.5 pC/V) and the slow turn-on delay (10 us), and take designed capacitance off every node whose Newton log does not need it. Applied: the comparator keeps 200 fF on its starved sources, 100 fF on ``decb`` and ``dec`` and 50 fF on ``sense``, the logic and the hysteresis gates, each placement tried with Newton logs (design notes, Margins).
+     - ``efficiency_slow`` in the clean-clone ``.ci/run`` of 05174f4: 97.85, 97.96 and 97.32 % at tt, ss_cold and ff_hot (97.34, 97.50 and 96.53 % before), 4.09, 1.48 and 13.55 pC a burst (2.04, 1.24 and 4.11 pC/V), 44, 47 and 43 mV at closure, slow turn-on 18.1, 29.4 and 10.9 us. Partly repaired: the charge at ff_hot, the turn-on delay and the efficiency at ff_hot still miss their aims (``burst_budget``, ``comparator_delays`` and ``slow_efficiency_margin`` in ``signoff/pending``).
    * - R16
      - serious
      - ss_cold, fast mode, under mismatch. The fast-mode threshold falls from 2.45 mV at tt to 0.82 mV at ss_cold (0.64 mV over the offset row's 30 seeds there), more than absolute-temperature scaling explains, so a seed whose threshold lies below zero keeps the switch closed after the current reverses.
-     - Split the fall into its causes with nominal runs, then design against the term that dominates. The threshold-cause runs put it at the 1.2 V supply in the ss corner (-1.22 mV from ss, 27 C, 2.0 V) and the cold (-1.07 mV), with the reference's fall to 10.4 nA inside both (design notes, fast-mode threshold in the cold). A circuit change, not made in this part; the aim is at most 1 % reverse charge on the worst of 30 seeds at ss_cold at 1 and 2 kHz.
-     - ``make reverse-mismatch`` (each seed's own threshold, cells in the rectifier's order) and ``make threshold-causes``, both recorded in ``doc/data``. Over the 30 seeds the threshold of each seed's own comparator has a mean of 0.69 mV and sigma 1.00 mV, and five seeds lie below zero. The reverse charge reaches 1.62 % at 1 kHz (mean 0.46 %) and 2.11 % at 2 kHz (mean 1.06 %), within the 3 % limit but above the 1 % aim; the four worst seeds at both frequencies are the four whose threshold lies below -0.9 mV, and the efficiency moves only between 97.04 and 97.20 % at 1 kHz. Open (``threshold_mismatch_cold`` in ``signoff/pending``).
+     - Split the fall into its causes with nominal runs, then design against the term that dominates. The threshold-cause runs put it at the 1.2 V supply in the ss corner (-1.22 mV from ss, 27 C, 2.0 V) and the cold (-1.07 mV), and a probe of the branch currents at the trip put the supply term on the sense clamp, which carries 1.4 to 2.5 % of the sink current at 2.0 V and none at 1.2 V (design notes, Margins). Applied: the fast-mode sink ratio is 22:20 and the designed threshold 5 mV at 27 C, which lifts ss_cold by n U_T ln(21/20).
+     - ``make reverse-mismatch`` at 05174f4 (each seed's own threshold, cells in the rectifier's order), recorded in ``doc/data``. The 30 thresholds have a mean of 2.54 mV and sigma 1.06 mV, none below zero, the reverse charge reaches 0.29 % at 1 kHz and 0.71 % at 2 kHz, and the median turn-off over the seeds is -22.0 us and +0.78 us from the zero crossing; the latest seed (threshold 0.24 mV) opens 4.07 and 7.33 us late. Repaired for the reverse charge; the worst turn-off stays open (``fast_turn_off_mismatch`` in ``signoff/pending``). Before, at a6f376a, the 30 thresholds had a mean of 0.69 mV with five below zero, and the reverse charge reached 1.62 % at 1 kHz and 2.11 % at 2 kHz. The offset deck at ff, 1.2 V and 85 C gives 6.06 mV (schematic).
    * - R17
      - minor
      - Model, fast mode. The ``model`` bench read the closed-state vdd draw with vrect 150 mV above storage, where the comparator is fully switched, so it equalled the open draw (216 nA at tt), while in conduction the drop sits a few mV above storage, inside the hysteresis band, and the transistors draw 532 nA closed.
@@ -147,13 +147,13 @@ With every row met on the extracted netlists, the figures were read away from th
    * - R19
      - serious
      - Band edges. The output falls with frequency while the quiescent draw stays, so slow mode at 20 Hz loses several points, and fast mode at 200 Hz bursts many times a half-cycle with reverse charge from the comparator's steady draw through vout.
-     - Efficiency of at least 95 % at every band edge and corner is the aim, with the quiescent budgets of 50 nA slow and 0.4 uA fast at tt. A circuit change, not made in this part.
-     - ``make band-edges``, transistors beside the model with each run's CPU time and peak memory, recorded and tabled in the datasheet: slow mode at 20 Hz gives 92.66, 93.80 and 90.08 % at tt, ss_cold and ff_hot, fast mode at 200 Hz 93.47, 95.25 and 92.25 %, both below the 95 % aim except fast mode at ss_cold; slow mode at 200 Hz gives 97.86, 97.73 and 97.53 % and fast mode at 2 kHz 97.63, 95.69 and 98.18 %. The model reads 0.50 to 0.92 points high at 20 Hz and 1.19 to 1.36 points high at fast 200 Hz. Open (``band_edges`` in ``signoff/pending``).
+     - Efficiency of at least 95 % at every band edge and corner is the aim, with the quiescent budgets of 50 nA slow and 0.4 uA fast at tt. Applied: the bias current halved (core on 20 rhigh segments, 10 nA into the comparator), six diode fingers and 13 fast reference currents, the capacitor cut of R15, and a bridge twice as wide and a 300 um switch for fast mode at ss_cold. Quiescent at tt is now 45.9 nA slow and 0.360 uA fast (72.7 nA and 0.575 uA before).
+     - ``make band-edges`` at 05174f4, transistors beside the model with each run's CPU time and peak memory, recorded and tabled in the datasheet. Slow mode at 20 Hz gives 94.94, 95.46 and 93.07 % at tt, ss_cold and ff_hot, fast mode at 200 Hz 95.60, 96.43, 94.76 %, slow mode at 200 Hz 98.23, 98.24 and 98.00 % and fast mode at 2 kHz 98.52, 97.37 and 98.85 %. Below the 95 % aim: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads 0.43, 0.60, 1.09 points high at 20 Hz and 0.65, 0.58, 0.79 points at fast 200 Hz. Partly repaired (``band_edges`` in ``signoff/pending``). Before, at f33e61a, slow mode at 20 Hz gave 92.66, 93.80 and 90.08 % and fast mode at 200 Hz 93.47, 95.25 and 92.25 %.
    * - R20
      - serious
      - CI time. The slow-mode bench at ff_hot grows with the burst rate, and a lower burst charge moves the best dV down and the rate up; the macro's configuration will add whole-macro runs.
      - At most 10,000 bursts a second and 25 minutes for the slow bench at ff_hot, and the macro's configuration run beside the rectifier's.
-     - The README gives each long bench's minutes and peak memory. In the clean-clone ``.ci/run`` of 5a93f70, with nothing beside it, the slow bench at ff_hot finished 36.4 minutes after the rectifier's run began, and the whole ``.ci/run`` took 41.7 minutes. Open (``burst_budget`` in ``signoff/pending``).
+     - The README gives each long bench's minutes and peak memory. In the clean-clone ``.ci/run`` of 5a93f70, with nothing beside it, the slow bench at ff_hot finished 36.4 minutes after the rectifier's run began, and the whole ``.ci/run`` took 41.7 minutes. In the clean-clone ``.ci/run`` of 05174f4, with the band-edge and mismatch runs beside it, the slow bench at ff_hot gave 9,800 bursts a second (within the 10,000) and finished after 58.1 minutes, and the whole ``.ci/run`` took 67.5 minutes: the faster comparator bursts more often (6,400 a second at tt against 5,000), and each burst costs about 400 time points. Open (``burst_budget`` in ``signoff/pending``); the slow bench was not timed alone on the present circuit.
    * - R22
      - serious
      - Memory, every long bench. The decks saved every node, about 6 kB a time point: the slow-mode bench held 4.0 GB at ff_hot, and three 750 ms runs at 20 Hz at once would fill the 23 GB machine.

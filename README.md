@@ -1,6 +1,6 @@
 # freight-vibration-rectifier
 
-An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric transducer on a freight-wagon bearing into a storage capacitor of 1.2 to 3.3 V, which is also its own supply. A cross-coupled sg13_hv bridge converts the negative half-wave, and one sg13_hv PMOS series switch with bulk switching replaces the output diode. A continuous-time common-gate comparator closes the switch while the rectified node is above storage and opens it at a designed turn-off threshold, just before the current would reverse. The threshold is +13 mV in slow mode, where the switch runs in bursts, and +2.5 mV in fast mode, where it stays closed through most of the conduction. A beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz to 2 kHz) level chosen by the `mode` pin. Every device is sg13_hv because storage reaches 3.3 V. Every starved node of the comparator and the switch driver carries a MIM capacitor, because the kit's MOS model has no voltage limiting and a Newton iteration on a node that carries nA through a few fF would otherwise run away.
+An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric transducer on a freight-wagon bearing into a storage capacitor of 1.2 to 3.3 V, which is also its own supply. A cross-coupled sg13_hv bridge converts the negative half-wave, and one sg13_hv PMOS series switch with bulk switching replaces the output diode. A continuous-time common-gate comparator closes the switch while the rectified node is above storage and opens it at a designed turn-off threshold, just before the current would reverse. The threshold is +13 mV in slow mode, where the switch runs in bursts, and +5 mV in fast mode, where it stays closed through most of the conduction and bursts in its tail. A beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz to 2 kHz) level chosen by the `mode` pin. Every device is sg13_hv because storage reaches 3.3 V. Every starved node of the comparator and the switch driver carries a MIM capacitor, because the kit's MOS model has no voltage limiting and a Newton iteration on a node that carries nA through a few fF would otherwise run away.
 
 ```
                 +----------+  vrect   +-------------------+   vout
@@ -18,84 +18,105 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 5a93f70, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every transistor figure of that run, the budget figures below included, equals to the digits tabled that of the earlier clean-clone runs of 763ced1 and 9f88bad on the same netlists; the turn-off figures are new, and the model's fast-mode figures moved with the closed-state deck of its bench (below). The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations. The items in `signoff/pending` are the project's own budgets, the design review findings not yet repaired, the unchecked storage sweep and the macro not yet drawn, and they are still open. The schematic figures in parentheses come from the same command on the schematics with estimated wire loads, before the blocks were drawn.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep and the macro not yet drawn, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
 
-| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | 97.85 % (97.34) | | |
+| Efficiency, slow mode, 100 Hz | at least 70 % | 97.85 % (97.34) | 97.96 % (97.50) | 97.32 % (96.53) |
+| Efficiency, fast mode, 1 kHz | at least 65 % | 98.56 % (97.94) | 98.23 % (97.13) | 98.59 % (98.08) |
+| Reverse charge, fast mode | at most 3 % | 0.20 % (0.30) | 0.17 % (0.27) | 0.23 % (0.35) |
+| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -3.35 mV to +2.88 mV (-3.58 to +3.20) | | |
+| Comparator turn-off threshold, fast mode, mean of 30 samples | 5 mV designed (2.5 mV before) | 4.77 mV (2.31) | | |
+| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | 8.50 ms (8.46) | 9.57 ms (9.64) | 8.48 ms (8.52) |
+| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | 8.55 ms (8.51) | 9.70 ms (9.77) | 8.52 ms (8.57) |
+| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | 13.66 ms (13.67) | 13.18 ms (13.19) | 13.21 ms (13.24) |
+| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | 13.72 ms (13.74) | 13.23 ms (13.31) | 13.26 ms (13.29) |
+| Quiescent current, slow mode, 2.0 V | at most 150 nA | 45.9 nA: vout 13.0, vdd 32.9 (72.7) | | |
+| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | 0.360 uA: vout 211.0 nA, vdd 149.0 nA (0.575) | | |
+| Passive bridge against the formula | at most 10 % | 0.42 %, drops 423 mV and 888 mV at 2.75 uA (0.42) | | |
+| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms at 9.6 nA (0 ms at 19.9 nA) | 0 ms at 5.1 nA (at 10.4 nA) | 0 ms at 18.1 nA (at 37.7 nA) |
+| Model against transistors, slow mode, 100 Hz | at most 3 points | 0.035 points, model 97.88 %, transistors 97.85 % (0.005) | | |
+| Model efficiency, slow mode, 100 Hz (project row) | at least 70 % | 97.88 % (97.34) | 98.11 % (97.65) | 97.60 % (96.60) |
+| Model efficiency, fast mode, 1 kHz (project row) | at least 65 % | 98.69 % (98.17) | 98.38 % (97.42) | 98.74 % (98.33) |
+
+The model rows come from the `model` bench of the same run. At each corner it measures the switch and bridge drops, both thresholds and delays, the vdd charge of a burst, the quiescent draw of both pins, the fast-mode closed-state draw and the comparator's input noise on the extracted blocks, and runs the behavioural model `rectifier/model.py` on them. The closed-state draw comes from a deck that closes the switch from 150 mV above storage and then holds vrect at the switch's drop at the mean current that the model gives the closed switch (6.9 mV at tt), inside the hysteresis band, as in conduction. At tt the bench also runs the slow-mode transistor deck, so that `model_agreement` compares the two in one run. There one efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode, against 2,471 s for the transistor deck on one thread beside the other runs. The datasheet `doc/datasheet.rst` gives every row at every corner from the recorded run, the model's sweeps and checks, the band edges, the mismatch seeds at ss_cold and the cold-start and offset curves.
+
+The model against the transistors at each corner's own point (the run of 05174f4) and at the band edges (`make band-edges` at 05174f4), V_P 1.5 times storage:
+
+| Corner | Mode, frequency | Transistors | Model | Model less transistors | Transistors, former circuit |
 |---|---|---|---|---|---|
-| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | extracted | 97.34 % (97.39) | | |
-| Efficiency, slow mode, 100 Hz | at least 70 % | extracted | 97.34 % (97.39) | 97.50 % (97.55) | 96.53 % (96.52) |
-| Efficiency, fast mode, 1 kHz | at least 65 % | extracted | 97.94 % (97.95) | 97.13 % (97.16) | 98.08 % (98.08) |
-| Reverse charge, fast mode | at most 3 % | extracted | 0.30 % (0.30) | 0.27 % (0.24) | 0.35 % (0.35) |
-| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | extracted | -3.58 mV to +3.20 mV (-3.46 to +4.19) | | |
-| Comparator turn-off threshold, fast mode, mean of 30 samples | 2.5 mV designed | extracted | 2.31 mV (2.87) | | |
-| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | extracted | 8.46 ms (8.49) | 9.64 ms (9.61) | 8.52 ms (8.51) |
-| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | extracted | 8.51 ms (8.54) | 9.77 ms (9.76) | 8.57 ms (8.55) |
-| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | extracted | 13.67 ms (13.70) | 13.19 ms (13.21) | 13.24 ms (13.24) |
-| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | extracted | 13.74 ms (13.77) | 13.31 ms (13.29) | 13.29 ms (13.28) |
-| Quiescent current, slow mode, 2.0 V | at most 150 nA | extracted | 72.7 nA (vout 16.1, vdd 56.6) (72.7) | | |
-| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | extracted | 0.575 uA (vout 358.8 nA, vdd 216.3 nA) (0.575) | | |
-| Passive bridge against the formula | at most 10 % | schematic test cell | 0.42 % (drops 423 mV and 888 mV at 2.75 uA) | | |
-| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | extracted | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
-| Model against transistors, slow mode, 100 Hz | at most 3 points | model, parameters from the extracted blocks | 0.005 points (model 97.34 %, transistors 97.34 %) | | |
-| Model efficiency, slow mode, 100 Hz (project row) | at least 70 % | model, parameters from the extracted blocks | 97.34 % | 97.65 % | 96.60 % |
-| Model efficiency, fast mode, 1 kHz (project row) | at least 65 % | model, parameters from the extracted blocks | 98.17 % | 97.42 % | 98.33 % |
+| tt | slow, 20 Hz | 94.94 % | 95.37 % | +0.43 | 92.66 % |
+| tt | slow, 100 Hz | 97.85 % | 97.88 % | +0.04 | 97.34 % |
+| tt | slow, 200 Hz | 98.23 % | 98.07 % | -0.16 | 97.86 % |
+| tt | fast, 200 Hz | 95.60 % | 96.25 % | +0.65 | 93.47 % |
+| tt | fast, 1 kHz | 98.56 % | 98.69 % | +0.13 | 97.94 % |
+| tt | fast, 2 kHz | 98.52 % | 98.55 % | +0.03 | 97.63 % |
+| ss_cold | slow, 20 Hz | 95.46 % | 96.07 % | +0.60 | 93.80 % |
+| ss_cold | slow, 100 Hz | 97.96 % | 98.11 % | +0.15 | 97.50 % |
+| ss_cold | slow, 200 Hz | 98.24 % | 98.10 % | -0.14 | 97.72 % |
+| ss_cold | fast, 200 Hz | 96.43 % | 97.00 % | +0.58 | 95.25 % |
+| ss_cold | fast, 1 kHz | 98.23 % | 98.38 % | +0.15 | 97.13 % |
+| ss_cold | fast, 2 kHz | 97.37 % | 97.42 % | +0.04 | 95.69 % |
+| ff_hot | slow, 20 Hz | 93.07 % | 94.16 % | +1.09 | 90.08 % |
+| ff_hot | slow, 100 Hz | 97.32 % | 97.60 % | +0.28 | 96.53 % |
+| ff_hot | slow, 200 Hz | 98.00 % | 98.04 % | +0.03 | 97.53 % |
+| ff_hot | fast, 200 Hz | 94.76 % | 95.55 % | +0.79 | 92.25 % |
+| ff_hot | fast, 1 kHz | 98.59 % | 98.74 % | +0.15 | 98.08 % |
+| ff_hot | fast, 2 kHz | 98.85 % | 98.89 % | +0.05 | 98.18 % |
 
-No figure moved by more than a tenth of a point against the schematic, and the mean of the offset row's 30 samples moved by 0.56 mV (see `doc/design_notes.rst`, Layout).
+Every band-edge point gained on the former circuit, most at the lower edges: slow mode at 20 Hz by 1.7 to 3.0 points and fast mode at 200 Hz by 2.13, 1.18, 2.51 points at tt, ss_cold and ff_hot. The model still reads high at the lower edges, by 0.43, 0.60 and 1.09 points at 20 Hz and by 0.65, 0.58, 0.79 points in fast mode at 200 Hz, within 0.16 points at the upper edges and within 0.28 points at each corner's own points. The design notes (behavioural model) split the former gap, which lay in the power path between the terminals and vout and in the longer delays at the slow slews of the band edges; that split was not repeated on the present circuit.
 
-The model rows come from the `model` bench of the same run. At each corner it measures the switch and bridge drops, both thresholds and delays, the vdd charge of a burst, the quiescent draw of both pins, the fast-mode closed-state draw and the comparator's input noise on the extracted blocks, and runs the behavioural model `rectifier/model.py` on them. The closed-state draw comes from a deck that closes the switch from 150 mV above storage and then holds vrect at the switch's drop at the mean current that the model gives the closed switch (8.1 mV at tt), inside the hysteresis band, as in conduction; until this run it was read at 150 mV, fully overdriven. At tt the bench also runs the slow-mode transistor deck, so that `model_agreement` compares the two in one run. There one efficiency point of the model took 0.78 s of CPU in slow mode and 0.086 s in fast mode, against 1,601 s for the transistor deck on one thread. The datasheet `doc/datasheet.rst` gives every row at every corner from the recorded run, the model's sweeps and checks, the band edges, the mismatch seeds at ss_cold, the threshold by condition and the cold-start and offset curves.
-
-The model against the transistors at each corner's own point and at the band edges, V_P 1.5 times storage, before the closed-state deck (the model on the parameters recorded from the clean-clone run of 763ced1, as `doc/data/sweep.csv` held them at 8ec2a41) and after it (own points from the run of 5a93f70, band edges from `make band-edges` at f33e61a, whose transistor runs give the transistor column there):
-
-| Corner | Mode, frequency | Transistors | Model before | Model after | After less transistors |
-|---|---|---|---|---|---|
-| tt | slow, 20 Hz | 92.66 % | 93.16 % | 93.16 % | +0.50 |
-| tt | slow, 100 Hz | 97.34 % | 97.34 % | 97.34 % | +0.00 |
-| tt | slow, 200 Hz | 97.86 % | 97.70 % | 97.70 % | -0.16 |
-| tt | fast, 200 Hz | 93.47 % | 95.01 % | 94.71 % | +1.24 |
-| tt | fast, 1 kHz | 97.94 % | 98.31 % | 98.17 % | +0.23 |
-| tt | fast, 2 kHz | 97.63 % | 97.78 % | 97.70 % | +0.08 |
-| ss_cold | slow, 20 Hz | 93.80 % | 94.38 % | 94.38 % | +0.58 |
-| ss_cold | slow, 100 Hz | 97.50 % | 97.65 % | 97.65 % | +0.15 |
-| ss_cold | slow, 200 Hz | 97.72 % | 97.65 % | 97.65 % | -0.07 |
-| ss_cold | fast, 200 Hz | 95.25 % | 96.44 % | 96.44 % | +1.19 |
-| ss_cold | fast, 1 kHz | 97.13 % | 97.42 % | 97.42 % | +0.29 |
-| ss_cold | fast, 2 kHz | 95.69 % | 95.84 % | 95.84 % | +0.15 |
-| ff_hot | slow, 20 Hz | 90.08 % | 91.00 % | 91.00 % | +0.92 |
-| ff_hot | slow, 100 Hz | 96.53 % | 96.60 % | 96.60 % | +0.07 |
-| ff_hot | slow, 200 Hz | 97.53 % | 97.40 % | 97.40 % | -0.14 |
-| ff_hot | fast, 200 Hz | 92.25 % | 93.93 % | 93.62 % | +1.36 |
-| ff_hot | fast, 1 kHz | 98.08 % | 98.45 % | 98.33 % | +0.25 |
-| ff_hot | fast, 2 kHz | 98.18 % | 98.34 % | 98.28 % | +0.09 |
-
-Slow mode is unchanged by the deck. In fast mode the model still reads high, most at 200 Hz, where the transistors lose 1.4 to 1.5 times the model's power between the terminals and vout while the vdd draw and the returned charge agree within 8 %; the design notes (behavioural model) give the split and the longer delays at the slow slews of the band edges. Ten further sweep points (`make sweep-check` at b92786f, before the deck) lie within 0.76 points.
-
-The efficiency benches also print the figures that the design budgets watch, from the same run. The turn-on delay runs from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as a median over the bursts of the window. The slow-mode turn-off runs the same way from its designed threshold, because slow mode opens the switch before the current reverses by design. The fast-mode turn-off runs from the drop's fall through zero, where the switch current would reverse, so a negative figure means the switch opens before the reversal; openings that reclose before any reversal are bursts and are counted apart. The drop at each opening less the scaled designed threshold shows where the comparator really trips. The fast-mode turn-off timed the old way, from the designed threshold, is printed beside the new figure for this run. A timed figure with no edge to time fails its bench. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures are too short to read a closed draw, so their extra draw counts in the burst charge.
+The efficiency benches also print the figures that the design budgets watch, from the same run. The turn-on delay runs from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as a median over the bursts of the window. The slow-mode turn-off runs the same way from its designed threshold, because slow mode opens the switch before the current reverses by design. The fast-mode turn-off runs from the drop's fall through zero, where the switch current would reverse, so a negative figure means the switch opens before the reversal, and openings that reclose before any reversal are bursts and are counted apart. The drop at each opening less the scaled designed threshold shows where the comparator really trips. A timed figure with no edge to time fails its bench. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures, and the fast-mode closures at ff_hot, are too short to read a closed draw, so their extra draw counts in the burst charge. Figures of the former circuit (5a93f70) are in parentheses.
 
 | Figure | Budget | slow, tt | slow, ss_cold | slow, ff_hot | fast, tt | fast, ss_cold | fast, ff_hot |
 |---|---|---|---|---|---|---|---|
-| Bursts a second | at most 20,000 | 5,000 | 2,600 | 8,000 | 4,000 | 2,000 | 4,000 |
-| vdd charge a burst | at most 10 pC | 8.1 pC | 3.1 pC | 22.8 pC | 6.9 pC | 3.1 pC | 17.4 pC |
-| vdd draw, switch open | | 56.6 nA | 29.6 nA | 107.9 nA | 216.3 nA | 112.5 nA | 412.9 nA |
-| vdd draw, switch closed | | | | | 532 nA | 112 nA | 1,032 nA |
-| Turn-on delay, median | 10 us slow, 1 us fast | 23.2 us | 41.5 us | 14.4 us | 3.58 us | 4.09 us | 2.60 us |
-| Turn-off delay, median (slow from the designed threshold, fast from the zero crossing) | 50 us slow, 5 us fast | 20.5 us | 58.4 us | 10.7 us | -17.7 us | +3.30 us | -21.3 us |
-| Fast-mode turn-off from the designed threshold, as timed before (this run only) | | | | | 3.56 us | 20.2 us | 7.64 us |
-| Drop at opening less the scaled designed threshold | | -10.17 mV | -7.19 mV | -11.99 mV | +0.29 mV | -2.07 mV | +0.60 mV |
-| Fast-mode openings that reclose before the current reverses, in the window | | | | | 21 of 40 | 0 of 20 | 21 of 40 |
-| vrect less storage at closure | | 47 mV | 59 mV | 44 mV | 44 mV | 57 mV | 43 mV |
-| Peak switch current | at most 3 mA | 0.93 mA | 0.40 mA | 1.62 mA | 0.86 mA | 0.39 mA | 1.56 mA |
-| Peak v(inp, inn) | 3.3 V rating | 2.06 V | 1.26 V | 3.37 V | 2.06 V | 1.26 V | 3.37 V |
-| Well above the higher terminal | | 273 mV | 412 mV | 171 mV | 271 mV | 411 mV | 170 mV |
-| Well below the higher terminal | | 75 mV | 56 mV | 54 mV | 76 mV | 51 mV | 54 mV |
-| Reverse charge | | 0.18 % | 0.15 % | 0.23 % | 0.30 % | 0.27 % | 0.35 % |
+| Bursts a second | at most 20,000 (10,000 slow at ff_hot) | 6,400 (5,000) | 3,800 (2,600) | 9,800 (8,000) | 16,000 (4,000) | 4,000 (2,000) | 24,000 (4,000) |
+| vdd charge a burst | at most 2.5 pC per volt of storage | 4.09 pC (8.1) | 1.48 pC (3.1) | 13.55 pC (22.8) | 3.58 pC (6.9) | 1.47 pC (3.1) | 14.67 pC (17.4) |
+| vdd charge a burst per volt of storage | at most 2.5 pC/V | 2.04 | 1.24 | 4.11 | 1.79 | 1.23 | 4.45 |
+| vdd draw, switch open | | 32.9 nA (56.6) | 17.3 nA (29.6) | 62.3 nA (107.9) | 149.0 nA (216.3) | 77.9 nA (112.5) | 281.9 nA (412.9) |
+| vdd draw, switch closed | | | | | 382 nA (532) | 78 nA (112) | (1,032) |
+| Turn-on delay, median | 10 us slow, 1 us fast | 18.1 us (23.2) | 29.4 us (41.5) | 10.9 us (14.4) | 2.93 us (3.58) | 5.92 us (4.09) | 2.05 us (2.60) |
+| Turn-off delay, median (slow from the designed threshold, fast from the zero crossing) | 50 us slow, 5 us fast | 9.66 us (20.5) | 28.8 us (58.4) | 6.12 us (10.7) | -29.7 us (-17.7) | +0.00 us (+3.30) | -12.3 us (-21.3) |
+| Drop at opening less the scaled designed threshold | | -11.17 mV | -8.31 mV | -13.19 mV | -2.59 mV | -3.89 mV | -3.78 mV |
+| Fast-mode openings that reclose before the current reverses, in the window | | | | | 141 of 160 (21 of 40) | 20 of 40 (0 of 20) | 221 of 240 (21 of 40) |
+| vrect less storage at closure | | 44 mV (47) | 47 mV (59) | 43 mV (44) | 43 mV (44) | 48 mV (57) | 43 mV (43) |
+| Peak switch current | at most 3 mA | 1.36 mA (0.93) | 0.53 mA (0.40) | 2.37 mA (1.62) | 1.33 mA (0.86) | 0.54 mA (0.39) | 2.43 mA (1.56) |
+| Peak v(inp, inn) | 3.3 V rating | 2.06 V | 1.25 V | 3.36 V (3.37) | 2.05 V | 1.25 V | 3.36 V (3.37) |
+| Well above the higher terminal | | 298 mV | 423 mV | 188 mV | 297 mV | 422 mV | 188 mV |
+| Well below the higher terminal | | 88 mV | 65 mV | 68 mV | 89 mV | 66 mV | 68 mV |
+| Reverse charge | | 0.16 % (0.18) | 0.13 % (0.15) | 0.19 % (0.23) | 0.20 % (0.30) | 0.17 % (0.27) | 0.23 % (0.35) |
 
-The comparator's own bench (`make comparator-timing`, on the extracted comparator, bias and switch driver alone) gives its thresholds, delays and burst charge at each corner. They are tabled in `doc/design_notes.rst`. Every turn-on delay, the slow turn-off at ss_cold and the burst charge at ff_hot miss their budgets (`comparator_delays` and `burst_budget` in `signoff/pending`).
+The designed 5 mV fast-mode threshold opens the switch in the tail of each conduction, where the drop falls below it, and the switch then bursts until the current ends (141 reclosing openings in the window at tt and 221 at ff_hot). Those bursts cost little each, and fast mode gains 0.5 to 1.1 points at every corner. At ss_cold the last opening falls on the current's zero crossing.
 
-The offset row's 30 seeds at ss_cold and ff_hot (`make offset-corners`) give a mean threshold of 0.64 mV and 2.01 mV, with 3 sigma about the designed 2.5 mV from -5.22 to +1.50 mV and from -3.85 to +2.88 mV. All 300 seeds at tt (`make offset-mismatch` at b92786f, recorded in `doc/data/offset_samples.csv`) finished, with a mean threshold of 2.46 mV and sigma 1.06 mV, so 3 sigma about the designed value spans -3.21 to +3.13 mV. signoff's seed N draws each device's mismatch in netlist order, and the offset deck instantiates the reference before the comparator, so its seed N is not the comparator of seed N in an efficiency deck. `make reverse-mismatch` (recorded in `doc/data/reverse_mismatch.csv`, a `signoff sim` of its bench at a6f376a) reads each seed's threshold from the offset deck with the cells in the rectifier's order and runs `efficiency_fast` on the same seed at 1 and 2 kHz at ss_cold: the 30 thresholds have a mean of 0.69 mV and sigma 1.00 mV, five lie below zero, and those five give the worst reverse charge, up to 1.62 % at 1 kHz and 2.11 % at 2 kHz (means 0.46 % and 1.06 %), within the 3 % limit. `make threshold-causes` (at 98e40c4, `doc/data/threshold_causes.csv`) puts the fall of the nominal threshold from 2.45 mV at tt to 0.82 mV at ss_cold at the 1.2 V supply in the ss corner and the cold, about half each (`doc/design_notes.rst`, Comparator).
+### Margin targets
 
-Bench run times in that run, read from the file times of each run's folder and counted from the start of the rectifier's run, at the slowest corner: `efficiency_slow` finished after 36.4 minutes (ff_hot), `model` after 31.7 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 10.6 minutes and `cold_start_low` after 15.2 minutes (ff_hot, the latter queued behind other runs), and `efficiency_fast` after 2.7 minutes. `.ci/run` in that clone took 41.7 minutes of wall time on 8 cores with nothing beside it, set by the slow-mode bench at ff_hot, over the 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are 60.
+The project's own margin targets, beyond the specification's rows, each with the run that gives it. A target that is not met is listed in `signoff/pending` with its best figure, and the design notes (Margins) record the attempts.
 
-Every deck saves only the vectors that its measurement reads. Peak resident memory of one run of each long bench at its slowest corner, read by GNU time around `signoff sim`, before (8ec2a41, every node saved) and after (f921845), with the minutes of the same runs, each made beside four to eight other runs, so the minutes compare only roughly:
+| Target | Aim | Before (former circuit) | Now | Run | Status |
+|---|---|---|---|---|---|
+| Efficiency, slow mode, 100 Hz, every corner | at least 97.5 % | 97.34, 97.50, 96.53 % (5a93f70) | 97.85, 97.96, 97.32 % | clean-clone `.ci/run` of 05174f4 | missed at ff_hot (`slow_efficiency_margin`) |
+| Efficiency, fast mode, 1 kHz, every corner | at least 98 % | 97.94, 97.13, 98.08 % (5a93f70) | 98.56, 98.23, 98.59 % | same | met |
+| Efficiency at the band edges, every corner | at least 95 % | 90.08 % worst (slow, 20 Hz, ff_hot; f33e61a) | slow 20 Hz 94.94, 95.46, 93.07 %; slow 200 Hz 98.23, 98.24, 98.00 %; fast 200 Hz 95.60, 96.43, 94.76 %; fast 2 kHz 98.52, 97.37, 98.85 % | `make band-edges` at 05174f4 | missed at slow 20 Hz ff_hot, fast 200 Hz ff_hot, slow 20 Hz tt (`band_edges`) |
+| Efficiency, fast mode, at every crossing | at least 95 % | 95.16 % at ff, 1.2 V, 85 C (design review R19) | 98.23, 96.61, 97.88, 98.95 % at slow_cold, fast_hot_low, ss_best_passives and ff_worst_passives | `signoff sim` of `efficiency_fast` at the four crossings at 05174f4 | met |
+| vdd charge a burst, both modes | at most 2.5 pC per volt of storage | 6.9 pC/V (slow, ff_hot; 5a93f70) | 2.04, 1.24, 4.11 pC/V slow and 1.79, 1.23, 4.45 pC/V fast | clean-clone `.ci/run` of 05174f4 | missed at ff_hot (`burst_budget`) |
+| Slow-mode turn-on delay, median | at most 10 us | 23.2, 41.5, 14.4 us (5a93f70) | 18.1, 29.4, 10.9 us | same | missed (`comparator_delays`) |
+| Fast-mode turn-off from the zero crossing, median and worst of 30 seeds at ss_cold | at most 2 us late | not measured | median of the seeds -22.0 us at 1 kHz and +0.78 us at 2 kHz; worst seed +4.07 us and +7.33 us late (seed 22, threshold 0.24 mV) | `make reverse-mismatch` at 05174f4 | median met, worst missed (`fast_turn_off_mismatch`) |
+| Reverse charge, fast mode, worst of 30 seeds at ss_cold, 1 and 2 kHz | at most 1 % | 1.62 % and 2.11 % (a6f376a) | 0.29 % at 1 kHz and 0.71 % at 2 kHz | same | met |
+| Quiescent at 2.0 V, tt | at most 50 nA slow, 0.4 uA fast | 72.7 nA, 0.575 uA (5a93f70) | 45.9 nA, 0.360 uA | clean-clone `.ci/run` of 05174f4 | met |
+| Offset, 3 sigma about the designed threshold, 30 samples at tt | within 5 mV | -3.58 to +3.20 mV (5a93f70) | -3.35 to +2.88 mV about 5 mV (mean 4.77 mV) | same | met |
+| Model against transistors at every band-edge point | within 0.5 points | up to 1.36 points (fast, 200 Hz, ff_hot; f33e61a) | over 0.5 points at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points; within 0.16 points at the upper edges | `make band-edges` at 05174f4 | missed (`model_band_edges`) |
+| Slow-mode bench at ff_hot | at most 25 minutes alone and 10,000 bursts a second | 19.7 minutes alone, 8,000 a second | 58.1 minutes beside the band-edge and mismatch runs, 9,800 a second | clean-clone `.ci/run` of 05174f4 | bursts met; not timed alone, and over 25 minutes beside other runs (`burst_budget`) |
+
+Of what the margin work had to keep, every specification row holds at every corner, all 30 offset samples of the sign-off run finished, and no run of the sign-off run, the band edges, the mismatch seeds or the fast-mode crossings stopped on "timestep too small". The 300-seed offset run and the other crossing benches were not run again on the present circuit (`former_circuit_runs` in `signoff/pending`), and `.ci/run` took 67.5 minutes with the band-edge and mismatch runs beside it, over its 30-minute aim.
+
+The comparator's own bench (`make comparator-timing` at 05174f4, on the extracted comparator, bias and switch driver alone) gives thresholds of 4.79, 2.51 and 4.98 mV in fast mode, turn-on delays of 1.80, 2.42 and 1.48 us fast and 13.5, 17.2 and 11.1 us slow, and a burst charge of 4.1, 1.5 and 8.9 pC fast and 6.3, 1.5 and 13.2 pC slow at tt, ss_cold and ff_hot. The slow turn-on delays and the burst charge at ff_hot miss their budgets (`comparator_delays` and `burst_budget` in `signoff/pending`).
+
+The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma about the designed 5 mV spans -3.35 to +2.88 mV. `make reverse-mismatch` at 05174f4 (recorded in `doc/data/reverse_mismatch.csv`) reads each seed's threshold from the offset deck with the cells in the rectifier's order and runs `efficiency_fast` on the same seed at 1 and 2 kHz at ss_cold. Seeds 1 to 5 timed out on the loaded machine in that run and were run again by `signoff sim --samples 5` of the same bench, which draws the same seeds. The 30 thresholds have a mean of 2.54 mV and sigma 1.06 mV, from 0.24 to 4.87 mV, so none lies below zero (mean 0.69 mV, five below zero before). The reverse charge reaches 0.29 % at 1 kHz and 0.71 % at 2 kHz (means 0.16 % and 0.14 %; 1.62 % and 2.11 % before), and the efficiency lies between 98.12 and 98.29 % at 1 kHz. Timed from the zero crossing, the median turn-off over the seeds is -22.0 us at 1 kHz and +0.78 us at 2 kHz, and the latest seed (seed 22, whose threshold is 0.24 mV) opens 4.07 and 7.33 us late. signoff's seed N draws each device's mismatch in netlist order, so the offset row's seed N, in a deck that instantiates the reference first, is not the comparator of seed N in an efficiency deck. The 300 seeds at tt (`make offset-mismatch`) and the 30 at ss_cold and ff_hot (`make offset-corners`) were not run again on the present circuit.
+
+Bench run times in that run, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
+
+Every deck saves only the vectors that its measurement reads. Peak resident memory of one run of each long bench at its slowest corner, read by GNU time around `signoff sim` on the former circuit, before (8ec2a41, every node saved) and after (f921845), with the minutes of the same runs, each made beside four to eight other runs, so the minutes compare only roughly (not measured again on the present circuit):
 
 | Bench | Corner | Before | After |
 |---|---|---|---|
@@ -105,7 +126,7 @@ Every deck saves only the vectors that its measurement reads. Peak resident memo
 | `cold_start_low` | ff_hot | 1,125 MB, 7.4 minutes | 116 MB, 6.3 minutes |
 | `efficiency_fast` | tt | 280 MB, 2.8 minutes | 116 MB, 2.8 minutes |
 
-The band-edge runs at 20 Hz (750 ms of slow mode) took 60 to 74 CPU minutes each and peaked at 245 to 362 MB (`doc/datasheet.rst`, Band edges).
+The band-edge runs at 05174f4 took 72.7, 83.1 and 88.6 CPU minutes for the 750 ms runs at 20 Hz at tt, ss_cold and ff_hot (60 to 74 before) and 48.80, 40.81, 64.22 CPU minutes for the runs at fast 200 Hz, and peaked at 366 MB (`doc/datasheet.rst`, Band edges).
 
 ## Layout
 
@@ -113,12 +134,12 @@ Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KL
 
 | Block | Area | Wiring | Matching and straps | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| comparator | 19,160 um2 | 1,014 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the five diode units in one 3 by 19 common-centroid array with dummy rows; the reference units in a 3 by 7 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 2.45 mV | 0.82 mV | 2.16 mV |
-| series_switch | 1,473 um2 | 135 fF | 20 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 35.0 ohm | 78.0 ohm | 21.1 ohm |
+| comparator | 19,160 um2 | 967 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the six diode units in one 3 by 19 common-centroid array with dummy rows; the 15 reference units in a 3 by 5 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 4.80 mV | 2.52 mV | 5.00 mV |
+| series_switch | 1,473 um2 | 169 fF | 30 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 23.4 ohm | 52.6 ohm | 14.1 ohm |
 | bridge | 5,094 um2 | 556 fF | four arrays of 10 um fingers (32 in each NMOS, 64 in each PMOS), each in a tap ring, Metal2 on every stripe and 3 um buses, gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 51.0 mV | 99.8 mV | 34.2 mV |
-| bias | 13,916 um2 | 840 fF | 26 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (19.9 nA) | 0 ms (10.4 nA) | 0 ms (37.7 nA) |
+| bias | 16,523 um2 | 980 fF | 36 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (9.6 nA) | 0 ms (5.1 nA) | 0 ms (18.1 nA) |
 
-The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 52 ohm, within their 100 ohm budget there. The bridge was drawn at twice its former width (320 um NMOS and 640 um PMOS devices, from 160 um and 320 um), which took its drop from 100.0, 180.0 and 68.1 mV to the figures above. The rectifier figures in the tables above and in the datasheet were simulated with the former bridge and have not been rerun since. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+Each row comes from the block's own configuration in the clean-clone `.ci/run` of 05174f4. The four blocks come to 42,250 um2 (37,418 um2 before the margin work, which doubled the bridge and lengthened the bias reference's resistor array). The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
 
 ![comparator](doc/comparator_layout.png)
 ![series switch](doc/series_switch_layout.png)
@@ -127,23 +148,23 @@ The switch and bridge rows split the 300 ohm that the budget allows the two toge
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Three faults are planted by the sign-off runs, each as a patch on a copy of the tree. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered with five fingers instead of twenty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail. The same patch moves the behavioural model's switch resistance: the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, against the clean-clone run above). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
+Three faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of 05174f4 caught all three. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (27 minutes for the same deck in the `model` bench of the sign-off run of 5a93f70). |
+| `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (41 minutes for the same deck in the `model` bench of the sign-off run of 05174f4, beside other runs). |
 | `make check` | Runs everything CI runs: the pytest suite, `make layout`, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
 | `make layout` | Draws every block into `build/layout/`, extracts it with Magic into `build/extracted/` and merges its fingers into `build/merged/`, the netlists that are simulated (about 20 seconds). |
 | `make plots` | Redraws the layout plots in `doc/` from `build/layout/`. |
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
-| `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores). |
+| `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores for the former circuit). |
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
 | `make sweep` | Runs the behavioural model over V_P, frequency and storage at each corner in both modes, from the recorded model parameters, and writes `doc/data/sweep.csv` and the datasheet's efficiency plots (about 2 minutes on one core). |
 | `make sweep-check` | Runs the model and the transistor efficiency decks side by side at sweep points away from each corner's own point (about 25 minutes on 3 cores). |
-| `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (95 minutes on 5 cores beside other runs; its twelve transistor runs take 342 CPU minutes, the 750 ms runs at 20 Hz 60 to 74 each). |
-| `make reverse-mismatch` | Runs `efficiency_fast` at 1 kHz and at 2 kHz on 30 mismatch seeds at ss_cold, with each seed's threshold from the offset deck with its cells in the rectifier's order, and prints one seed a line (56 minutes on 3 cores beside other runs). |
+| `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (at 05174f4 2.8 hours on 6 cores beside the clean-clone `.ci/run` and the mismatch runs; its twelve transistor runs took 497 CPU minutes, the 750 ms runs at 20 Hz 73 to 89 each). |
+| `make reverse-mismatch` | Runs `efficiency_fast` at 1 kHz and at 2 kHz on 30 mismatch seeds at ss_cold, with each seed's threshold from the offset deck with its cells in the rectifier's order, and prints one seed a line (at 05174f4 two hours on 6 cores beside the clean-clone `.ci/run` and the band-edge runs, at low priority until 08:30, and 15 minutes more for the five seeds that timed out). |
 | `make threshold-causes` | Runs the offset deck nominally at each corner and with one of temperature, process and supply moved from tt at a time, with the reference as drawn and forced to 10 and 37 nA (about 5 minutes). |
 | `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
 | `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables (rows, model checks, band edges, mismatch seeds, threshold causes) from `doc/data`. |
