@@ -1,17 +1,19 @@
-DRAWN := bridge series_switch comparator bias
+DRAWN := bridge series_switch comparator bias rectifier
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NAMES := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: efficiency check test layout plots signoff pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes
+.PHONY: efficiency check test layout lef plots signoff $(NAMES:%=signoff-%) pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
 
-check: test layout signoff pending
+check: test layout lef signoff pending
 
 test:
 	python3 -m pytest -q tests
 
-# each drawn block, its extraction, and the extraction with its fingers merged for simulation
+# each drawn block, its extraction, and the extraction with its fingers merged for simulation; the macro
+# (rectifier) comes last, because it places the blocks' own GDS
 layout:
 	for block in $(DRAWN); do \
 	  python3 layout/$$block.py && \
@@ -19,11 +21,29 @@ layout:
 	  python3 layout/fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
 
+# the macro's abstract for a chip's router, from the GDS that make layout wrote
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: layout
+	mkdir -p build/lef
+	CELL=rectifier $(MAGIC) layout/lef.tcl </dev/null >build/lef/rectifier.log 2>&1 || { tail -n 3 build/lef/rectifier.log; exit 1; }
+	@echo build/lef/rectifier.lef
+
 plots: layout
 	for block in $(DRAWN); do python3 layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
+# The rectifier's configuration is one core long for most of its run (its slow-mode benches), so the macro
+# and the blocks run beside it; each configuration's output is printed whole when it ends.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(NAMES)) --output-sync=target $(NAMES:%=signoff-%)
+
+signoff-rectifier:
+	signoff run signoff/rectifier.toml
+
+signoff-macro:
+	signoff run signoff/macro.toml -j 3
+
+$(filter-out signoff-rectifier signoff-macro,$(NAMES:%=signoff-%)): signoff-%:
+	signoff run signoff/$*.toml -j 2
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -17,6 +17,8 @@ LAYERS = [
     ((8, 0), "Metal1", "#1f5fbf", 0.35),
     ((10, 0), "Metal2", "#9467bd", 0.3),
     ((30, 0), "Metal3", "#e07b00", 0.25),
+    ((50, 0), "Metal4", "#17becf", 0.3),
+    ((67, 0), "Metal5", "#bcbd22", 0.3),
     ((36, 0), "MIM", "#555555", 0.3),
     ((126, 0), "TopMetal1", "#8c564b", 0.2),
 ]
@@ -38,6 +40,14 @@ def main(gds_path, png_path):
         if not polygons:
             continue
         axes.add_collection(PolyCollection(polygons, facecolor=colour, edgecolor=colour, linewidth=0.3, alpha=alpha, label=name))
+
+    # port labels of the top cell
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                text = shape.dtext
+                axes.annotate(text.string, (text.x, text.y), fontsize=6, ha="center", va="center",
+                              bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "alpha": 0.8, "linewidth": 0.3})
 
     box = top.dbbox()
     margin = 0.03 * max(box.width(), box.height())

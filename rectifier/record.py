@@ -5,7 +5,8 @@
         [--sweep-check build/characterisation/sweep_check --sweep-check-name "RUN"]
         [--band-edges build/characterisation/band_edges --band-edges-name "RUN"]
         [--reverse-mismatch build/characterisation/reverse_mismatch --reverse-mismatch-name "RUN"]
-        [--threshold-causes build/characterisation/threshold_causes --threshold-causes-name "RUN"] [--out doc/data]
+        [--threshold-causes build/characterisation/threshold_causes --threshold-causes-name "RUN"]
+        [--macro build/signoff/macro --macro-name "RUN" [--blocks build/merged]] [--out doc/data]
 
 --run is a `signoff run signoff/rectifier.toml` folder; --name says which run it was, and every
 file written names its run on its first lines. From it come spec/values.csv, the `model` bench's
@@ -16,6 +17,9 @@ checked sweep point come.
 --band-edges, --reverse-mismatch and --threshold-causes are the folders of the make targets of the
 same names: each band-edge point at each corner, each mismatch seed, and each condition of the
 threshold-cause runs (read from the header that its run was given).
+--macro is a `signoff run signoff/macro.toml` folder: its spec/values.csv, and the wiring capacitance
+that the macro's extraction (netlists/rectifier.spice) adds on its main nets over the blocks' own
+merged extractions in --blocks.
 A missing file or figure stops the copy with its name.
 """
 
@@ -26,7 +30,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from rectifier import band_edges, model, reverse_mismatch
+from rectifier import band_edges, model, reverse_mismatch, wiring
 from rectifier.sweep import MODES, NAMES
 from rectifier.sweep_check import POINTS
 
@@ -186,15 +190,29 @@ def threshold_conditions(folder, out, name):
                 rows)
 
 
+def macro_run(folder, blocks, out, name):
+    source = folder / "spec" / "values.csv"
+    if not source.is_file():
+        raise RecordError(f"{source}: no values table")
+    with open(out / "macro_values.csv", "w") as handle:
+        header(handle, name, source)
+        handle.write(source.read_text())
+    netlist = folder / "netlists" / "rectifier.spice"
+    rows = [[net, f"{own:.5g}", f"{macro:.5g}", f"{extra:.5g}"] for net, own, macro, extra in wiring.added(netlist, blocks)]
+    write_table(out / "macro_wiring.csv", name, f"{netlist} and {blocks}", ["net", "blocks_ff", "macro_ff", "added_ff"],
+                rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rectifier.record", description=__doc__.splitlines()[0])
     # each source folder and the name of the run that made it
     flags = [("--run", "--name"), ("--offset", "--offset-name"), ("--sweep-check", "--sweep-check-name"),
              ("--band-edges", "--band-edges-name"), ("--reverse-mismatch", "--reverse-mismatch-name"),
-             ("--threshold-causes", "--threshold-causes-name")]
+             ("--threshold-causes", "--threshold-causes-name"), ("--macro", "--macro-name")]
     for folder_flag, name_flag in flags:
         parser.add_argument(folder_flag, type=Path)
         parser.add_argument(name_flag)
+    parser.add_argument("--blocks", type=Path, default=Path("build/merged"))
     parser.add_argument("--out", type=Path, default=Path("doc/data"))
     arguments = parser.parse_args(argv)
     sources = [(getattr(arguments, folder_flag[2:].replace("-", "_")), getattr(arguments, name_flag[2:].replace("-", "_")),
@@ -203,8 +221,8 @@ def main(argv=None):
         if (folder is None) != (name is None):
             parser.error(f"{folder_flag} and {name_flag} go together")
     if all(folder is None for folder, *_ in sources):
-        parser.error("nothing to record: give --run, --offset, --sweep-check, --band-edges, --reverse-mismatch "
-                     "or --threshold-causes")
+        parser.error("nothing to record: give --run, --offset, --sweep-check, --band-edges, --reverse-mismatch, "
+                     "--threshold-causes or --macro")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
@@ -222,7 +240,9 @@ def main(argv=None):
             mismatch_seeds(arguments.reverse_mismatch, arguments.out, arguments.reverse_mismatch_name)
         if arguments.threshold_causes:
             threshold_conditions(arguments.threshold_causes, arguments.out, arguments.threshold_causes_name)
-    except (RecordError, model.ModelError, band_edges.BenchError) as error:
+        if arguments.macro:
+            macro_run(arguments.macro, arguments.blocks, arguments.out, arguments.macro_name)
+    except (RecordError, model.ModelError, band_edges.BenchError, wiring.WiringError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
     return 0
