@@ -2,7 +2,7 @@ DRAWN := bridge series_switch comparator bias rectifier
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: efficiency check test layout lef plots signoff $(NAMES:%=signoff-%) pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes
+.PHONY: efficiency check test layout lef plots signoff $(NAMES:%=signoff-%) pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes record-macro
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -111,3 +111,6 @@ record-reverse-mismatch:
 
 record-threshold-causes:
 	python3 -m rectifier.record --threshold-causes build/characterisation/threshold_causes --threshold-causes-name "$(RUN_NAME)" --out doc/data
+
+record-macro:
+	python3 -m rectifier.record --macro build/signoff/macro --macro-name "$(RUN_NAME)" --out doc/data
