@@ -43,7 +43,7 @@ signoff-macro:
 	signoff run signoff/macro.toml -j 3
 
 $(filter-out signoff-rectifier signoff-macro,$(NAMES:%=signoff-%)): signoff-%:
-	signoff run signoff/$*.toml -j 2
+	signoff run signoff/$*.toml -j 1
 
 pending:
 	@echo "open items (signoff/pending):"

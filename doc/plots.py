@@ -203,6 +203,35 @@ def threshold_causes(data):
     (data / "threshold_causes.rst").write_text(text)
 
 
+def macro(data):
+    """RST tables of the macro's own row beside the four blocks' run, and of the wiring that the macro adds."""
+    own, macro_run = read(data / "macro_values.csv")
+    blocks, blocks_run = read(data / "values.csv")
+
+    def figure(values, corner):
+        found = [value for value in values if value["row"] == "efficiency_fast" and value["where"] == corner]
+        if len(found) != 1:
+            raise SystemExit(f"plots: no single efficiency_fast at {corner}")
+        return found[0]
+
+    rows = []
+    for corner in CORNERS:
+        macro_value, block_value = figure(own, corner), figure(blocks, corner)
+        rows.append([corner, f"{float(macro_value['value']):.4f}", macro_value["netlist"],
+                     f"{float(block_value['value']):.4f}", block_value["netlist"],
+                     f"{float(macro_value['value']) - float(block_value['value']):+.4f}"])
+    header = ["Corner", "Macro (%)", "Netlist", "Four blocks (%)", "Netlist", "Macro less blocks (points)"]
+    text = list_table(header, rows, "doc/data/macro_values.csv and doc/data/values.csv")
+    text += f"\nMacro: {macro_run}. Four blocks: {blocks_run}.\n\n"
+    nets, wiring_run = read(data / "macro_wiring.csv")
+    rows = [[f"``{net['net']}``", f"{float(net['blocks_ff']):.1f}", f"{float(net['macro_ff']):.1f}",
+             f"{float(net['added_ff']):+.1f}"] for net in nets]
+    text += list_table(["Net", "Blocks' own extractions (fF)", "Macro's extraction (fF)", "Added by the macro (fF)"],
+                       rows, "doc/data/macro_wiring.csv").split("\n", 2)[2]
+    text += f"\nRun: {wiring_run}.\n"
+    (data / "macro.rst").write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--data", type=Path, default=Path("doc/data"))
@@ -215,6 +244,7 @@ def main(argv=None):
     band_edges(arguments.data)
     reverse_mismatch(arguments.data)
     threshold_causes(arguments.data)
+    macro(arguments.data)
     return 0
 
 

@@ -40,3 +40,20 @@ def test_a_garbled_value_or_a_missing_block_fails(tmp_path):
         wiring.capacitance(garbled)
     with pytest.raises(wiring.WiringError, match="no netlist"):
         wiring.added(CASES / "rectifier.spice", tmp_path)
+
+
+def test_the_macro_run_is_recorded_with_its_name(tmp_path):
+    from rectifier import record
+
+    run = tmp_path / "macro"
+    (run / "spec").mkdir(parents=True)
+    (run / "netlists").mkdir()
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nefficiency_fast,tt,98.5,%,layout\n")
+    shutil.copy(CASES / "rectifier.spice", run / "netlists")
+    out = tmp_path / "data"
+    assert record.main(["--macro", str(run), "--macro-name", "a test run", "--blocks", str(CASES), "--out", str(out)]) == 0
+    assert "# run: a test run" in (out / "macro_values.csv").read_text()
+    assert "vrect,280,350,70" in (out / "macro_wiring.csv").read_text()
+
+    (run / "spec" / "values.csv").unlink()
+    assert record.main(["--macro", str(run), "--macro-name", "a test run", "--blocks", str(CASES), "--out", str(out)]) == 1
