@@ -15,11 +15,13 @@ test:
 # each drawn block, its extraction, and the extraction with its fingers merged for simulation; the macro
 # (rectifier) comes last, because it places the blocks' own GDS
 layout:
-	for block in $(DRAWN); do \
-	  python3 layout/$$block.py && \
-	  signoff extract signoff/analog/magic.toml $$block && \
-	  python3 layout/fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
-	done
+	for block in $(DRAWN); do $(MAKE) --no-print-directory layout-$$block || exit 1; done
+
+# one drawn cell alone, for the planted faults that change one block
+layout-%:
+	python3 layout/$*.py
+	signoff extract signoff/analog/magic.toml $*
+	python3 layout/fingers.py build/extracted/$*.spice build/merged/$*.spice
 
 # the macro's abstract for a chip's router, from the GDS that make layout wrote
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
