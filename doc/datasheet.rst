@@ -15,9 +15,8 @@ beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz
 to 2 kHz) level chosen by the ``mode`` pin.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
-Every sign-off configuration of the IP ends in SIGNOFF PASS (the clean-clone ``.ci/run`` of
-05174f4). The project's own budgets and margin targets that are not yet met, and the macro that is
-not yet drawn, are listed under Open items.
+Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
+``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The project's own budgets and margin targets that are not yet met are listed under Open items.
 
 ::
 
@@ -187,6 +186,81 @@ notes. The run was not repeated on the present circuit.
 
 .. include:: data/threshold_causes.rst
 
+Macro
+=====
+
+The IP is delivered as one hard macro, cell ``rectifier``, of 208.22 by 210.26 um (43,780 um2),
+with its LEF abstract written by Magic from the macro's GDS (``make lef``) and a port-only Verilog
+module, ``cells/rectifier.v``. The bridge sits in a ptap guard ring on the bottom edge and the
+series switch beside it, the comparator above them and the bias reference on top.
+
+.. image:: rectifier_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Metal
+     - Edge
+     - Position (um from the lower left corner)
+     - Width (um)
+   * - ``inp``
+     - inout
+     - Metal2
+     - bottom
+     - x 87.20 to 90.20
+     - 3.0
+   * - ``vss``
+     - inout, ground
+     - Metal2
+     - bottom
+     - x 152.00 to 162.00
+     - 10.0
+   * - ``inn``
+     - inout
+     - Metal2
+     - bottom
+     - x 204.80 to 207.80
+     - 3.0
+   * - ``vout``
+     - inout
+     - Metal4
+     - right
+     - y 55.03 to 59.63
+     - 4.6
+   * - ``vdd``
+     - inout, power
+     - Metal5
+     - right
+     - y 111.73 to 112.73
+     - 1.0
+   * - ``mode``
+     - input
+     - Metal5
+     - right
+     - y 117.13 to 117.53
+     - 0.4
+
+``inp``, ``inn``, ``vss`` and ``vout`` carry the 3 mA peak and must be wired with at least 3 um of
+metal. ``vout`` and ``vdd`` are both tied to storage outside the macro. The abstract obstructs
+Metal1 to TopMetal1 over the whole macro, and TopMetal2 must carry no switching net over the
+comparator, which fills the middle of the macro.
+
+``vss`` is also the substrate and must be the chip's substrate ground. During a cold start the
+bridge's terminals fall a diode drop below ``vss`` and its body diodes inject into the substrate.
+The guard ring collects that current near the bridge, and no n-well or substrate-sensitive circuit
+of the chip should lie next to the bottom edge between x = 88 and 208 um unless it has a guard
+ring of its own. The bias reference's n-well reaches the left edge, so a neighbouring n-well on
+another net needs the kit's well spacing from that edge.
+
+The macro's own row is fast-mode efficiency at 1 kHz, V_P 1.5 times storage, simulated on the
+macro's flat extraction (``signoff/macro.toml``), set beside the same row on the four blocks'
+extractions. The second table gives the wiring capacitance that the macro's straps add on its main
+nets over the blocks' own extractions.
+
+.. include:: data/macro.rst
+
 Curves
 ======
 
@@ -219,7 +293,7 @@ samples in the sign-off run give a mean of 4.77 mV against the 5 mV design:
 
 .. image:: offset_histogram.png
 
-Layouts of the four drawn blocks (``make plots``):
+Layouts of the four drawn blocks, placed in the macro above (``make plots``):
 
 .. image:: bridge_layout.png
 .. image:: series_switch_layout.png
@@ -229,7 +303,7 @@ Layouts of the four drawn blocks (``make plots``):
 Open items
 ==========
 
-Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.32 % at ff_hot against the 97.5 % aim. Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, several characterisation runs are of the former circuit, and the rectifier is not yet drawn as one macro.
+Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.32 % at ff_hot against the 97.5 % aim. Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, and several characterisation runs are of the former circuit. The whole ``.ci/run`` takes longer than its 30-minute aim (61.9 minutes in the clean-clone run of 78f5a99, set by the slow-mode bench at ff_hot).
 
 Reproduction
 ============
@@ -253,7 +327,9 @@ Reproduction
      - ``doc/data/reverse_mismatch.csv`` from ``make reverse-mismatch``
    * - ``make record-threshold-causes RUN_NAME="..."``
      - ``doc/data/threshold_causes.csv`` from ``make threshold-causes``
+   * - ``make record-macro RUN_NAME="..."``
+     - ``doc/data/macro_values.csv`` and ``macro_wiring.csv`` from a finished ``signoff run signoff/macro.toml`` and the blocks' merged extractions in ``build/merged``
    * - ``make datasheet-plots``
-     - the cold-start and offset plots and the generated tables ``characteristics.rst``, ``model_checks.rst``, ``band_edges.rst``, ``reverse_mismatch.rst`` and ``threshold_causes.rst`` in ``doc/data``
+     - the cold-start and offset plots and the generated tables ``characteristics.rst``, ``model_checks.rst``, ``band_edges.rst``, ``reverse_mismatch.rst``, ``threshold_causes.rst`` and ``macro.rst`` in ``doc/data``
 
 Every file in ``doc/data`` names its generator and its run on its first lines.

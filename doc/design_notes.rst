@@ -364,6 +364,27 @@ Extracted against schematic
 
    The comparator's own bench gives the delays on the extracted comparator (tabled in the comparator section above). A smaller designed capacitor on ``sense`` (30 fF instead of 100 fF), to make up for the 77 fF that the layout adds there, brought the fast turn-on at tt only from 2.14 to 2.01 us and at ss_cold from 3.52 to 3.34 us (``comparator_timing`` on a copy), so most of the extra delay lies elsewhere and the capacitor was kept.
 
+Macro
+-----
+
+Placement
+   The four blocks' bounding boxes add up to 42,250 um2, and a plain stack of the comparator, the bias reference and a row of bridge and switch came to about 189 by 241 um (45,500 um2) before any strap. The comparator's lower right corner is empty over 103 by 37 um, beside its three small sink arrays, so the bridge (in its guard ring) sits under that corner and partly in it, and the series switch fills the rest of it above the bridge's right half. The bias reference is turned over so that its ports face the comparator's. The macro comes to 208.22 by 210.26 um (43,780 um2).
+
+Metal5 beside the capacitor plates
+   The first macro failed DRC once, on M5.f: the band of Metal5 tracks ran 0.5 um above the comparator's MIM bottom plates, and a Metal5 line wider than 5 um with more than 10 um of parallel run needs 0.6 um. The band now starts 0.8 um above the plates.
+
+Block labels in the macro
+   The blocks' own port labels are deleted from their copies in the macro, so that only the straps join the blocks and no two pieces of one name can be taken as one net. With the ibias strap left out (the macro's planted fault) LVS finds 44 nets against 43 and names ``ibias`` and the bias reference's ``copy`` net as unmatched.
+
+Time-outs beside the rectifier's run
+   In the first clean-clone ``.ci/run`` with the macro's configuration beside the rectifier's, the macro's fast-mode run at ff_hot was stopped at its 20-minute limit (12.5 minutes alone), and the rectifier's own ``efficiency_fast`` at ff_hot was still running after 31 minutes, against 13.4 minutes before the macro ran beside it. The block configurations had started on two cores each, so about 19 runs shared the 8 cores at first. Both fast-mode benches now have 40 minutes and the block configurations one core each. In the same run the ``model`` bench had not started after 31 minutes, although at tt it runs the slow-mode transistor deck and is one of the two longest runs. Listing it first in the configuration did not move it: in the next clean-clone run signoff still started it 17 minutes in, after the benches of the rows that come before ``model_agreement`` in the locked limits.
+
+Fault builds that redraw the macro
+   The series switch's planted fault was built with ``make layout``, which now redraws the macro as well. The patched 80 um switch has shorter busses, so the macro's vout strap no longer met the switch's vout bus, Magic's extraction of the macro failed LVS, and signoff counted the failed build as no catch. Each planted fault that changes one block now rebuilds that block alone (``make layout-series_switch``, ``make layout-comparator``).
+
+LEF pins
+   Magic reads the label datatype (10/25 and the like) as plain text, so ``lef write`` wrote no PIN until the script made the ports itself. ``port makeall`` also turned inner labels such as ``ngate`` of the bias reference into pins, which signoff's lef check refused, and ``port NAME make`` without an index ran for over ten minutes at full CPU in Magic 8.3.629 and was stopped. ``layout/lef.tcl`` now makes exactly the schematic's ports, each with its index, takes each port's direction from the cell's Verilog, and fails when a port has no label or the written LEF lacks a PIN. A Tcl error inside Magic exits 0, so the script catches every error and exits 1 itself.
+
 Behavioural model
 -----------------
 

@@ -113,7 +113,7 @@ The first circuit on transistors was read as a netlist and its benches were run 
 Review of the margins on the extracted rectifier
 ------------------------------------------------
 
-With every row met on the extracted netlists, the figures were read away from the rows' own points: the burst loss in slow mode, the cold corner under mismatch, the model's closed state, the way the turn-off is timed, the band edges, the CI time and the memory of the long benches. R21 concerns the macro, which is not yet drawn, and stays with it.
+With every row met on the extracted netlists, the figures were read away from the rows' own points: the burst loss in slow mode, the cold corner under mismatch, the model's closed state, the way the turn-off is timed, the band edges, the CI time and the memory of the long benches. R21 concerns the macro and was repaired when the macro was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,12 @@ With every row met on the extracted netlists, the figures were read away from th
      - serious
      - CI time. The slow-mode bench at ff_hot grows with the burst rate, and a lower burst charge moves the best dV down and the rate up; the macro's configuration will add whole-macro runs.
      - At most 10,000 bursts a second and 25 minutes for the slow bench at ff_hot, and the macro's configuration run beside the rectifier's.
-     - The README gives each long bench's minutes and peak memory. In the clean-clone ``.ci/run`` of 5a93f70, with nothing beside it, the slow bench at ff_hot finished 36.4 minutes after the rectifier's run began, and the whole ``.ci/run`` took 41.7 minutes. In the clean-clone ``.ci/run`` of 05174f4, with the band-edge and mismatch runs beside it, the slow bench at ff_hot gave 9,800 bursts a second (within the 10,000) and finished after 58.1 minutes, and the whole ``.ci/run`` took 67.5 minutes: the faster comparator bursts more often (6,400 a second at tt against 5,000), and each burst costs about 400 time points. Open (``burst_budget`` in ``signoff/pending``); the slow bench was not timed alone on the present circuit.
+     - The README gives each long bench's minutes and peak memory. In the clean-clone ``.ci/run`` of 5a93f70, with nothing beside it, the slow bench at ff_hot finished 36.4 minutes after the rectifier's run began, and the whole ``.ci/run`` took 41.7 minutes. In the clean-clone ``.ci/run`` of 05174f4, with the band-edge and mismatch runs beside it, the slow bench at ff_hot gave 9,800 bursts a second (within the 10,000) and finished after 58.1 minutes, and the whole ``.ci/run`` took 67.5 minutes: the faster comparator bursts more often (6,400 a second at tt against 5,000), and each burst costs about 400 time points. In the clean-clone ``.ci/run`` of 78f5a99 the macro's configuration ran beside the rectifier's and took 20.3 minutes, the slow bench at ff_hot finished after 59.1 minutes and the whole ``.ci/run`` took 61.9 minutes. Open (``burst_budget`` in ``signoff/pending``); the slow bench was not timed alone on the present circuit.
+   * - R21
+     - serious
+     - Macro row. Reusing ``efficiency_fast.sp`` for the macro's own configuration would include the schematic top level next to the extracted macro and probe schematic names (``xdut.xswitch.gate``) that the flat extraction calls ``xswitch_gate``, so the run would stop, repeat the four-block figures or lose its probes, and LVS alone would not show it.
+     - The macro's row has its own deck (``benches/macro_efficiency_fast.sp``), which includes no schematic and probes the extracted names, and the README sets its figures beside the four-block run with the wiring capacitance that the macro adds.
+     - ``signoff run signoff/macro.toml`` in the clean-clone ``.ci/run`` of 78f5a99: 98.5547, 98.2267 and 98.5912 % at tt, ss_cold and ff_hot against 98.5552, 98.2279 and 98.5918 % on the four blocks' extractions, with 57, 49, 11, 23 and 0.2 fF more on ``vrect``, ``vout``, ``cmp``, ``ibias`` and the switch's gate (README, Macro). ``spec/values.csv`` names the netlist ``layout``, the macro's own extraction, where the four-block run reads ``configured``. Repaired.
    * - R22
      - serious
      - Memory, every long bench. The decks saved every node, about 6 kB a time point: the slow-mode bench held 4.0 GB at ff_hot, and three 750 ms runs at 20 Hz at once would fill the 23 GB machine.

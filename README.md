@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep and the macro not yet drawn, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired and the unchecked storage sweep, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -114,7 +114,9 @@ The comparator's own bench (`make comparator-timing` at 05174f4, on the extracte
 
 The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma about the designed 5 mV spans -3.35 to +2.88 mV. `make reverse-mismatch` at 05174f4 (recorded in `doc/data/reverse_mismatch.csv`) reads each seed's threshold from the offset deck with the cells in the rectifier's order and runs `efficiency_fast` on the same seed at 1 and 2 kHz at ss_cold. Seeds 1 to 5 timed out on the loaded machine in that run and were run again by `signoff sim --samples 5` of the same bench, which draws the same seeds. The 30 thresholds have a mean of 2.54 mV and sigma 1.06 mV, from 0.24 to 4.87 mV, so none lies below zero (mean 0.69 mV, five below zero before). The reverse charge reaches 0.29 % at 1 kHz and 0.71 % at 2 kHz (means 0.16 % and 0.14 %; 1.62 % and 2.11 % before), and the efficiency lies between 98.12 and 98.29 % at 1 kHz. Timed from the zero crossing, the median turn-off over the seeds is -22.0 us at 1 kHz and +0.78 us at 2 kHz, and the latest seed (seed 22, whose threshold is 0.24 mV) opens 4.07 and 7.33 us late. signoff's seed N draws each device's mismatch in netlist order, so the offset row's seed N, in a deck that instantiates the reference first, is not the comparator of seed N in an efficiency deck. The 300 seeds at tt (`make offset-mismatch`) and the 30 at ss_cold and ff_hot (`make offset-corners`) were not run again on the present circuit.
 
-Bench run times in that run, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
+The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
+
+Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
 Every deck saves only the vectors that its measurement reads. Peak resident memory of one run of each long bench at its slowest corner, read by GNU time around `signoff sim` on the former circuit, before (8ec2a41, every node saved) and after (f921845), with the minutes of the same runs, each made beside four to eight other runs, so the minutes compare only roughly (not measured again on the present circuit):
 
@@ -148,15 +150,59 @@ Each row comes from the block's own configuration in the clean-clone `.ci/run` o
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Three faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of 05174f4 caught all three. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail.
+Four faults are planted by the sign-off runs, each as a patch on a copy of the tree. The clean-clone `.ci/run` of 05174f4 caught the first three, and the clean-clone `.ci/run` of 78f5a99 caught all four. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail (it finds 44 nets against 43).
+
+## Macro
+
+The rectifier is delivered as one macro, the cell `rectifier`, which a chip team places and wires like any hard block. `layout/rectifier.py` reads the GDS of the four blocks that their own scripts wrote, places them as subcells and joins every net between them with explicit straps. The blocks' own port labels are dropped in the copies, so only the straps join them.
+
+![rectifier macro](doc/rectifier_layout.png)
+
+The macro measures 208.22 by 210.26 um (43,780 um2, within the 45,000 um2 target). The bridge sits in a ptap guard ring on the bottom edge, under the comparator's empty lower right corner, and the series switch sits beside it above its right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above both, and the bias reference is turned over on top, its ports facing the comparator's. The power path is strapped at 1 mA per um of metal width for the 3 mA peak: `inp` and `inn` leave the bridge's middle busses on 3 um of Metal2 beside it, `vss` leaves its bus on 10 um of Metal2, `vrect` crosses on 15 um and `vout` leaves the switch's bus on 4.6 um of Metal4. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and switch take `vss` on one Metal4 line that joins the bridge's `vss` only at the pin.
+
+| Pin | Direction | Metal | Edge | Position (um from the lower left corner) | Width |
+|---|---|---|---|---|---|
+| `inp` | inout | Metal2 | bottom | x 87.20 to 90.20 | 3.0 um |
+| `vss` | inout (ground) | Metal2 | bottom | x 152.00 to 162.00 | 10.0 um |
+| `inn` | inout | Metal2 | bottom | x 204.80 to 207.80 | 3.0 um |
+| `vout` | inout | Metal4 | right | y 55.03 to 59.63 | 4.6 um |
+| `vdd` | inout (power) | Metal5 | right | y 111.73 to 112.73 | 1.0 um |
+| `mode` | input | Metal5 | right | y 117.13 to 117.53 | 0.4 um |
+
+`vout` and `vdd` stay separate pins, and both are tied to storage outside the macro. `inp`, `inn`, `vss` and `vout` carry the 3 mA peak and need at least 3 um of metal up to the pads and the storage capacitor. The LEF abstract (`build/lef/rectifier.lef`, written by `make lef` with Magic's `lef write -hide -nomaster` from the macro's GDS, and never committed) has these pins and one obstruction on each metal layer from Metal1 to TopMetal1 over the rest, so only TopMetal2 can cross the macro, and it must carry no switching net over the comparator, whose starved nodes lie under its upper half. `cells/rectifier.v` is the port-only Verilog module for the chip's netlist, with the subcircuit's ports in their order.
+
+What the macro needs around it: `vss` is also the substrate, so it must be the chip's substrate ground. During a cold start the bridge's terminals fall a diode drop below `vss` and its body diodes inject into the substrate. The guard ring inside the macro collects that current near the bridge, and the chip should place no n-well or substrate-sensitive circuit next to the bottom edge between x = 88 and 208 um, or give such a circuit a guard ring of its own. The bias reference's n-well reaches the left edge, so a neighbouring n-well on another net needs the kit's well spacing (about 2.3 um with nBuLay) from that edge.
+
+`signoff/macro.toml` holds the macro as one cell of kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen against `cells/rectifier.spice` with the four blocks' subcircuits, a capacitance-only extraction of the whole, flat, with its fingers merged by `layout/fingers.py`, the `lef` check of the abstract, the strap fault, and one row on the macro alone: fast-mode efficiency at 1 kHz, at least 65 %, at every corner. The row has its own deck, `benches/macro_efficiency_fast.sp`, because the extraction is flat (`xswitch_gate`, not `xdut.xswitch.gate`) and the schematic top level must not stand beside it (design review R21). Its `spec/values.csv` names the netlist `layout`, the macro's own extraction, where the four-block run names `configured`.
+
+The macro's row from `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of 78f5a99, beside the same row of the locked run on the four blocks' extractions (the clean-clone `.ci/run` of 05174f4), and the wiring capacitance that the macro's extraction has on its main nets over the blocks' own extractions (`make record-macro`, from the same run):
+
+| Corner | Macro, fast mode, 1 kHz | Four blocks | Macro less blocks |
+|---|---|---|---|
+| tt | 98.5547 % | 98.5552 % | -0.0005 points |
+| ss_cold | 98.2267 % | 98.2279 % | -0.0012 points |
+| ff_hot | 98.5912 % | 98.5918 % | -0.0006 points |
+
+| Net | Blocks' own extractions | Macro's extraction | Added by the macro |
+|---|---|---|---|
+| `vrect` | 402.9 fF | 459.6 fF | +56.6 fF |
+| `vout` | 97.5 fF | 146.7 fF | +49.2 fF |
+| `cmp` | 17.0 fF | 28.5 fF | +11.4 fF |
+| `ibias` | 117.3 fF | 140.6 fF | +23.3 fF |
+| `gate` (`xswitch_gate`) | 44.2 fF | 44.5 fF | +0.2 fF |
+
+The straps add about 0.06 pF to `vrect` and `vout`, and 11 fF on `cmp`, which swings in every burst, costs about 38 fC of vdd charge a burst at 3.3 V against the 14.67 pC that a fast-mode burst draws at ff_hot. The efficiency moves by about a thousandth of a point.
+
+The macro's configuration runs beside the rectifier's in `make signoff`, whose critical path is one core for its slow-mode benches. In the clean-clone `.ci/run` of 78f5a99 the macro's configuration took 20.3 minutes of wall time (18:28:34 to 18:48:50, read from the times of its run folder), with its fast-mode run at ff_hot the last to finish, while the rectifier's configuration took 60.4 minutes. The macro therefore ended 40 minutes before the rectifier's run, and the whole `.ci/run` took 61.9 minutes. That is over the 30-minute aim, which the rectifier's own slow-mode bench at ff_hot already misses (`burst_budget` in `signoff/pending`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make efficiency` | Runs the slow-mode efficiency bench at the typical corner and prints its figures (41 minutes for the same deck in the `model` bench of the sign-off run of 05174f4, beside other runs). |
-| `make check` | Runs everything CI runs: the pytest suite, `make layout`, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command. |
-| `make layout` | Draws every block into `build/layout/`, extracts it with Magic into `build/extracted/` and merges its fingers into `build/merged/`, the netlists that are simulated (about 20 seconds). |
+| `make check` | Runs everything CI runs: the pytest suite, `make layout`, `make lef`, `signoff run` on every configuration in `signoff/` (the rectifier's, with the macro's and the blocks' beside it), and prints `signoff/pending`. This is the test command. |
+| `make layout` | Draws every block and then the macro into `build/layout/`, extracts it with Magic into `build/extracted/` and merges its fingers into `build/merged/`, the netlists that are simulated (about 20 seconds). |
+| `make lef` | Writes the macro's LEF abstract into `build/lef/` from its GDS with Magic (`layout/lef.tcl`, a few seconds), and stops with an error if a port has no label or a PIN is missing. |
 | `make plots` | Redraws the layout plots in `doc/` from `build/layout/`. |
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores for the former circuit). |
@@ -166,7 +212,7 @@ Three faults are planted by the sign-off runs, each as a patch on a copy of the 
 | `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (at 05174f4 2.8 hours on 6 cores beside the clean-clone `.ci/run` and the mismatch runs; its twelve transistor runs took 497 CPU minutes, the 750 ms runs at 20 Hz 73 to 89 each). |
 | `make reverse-mismatch` | Runs `efficiency_fast` at 1 kHz and at 2 kHz on 30 mismatch seeds at ss_cold, with each seed's threshold from the offset deck with its cells in the rectifier's order, and prints one seed a line (at 05174f4 two hours on 6 cores beside the clean-clone `.ci/run` and the band-edge runs, at low priority until 08:30, and 15 minutes more for the five seeds that timed out). |
 | `make threshold-causes` | Runs the offset deck nominally at each corner and with one of temperature, process and supply moved from tt at a time, with the reference as drawn and forced to 10 and 37 nA (about 5 minutes). |
-| `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
+| `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes`, `make record-macro` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
 | `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables (rows, model checks, band edges, mismatch seeds, threshold causes) from `doc/data`. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`doc/crossings.rst`, about 4 minutes on 3 cores). |
 
@@ -181,19 +227,20 @@ None of the commands after `make plots` is part of CI. The simulations write the
 | Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | the efficiency measurement, the behavioural model, its sweep, the datasheet plots and their tests |
 | KLayout's Python module (`klayout`, in `requirements.txt`) and the PDK's SG13_dev PCells | the layout scripts |
 | Magic, Netgen and the PDK's KLayout DRC deck, as `signoff` runs them | DRC, LVS and extraction |
+| Magic 8.3 with the PDK's `ihp-sg13g2.magicrc` | the macro's LEF abstract (`make lef`) |
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 
-`.ci/run` installs the Python packages and `make`, checks that ngspice and signoff are present, and runs `make check`, which draws and extracts the blocks before `signoff run`.
+`.ci/run` installs the Python packages and `make`, checks that ngspice, Magic and signoff are present, and runs `make check`, which draws and extracts the blocks before `signoff run`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file, as SPICE subcircuits, and the top level `rectifier` |
+| `cells/` | one block a file, as SPICE subcircuits, and the top level `rectifier` with its port-only Verilog for a chip's netlist |
 | `benches/` | plain ngspice testbenches, one a row group |
-| `rectifier/` | the efficiency, reverse-charge, burst, delay, diode-drop and start-up measurements, the behavioural model, its command benches, its sweep and the recorder of datasheet data |
-| `layout/` | one KLayout script a drawn block, the kit loader they share, the finger merge of the extracted netlists and the plot script |
-| `signoff/` | the sign-off configurations (the rectifier and one a drawn block), the locked limits and the list of open items |
+| `rectifier/` | the efficiency, reverse-charge, burst, delay, diode-drop and start-up measurements, the behavioural model, its command benches, its sweep, the wiring that the macro adds to its blocks and the recorder of datasheet data |
+| `layout/` | one KLayout script a drawn block and one for the macro, the kit loader they share, the finger merge of the extracted netlists, the Magic script of the LEF abstract and the plot script |
+| `signoff/` | the sign-off configurations (the rectifier, the macro and one a drawn block), the locked limits and the list of open items |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `characterisation/` | the configurations of the comparator's block bench, the sweep check, the band edges, the mismatch runs at ss_cold and the threshold-cause runs, all outside CI |
 | `crossings/` | the configuration and script of the crossing runs, outside CI |
