@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired and the unchecked storage sweep, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, and the switch-only mode and storage guard of the architecture, not yet built, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
