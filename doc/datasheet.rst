@@ -189,7 +189,8 @@ notes. The run was not repeated on the present circuit.
 Macro
 =====
 
-The IP is delivered as one hard macro, cell ``rectifier``, of 208.22 by 210.26 um (43,780 um2),
+The IP is delivered as one hard macro, cell ``rectifier``, of 208.22 by 210.26 um (43,780 um2 in
+the macro's sign-off run of the clean-clone ``.ci/run`` of 78f5a99, pins as ``make lef`` wrote them there),
 with its LEF abstract written by Magic from the macro's GDS (``make lef``) and a port-only Verilog
 module, ``cells/rectifier.v``. The bridge sits in a ptap guard ring on the bottom edge and the
 series switch beside it, the comparator above them and the bias reference on top.

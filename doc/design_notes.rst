@@ -368,7 +368,7 @@ Macro
 -----
 
 Placement
-   The four blocks' bounding boxes add up to 42,250 um2, and a plain stack of the comparator, the bias reference and a row of bridge and switch came to about 189 by 241 um (45,500 um2) before any strap. The comparator's lower right corner is empty over 103 by 37 um, beside its three small sink arrays, so the bridge (in its guard ring) sits under that corner and partly in it, and the series switch fills the rest of it above the bridge's right half. The bias reference is turned over so that its ports face the comparator's. The macro comes to 208.22 by 210.26 um (43,780 um2).
+   The four blocks' bounding boxes add up to 42,250 um2, and a plain stack of the comparator, the bias reference and a row of bridge and switch came to about 189 by 241 um (45,500 um2) before any strap. The comparator's lower right corner is empty over 103 by 37 um, beside its three small sink arrays, so the bridge (in its guard ring) sits under that corner and partly in it, and the series switch fills the rest of it above the bridge's right half. The bias reference is turned over so that its ports face the comparator's. The macro comes to 208.22 by 210.26 um (43,780 um2, macro sign-off run in the clean-clone ``.ci/run`` of 78f5a99).
 
 Metal5 beside the capacitor plates
    The first macro failed DRC once, on M5.f: the band of Metal5 tracks ran 0.5 um above the comparator's MIM bottom plates, and a Metal5 line wider than 5 um with more than 10 um of parallel run needs 0.6 um. The band now starts 0.8 um above the plates.

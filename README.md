@@ -158,7 +158,9 @@ The rectifier is delivered as one macro, the cell `rectifier`, which a chip team
 
 ![rectifier macro](doc/rectifier_layout.png)
 
-The macro measures 208.22 by 210.26 um (43,780 um2, within the 45,000 um2 target). The bridge sits in a ptap guard ring on the bottom edge, under the comparator's empty lower right corner, and the series switch sits beside it above its right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above both, and the bias reference is turned over on top, its ports facing the comparator's. The power path is strapped at 1 mA per um of metal width for the 3 mA peak: `inp` and `inn` leave the bridge's middle busses on 3 um of Metal2 beside it, `vss` leaves its bus on 10 um of Metal2, `vrect` crosses on 15 um and `vout` leaves the switch's bus on 4.6 um of Metal4. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and switch take `vss` on one Metal4 line that joins the bridge's `vss` only at the pin.
+The macro measures 208.22 by 210.26 um (43,780 um2, within the 45,000 um2 target; `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of 78f5a99). The bridge sits in a ptap guard ring on the bottom edge, under the comparator's empty lower right corner, and the series switch sits beside it above its right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above both, and the bias reference is turned over on top, its ports facing the comparator's. The power path is strapped at 1 mA per um of metal width for the 3 mA peak: `inp` and `inn` leave the bridge's middle busses on 3 um of Metal2 beside it, `vss` leaves its bus on 10 um of Metal2, `vrect` crosses on 15 um and `vout` leaves the switch's bus on 4.6 um of Metal4. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and switch take `vss` on one Metal4 line that joins the bridge's `vss` only at the pin.
+
+The pins, as `make lef` wrote them at 78f5a99 (the layout has not changed since):
 
 | Pin | Direction | Metal | Edge | Position (um from the lower left corner) | Width |
 |---|---|---|---|---|---|
