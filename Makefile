@@ -1,8 +1,8 @@
-DRAWN := bridge series_switch comparator bias rectifier
+DRAWN := bridge series_switch comparator bias short_switch short_control rectifier
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: efficiency check test layout lef plots signoff $(NAMES:%=signoff-%) pending comparator-timing offset-mismatch offset-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes record-macro
+.PHONY: efficiency check test layout lef plots signoff $(NAMES:%=signoff-%) pending comparator-timing offset-mismatch offset-corners switch-only-corners crossings sweep sweep-check band-edges reverse-mismatch threshold-causes datasheet-plots record record-offset record-sweep-check record-band-edges record-reverse-mismatch record-threshold-causes record-macro record-switch-only-corners
 
 efficiency:
 	signoff sim signoff/rectifier.toml efficiency_slow --corner tt
@@ -60,6 +60,10 @@ offset-mismatch:
 offset-corners:
 	signoff sim signoff/rectifier.toml offset --corner ss_cold,ff_hot --out build/characterisation/offset_corners
 
+# the slow switch-only bench at every corner, which CI runs at tt alone
+switch-only-corners:
+	signoff sim signoff/rectifier.toml switch_only_slow --corner tt,ss_cold,ff_hot -j 3 --out build/characterisation/switch_only_corners
+
 crossings:
 	python3 crossings/run.py
 
@@ -113,6 +117,9 @@ record-reverse-mismatch:
 
 record-threshold-causes:
 	python3 -m rectifier.record --threshold-causes build/characterisation/threshold_causes --threshold-causes-name "$(RUN_NAME)" --out doc/data
+
+record-switch-only-corners:
+	python3 -m rectifier.record --switch-only-corners build/characterisation/switch_only_corners --switch-only-corners-name "$(RUN_NAME)" --out doc/data
 
 record-macro:
 	python3 -m rectifier.record --macro build/signoff/macro --macro-name "$(RUN_NAME)" --out doc/data

@@ -3,7 +3,7 @@ bias start-up on 10 ms and 1 s storage ramps against a run forced into conductio
 * each copy drives the comparator's two bias input units and 20 fF of gates on ready
 
 * reference copy, storage present from the start and the loop kicked into conduction
-xbiasref ibiasref readyref storeref 0 bias
+xbiasref ibiasref ibiasref_short 0 readyref storeref 0 bias
 vibref ibiasref ibiasloadref 0
 xloadref1 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
 xloadref2 ibiasloadref ibiasloadref 0 0 sg13_hv_nmos w=2u l=20u
@@ -13,7 +13,7 @@ rstoreref supplyref storeref 10
 ikick 0 xbiasref.ngate pulse(0 20n 100u 1u 1u 200u 1)
 
 * storage ramp over 10 ms
-xbiasfast ibiasfast readyfast storefast 0 bias
+xbiasfast ibiasfast ibiasfast_short 0 readyfast storefast 0 bias
 vibfast ibiasfast ibiasloadfast 0
 xloadfast1 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
 xloadfast2 ibiasloadfast ibiasloadfast 0 0 sg13_hv_nmos w=2u l=20u
@@ -22,7 +22,7 @@ vstorefast supplyfast 0 pwl(0 0 10m {vdd})
 rstorefast supplyfast storefast 10
 
 * storage ramp over 1 s
-xbiasslow ibiasslow readyslow storeslow 0 bias
+xbiasslow ibiasslow ibiasslow_short 0 readyslow storeslow 0 bias
 vibslow ibiasslow ibiasloadslow 0
 xloadslow1 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u
 xloadslow2 ibiasloadslow ibiasloadslow 0 0 sg13_hv_nmos w=2u l=20u

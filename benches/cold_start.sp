@@ -10,7 +10,7 @@ rpiezo tp tn 10meg
 vinp tp inp 0
 vinn tn inn 0
 
-xdut inp inn vout vdd mode 0 rectifier
+xdut inp inn vout vdd mode 0 0 rectifier
 
 * storage alone, empty at the start
 vvout vout store 0

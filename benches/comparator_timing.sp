@@ -1,7 +1,7 @@
 comparator thresholds, delays and vdd charge per burst, fast then slow mode
 
-xbias ibias ready vdd 0 bias
-xcomp vrect store cmp mode ibias ready vdd 0 comparator
+xbias ibias ibias_short 0 ready vdd 0 bias
+xcomp vrect store cmp mode ibias ready 0 vdd 0 comparator
 * the switch and its driver load cmp, the main device is shorted out
 xswitch store store cmp vdd 0 series_switch
 

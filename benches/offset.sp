@@ -2,8 +2,8 @@ comparator trip points, fast mode, slow ramp of vrect about storage
 
 .param vstart={vdd-0.02} vstop={vdd+0.05}
 
-xbias ibias ready vdd 0 bias
-xcomp vrect store cmp mode ibias ready vdd 0 comparator
+xbias ibias ibias_short 0 ready vdd 0 bias
+xcomp vrect store cmp mode ibias ready 0 vdd 0 comparator
 * the driver of the series switch loads cmp, its main device is shorted out
 xswitch store store cmp vdd 0 series_switch
 

@@ -6,7 +6,7 @@ quiescent current, no input, slow then fast mode
 cpiezo inp inn 20n
 rpiezo inp inn 10meg
 
-xdut inp inn vout vdd mode 0 rectifier
+xdut inp inn vout vdd mode 0 0 rectifier
 
 * storage held at the corner's vdd
 vvout vout store 0

@@ -1,4 +1,4 @@
-.subckt bias ibias ready vdd vss
+.subckt bias ibias ibias_short shorting ready vdd vss
 
 * core
 * unit device, weak inversion at 4.8 nA, sigma(vth) 1.1 mV
@@ -86,4 +86,14 @@ xnbuf1 senseb sense vss vss sg13_hv_nmos w=0.3u l=8u
 xpbuf2 ready senseb vdd vdd sg13_hv_pmos w=0.6u l=2u
 * minimum width for the same load
 xnbuf2 ready senseb vss vss sg13_hv_nmos w=0.3u l=2u
+
+* switch-only bias
+* Half a diode unit (2.4 nA at tt) into the short control, off while shorting is low so the plain mode's draw is unchanged.
+* Placed last so that the mismatch draws of the devices above are unchanged.
+xpshort shortsrc pgate vdd vdd sg13_hv_pmos w=4u l=10u
+xpshortsw ibias_short shortingb shortsrc vdd sg13_hv_pmos w=1u l=0.4u
+xshortingp shortingb shorting vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xshortingn shortingb shorting vss vss sg13_hv_nmos w=0.3u l=0.45u
+* 50 fF on the node between source and switch, which the source holds at nA while the switch is off
+xcshortsrc shortsrc vdd cap_cmim w=5.6u l=5.6u
 .ends bias

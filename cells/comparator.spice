@@ -1,4 +1,4 @@
-.subckt comparator vrect vout cmp mode ibias ready vdd vss
+.subckt comparator vrect vout cmp mode ibias ready short vdd vss
 
 * mode buffer
 * minimum devices, mode only moves with the operating band
@@ -89,12 +89,12 @@ xs3n decb2 dec vss vss sg13_hv_nmos w=0.3u l=8u
 xs4p on decb2 vdd vdd sg13_hv_pmos w=0.3u l=2u
 xs4n on decb2 vss vss sg13_hv_nmos w=0.3u l=2u
 
-* ready gate
+* ready gate, a nand of on, ready and the inverse of short (its third input after the capacitors)
 * minimum devices, local loads only
 xnandpa openb on vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xnandpr openb ready vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xnandna openb on nand vss sg13_hv_nmos w=0.5u l=0.45u
-xnandnr nand ready vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnandnr nand ready nandshort vss sg13_hv_nmos w=0.5u l=0.45u
 
 * output driver
 * sized for the 70 fF cmp load, pull-down stronger so cmp stays low while vdd ramps
@@ -122,5 +122,13 @@ xcopenb openb vss cap_cmim w=5.6u l=5.6u
 xcnand nand vss cap_cmim w=5.6u l=5.6u
 xchystp hystp vss cap_cmim w=5.6u l=5.6u
 xchystn hystn vss cap_cmim w=5.6u l=5.6u
+
+* short interlock
+* Holds cmp low while the transducer is shorted. Placed last so that the mismatch draws of the devices
+* above are those of the comparator without it.
+xshortp shortb short vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xshortn shortb short vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnandps openb shortb vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xnandns nandshort shortb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 .ends comparator

@@ -5,6 +5,7 @@ module rectifier (
     inout  vout,
     inout  vdd,
     input  mode,
+    input  shorting,
     inout  vss
 );
 endmodule

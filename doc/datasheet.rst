@@ -12,7 +12,9 @@ takes the place of the output diode. A continuous-time common-gate comparator cl
 while ``vrect`` is above storage and opens it at a designed turn-off threshold, just before the
 current would reverse. The threshold is +13 mV in slow mode and +5 mV in fast mode. A
 beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz
-to 2 kHz) level chosen by the ``mode`` pin.
+to 2 kHz) level chosen by the ``mode`` pin. With the ``shorting`` pin high, a short switch and its
+control short the transducer at the end of each conduction (switch-only mode), which doubles the
+harvested power from the same transducer at V_P = 1.5 V_S.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
 Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
@@ -65,6 +67,10 @@ Pins
      - digital in
      - ``vss`` or ``vdd``
      - low selects slow mode (20 to 200 Hz), high selects fast mode (200 Hz to 2 kHz)
+   * - ``shorting``
+     - digital in
+     - ``vss`` or ``vdd``
+     - high shorts the transducer at the end of each conduction (switch-only mode), in either bias mode; low is the plain rectifier
    * - ``vss``
      - ground
      - 0 V

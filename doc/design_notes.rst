@@ -385,6 +385,45 @@ Fault builds that redraw the macro
 LEF pins
    Magic reads the label datatype (10/25 and the like) as plain text, so ``lef write`` wrote no PIN until the script made the ports itself. ``port makeall`` also turned inner labels such as ``ngate`` of the bias reference into pins, which signoff's lef check refused, and ``port NAME make`` without an index ran for over ten minutes at full CPU in Magic 8.3.629 and was stopped. ``layout/lef.tcl`` now makes exactly the schematic's ports, each with its index, takes each port's direction from the cell's Verilog, and fails when a port has no label or the written LEF lacks a PIN. A Tcl error inside Magic exits 0, so the script catches every error and exits 1 itself.
 
+Switch-only mode
+----------------
+
+Short current from a clamp
+   A resistance cannot hold the short between the corners (design review, R24), and a replica fed from a fixed current would need a supply pin in the short switch and a uA reference that starts within each short. The legs' gate is instead clamped by two diode-connected copies of the leg in series, behind 100 kohm of rhigh from ``short``. The clamp sits near two thresholds, so it follows the legs' own threshold. At tt and ff_hot it holds the legs near 32 mA, and at ss_cold it lies above the 1.2 V supply, so the gate rises to storage and the legs are fully on (16 mA). ``short_current`` on the extracted block with the bridge: 32.0, 16.1 and 31.7 mA, and the terminals below 5 % of storage 1.73, 2.34 and 2.68 us after the short rises, at tt, ss_cold and ff_hot. Narrower clamp devices (56 um) raise ff_hot to 34.6 mA and shorten its discharge to 2.46 us (schematic), which was not worth a redrawn block.
+
+Bridge straps for the short's return
+   At the first instant of a short, up to 19 mA of the return crosses the bridge's lower NMOS on the other terminal (``short_current`` at ff_hot), against busses sized for the 3 mA conduction peak. The bridge's vss bus now has Metal2 to Metal5 over 6 um, and its inp and inn busses have Metal4 and Metal5 plates of 10 um beside the Metal2, 23 to 24 um of metal counted over the layers, with Metal3 left to the gate risers and cross-coupling. In the macro the terminals leave beside the bridge on 7 um drops of Metal2, Metal4 and Metal5 (21 um), and Metal5 over the short switch joins its vss bus to the bridge's.
+
+Floating stack nodes
+   In the first trial of the short control (a block deck with ideal inputs) the one-shot latch set on a ``cmp`` edge, and in the next one the arming latch flipped in one time step. Nodes inside a series stack float while both of their devices are off. Every such node and every latch and gate output now has 50 fF, as the comparator's logic has.
+
+Arming at the closure
+   A detector still recovering from the rise of vrect fired at the closure itself, since ``cmp`` set the arming latch while ``det`` was still high. The latch is now set by a closure only once the detector has released (``cmp`` and not ``det``).
+
+Slow detector edge
+   The detector's long-channel inverter left ``det`` at mid level for about a microsecond, and the four-input gate after it set the one-shot latch half-way, so it rang. Two inverters square the edge.
+
+Short at ready
+   The arming latch can come up set, so the first trial shorted the transducer as soon as ``ready`` rose, with no closure before it. The latch is now held clear while ``ready`` or ``shorting`` is low.
+
+Newton divergence in the logic
+   The fast switch-only bench at tt stopped at 6.05 ms on "timestep too small". A Newton log of that point showed the detector's edge, the fire gate, the one-shot latch, the output and the arming latch all switching within one time step, with ``det`` jumping to 6 V and the latch nodes to tens of volts. With 2 um channels from the detector's buffer to the output stage the cascade spreads over several steps, and the bench runs to its end at every corner.
+
+Quiescent draw with shorting low
+   With ``shorting`` low the short control drew 376 nA at tt (a split-supply deck on the schematics), against the plain mode's 46 nA. Its sense node was held at vdd, and between conductions vrect sits near 0.6 V, so the drain of the vrect-side detector device was forward biased into its own well. The node is now held low, which reads as "fired" and cannot fire anything while ``en`` is low, and the mirror's gate is pulled low as well. The control then draws 0.36 nA.
+
+Timer at 1.2 V in the cold
+   The one-shot's timer discharges a node from vdd with a copy of the bias current and ends the short where an inverter trips. With two equal long-channel devices the inverter's output rose only once the node fell near 0.2 V at ss_cold, where a 1.2 V supply barely turns on the hv PMOS, so the short lasted 7.0 us (schematic) and 7.7 us (extracted) against 5 us. A second timer charged by a PMOS copy of the bias, its inverter tripping low in the cold, did not help, because at 1.2 V that inverter was as slow. A strong 1 um by 0.45 um pull-down against the weak pull-up sets the trip high where storage is large, and with nine sink fingers on 50 fF the short lasts 2.98, 4.26 and 3.11 us at tt, ss_cold and ff_hot (``short_control`` configuration, extracted).
+
+Timer switch edge
+   With the timer's switch at minimum length the fast switch-only bench stopped at the first short at ff_hot: a Newton log showed the sink's inner bulk node jumping on 998 iterations as the switch connected it to the timer. A 2 um switch turns on more slowly, and the bench runs through.
+
+Redrawn comparator and bias reference
+   When the ready gate's lower NMOS took its source to the new ``nandshort``, its drop became shorter, and the comparator's script placed the hysteresis-gate drivers after it 1.4 um further left, because each device is placed clear of the drops drawn before it. Nothing that the macro straps to moved. The new devices of both blocks sit at the ends of their rows, after every existing device. The bias block's first LVS failed on the capacitor on ``shortsrc``, which the schematic gained while the block was drawn, so every block script reads the schematic when it runs.
+
+Precharge in the short switch's bench
+   An ``sw`` element that charged the 20 nF and opened before the short stopped every run on "timestep too small" at the instant it opened. The precharge is a behavioural conductance ramped to zero over 10 ns.
+
 Behavioural model
 -----------------
 

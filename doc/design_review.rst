@@ -164,3 +164,38 @@ With every row met on the extracted netlists, the figures were read away from th
      - Memory, every long bench. The decks saved every node, about 6 kB a time point: the slow-mode bench held 4.0 GB at ff_hot, and three 750 ms runs at 20 Hz at once would fill the 23 GB machine.
      - Every deck saves only the vectors that its measurement reads.
      - Peak memory of each long bench before and after, in the README and the design notes (measurement): ``efficiency_slow`` at ff_hot 4,003 MB before and 601 MB after, the 750 ms runs at 20 Hz 245 to 362 MB. Covered.
+
+Review of the switch-only mode
+------------------------------
+
+The switch-only mode and its storage guard were reviewed in the plan before they were built. R23 to R26 hold the failing cases that were shown. The storage guard that repairs R23 is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R23
+     - serious
+     - Cold start with ``shorting`` high, tt, 100 nF, no load, V_P 2.5 V. The plain bridge stops charging near V_P, but with the short each half-cycle delivers C_P (2 V_P - V_S), so storage passes 3.3 V about 20 ms after the comparator takes over and ends near 2 V_P (4.9 V). A sleeping node on a wagon is exactly this light load, for any V_P between 1.65 and 3.3 V.
+     - A storage guard that holds the short closed while storage is above V_guard (3.35 to 3.6 V), in either mode. Until it exists, the system must hold storage within 3.3 V while ``shorting`` is high (README and datasheet, Switch-only mode), and the short control's ``full`` input, which holds the short closed, is tied low in the macro.
+     - R23_RUN
+   * - R24
+     - serious
+     - First instant of a short at ff_hot, 3.3 V. The far terminal is held at vss by the bridge's lower NMOS (about 4 ohm), so legs sized as resistances for 40 mA draw 72 mA, while a 5 % residual within the short at ss_cold needs them six times stronger. The return also crosses the lower NMOS and the vss strap, sized for 3 mA.
+     - The legs' gate is clamped near two thresholds by two diode-connected copies of the leg, so the short saturates near 32 mA at tt and ff_hot, and the legs are fully on at ss_cold, where the clamp lies above storage. The bridge's vss, inp and inn busses and the macro's drops carry 20 mA at 1 mA per um of metal counted over the layers.
+     - R24_RUN
+   * - R25
+     - minor
+     - 2 kHz, fast mode. The short begins after the terminal has fallen by V_off + V_det, where the current is already about 0.2 I_P, so a 10 us short loses 2.3 to 2.8 % of the output, and the detector costs the whole fall from the last opening plus its delay times the slope.
+     - t_short at most 5 us in fast mode (3 to 4.3 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
+     - R25_RUN
+   * - R26
+     - minor
+     - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
+     - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
+     - R26_RUN

@@ -56,6 +56,27 @@ def cold_start(data, out):
     save(figure, out / "cold_start.png", words)
 
 
+def short(data, out):
+    rows, run = read(data / "short_tt.csv")
+    time = [float(row["time_us"]) for row in rows]
+    figure, axes = plt.subplots(1, 2, figsize=(7.0, 2.8), sharex=True)
+    axes[0].plot(time, [float(row["terminal_v"]) for row in rows], label="v(inp, inn)")
+    axes[0].plot(time, [float(row["vrect_v"]) for row in rows], label="vrect", linewidth=0.8)
+    axes[0].plot(time, [float(row["short_v"]) for row in rows], label="short", linewidth=0.8)
+    axes[0].plot(time, [float(row["level_v"]) for row in rows], label="legs' gate", linewidth=0.8)
+    axes[1].plot(time, [float(row["terminal_ma"]) for row in rows])
+    axes[0].set_ylabel("voltage (V)", fontsize=8)
+    axes[1].set_ylabel("terminal current (mA)", fontsize=8)
+    for axis in axes:
+        axis.set_xlabel("time from the short's rise (us)", fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].legend(fontsize=6)
+    words = f"one short, switch-only fast mode, 1 kHz, tt, extracted blocks; {run}"
+    figure.suptitle(words, fontsize=7)
+    save(figure, out / "short_waveform.png", words)
+
+
 def offset(data, out):
     rows, run = read(data / "offset_samples.csv")
     values = [float(row["threshold_mv"]) for row in rows]
@@ -232,12 +253,46 @@ def macro(data):
     (data / "macro.rst").write_text(text)
 
 
+def modes(data):
+    """RST table of both modes side by side at 1 kHz at each corner."""
+    rows, run = read(data / "modes.csv")
+    table = []
+    for row in rows:
+        table.append([row["corner"], "plain" if row["mode"] == "plain" else "switch-only",
+                      f"{float(row['output_uw']):.1f}", f"{float(row['power_ratio']):.3f}",
+                      f"{float(row['efficiency_pct']):.2f}", f"{float(row['reverse_charge_pct']):.3f}",
+                      f"{float(row['bursts_per_s']):,.0f}",
+                      *(f"{float(row[key]):.3g}" if row[key] else "-" for key in
+                        ("t_short_us", "residual_pct", "peak_short_ma", "detector_delay_us"))])
+    header = ["Corner", "Mode", "Output (uW)", "Over the ideal full bridge", "Efficiency (%)", "Reverse charge (%)",
+              "Bursts a second", "t_short (us)", "Residual (% of storage)", "Peak short current (mA)",
+              "Detector delay (us)"]
+    text = list_table(header, table, "doc/data/modes.csv")
+    (data / "modes.rst").write_text(text + f"\nRun: {run}.\n")
+
+
+def switch_only_slow(data):
+    """RST table of the slow switch-only bench at every corner (make switch-only-corners)."""
+    rows, run = read(data / "switch_only_corners.csv")
+    table = [[row["corner"], f"{float(row['output_uw']):.2f}", f"{float(row['power_ratio']):.3f}",
+              f"{float(row['efficiency_pct']):.2f}", f"{float(row['reverse_charge_pct']):.3f}",
+              f"{float(row['bursts_per_s']):,.0f}", f"{float(row['shorts_per_s']):.0f}", f"{float(row['t_short_us']):.2f}",
+              f"{float(row['residual_pct']):.3f}", f"{float(row['peak_short_ma']):.1f}",
+              f"{float(row['detector_delay_us']):.0f}"] for row in rows]
+    header = ["Corner", "Output (uW)", "Over the ideal full bridge", "Efficiency (%)", "Reverse charge (%)",
+              "Bursts a second", "Shorts a second", "t_short (us)", "Residual (% of storage)",
+              "Peak short current (mA)", "Detector delay (us)"]
+    text = list_table(header, table, "doc/data/switch_only_corners.csv")
+    (data / "switch_only_slow.rst").write_text(text + f"\nRun: {run}.\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--data", type=Path, default=Path("doc/data"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args(argv)
     cold_start(arguments.data, arguments.out)
+    short(arguments.data, arguments.out)
     offset(arguments.data, arguments.out)
     characteristics(arguments.data, arguments.data)
     checks(arguments.data)
@@ -245,6 +300,8 @@ def main(argv=None):
     reverse_mismatch(arguments.data)
     threshold_causes(arguments.data)
     macro(arguments.data)
+    modes(arguments.data)
+    switch_only_slow(arguments.data)
     return 0
 
 

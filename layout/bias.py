@@ -1,4 +1,4 @@
-from kit import Block, Channel, GATPOLY, CONT, NWELL, METAL1, METAL2, db
+from kit import Block, Channel, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, TOPMETAL1, db
 
 THICK_OXIDE = (44, 0)
 
@@ -8,7 +8,9 @@ block = Block("bias")
 BUS_ORDER = [
     "vss", "sensesrc", "coresrc", "ready", "senseb", "sense", "copy", "fold", "ngate", "ibias", "pgate", "vdd",
 ]
-channel = Channel(block, BUS_ORDER)
+# The switch-only bias's buses go under the others, so the buses, pins and rows above keep their places.
+SHORT_BUSES = ["ibias_short", "shortingb", "shorting", "shortsrc"]
+channel = Channel(block, SHORT_BUSES + BUS_ORDER, base=0.6 - 0.7 * len(SHORT_BUSES))
 bus_y, bus_points = channel.y, channel.points
 free, route = channel.free, channel.route
 box, via1 = block.box, block.via1
@@ -17,7 +19,7 @@ PMOS_EDGE = CHANNEL_TOP + 2.0
 NMOS_EDGE = -2.5
 TAP_SPACING = 12.0
 
-PORTS = ["ibias", "ready", "vdd", "vss"]
+PORTS = ["ibias", "ibias_short", "shorting", "ready", "vdd", "vss"]
 
 gate_pins = {}
 
@@ -25,7 +27,12 @@ gate_pins = {}
 def terminals(l, x, edge, up):
     sign = 1 if up else -1
     pad_y = edge - sign * 0.16
-    return {"d": (x + l + 0.53, pad_y), "g": (x + 0.34 + l / 2, edge + sign * 0.22), "s": (x + 0.15, pad_y)}
+    if l >= 1:
+        gate = (x + 0.34 + l / 2, edge + sign * 0.22)
+    else:
+        # short gate, contact beside the source so the three drops keep their spacing
+        gate = (x - 0.42, edge + sign * 0.29)
+    return {"d": (x + l + 0.53, pad_y), "g": gate, "s": (x + 0.15, pad_y)}
 
 
 def mos(kind, w, l, x, edge, up):
@@ -33,7 +40,10 @@ def mos(kind, w, l, x, edge, up):
     block.place_active(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, edge - w if up else edge)
     sign = 1 if up else -1
     pins = terminals(l, x, edge, up)
-    block.rect(GATPOLY, x + 0.34, edge, x + 0.34 + l, edge + sign * 0.37)
+    if l >= 1:
+        block.rect(GATPOLY, x + 0.34, edge, x + 0.34 + l, edge + sign * 0.37)
+    else:
+        block.rect(GATPOLY, x - 0.57, edge + sign * 0.14, x + 0.34 + l, edge + sign * 0.44)
     box(CONT, *pins["g"], 0.08)
     return pins
 
@@ -46,11 +56,11 @@ def device_pins(pins, nets):
     return [(net, *pins[name], True) for name, net in zip("dgs", nets)]
 
 
-def place_row(devices, x, edge, up, kind, tap_kind=None, tap_net=None):
+def place_row(devices, x, edge, up, kind, tap_kind=None, tap_net=None, last_tap=None):
     """Place devices left to right, each moved right until its drops clear the ones already drawn.
 
-    With a tap kind, a tap goes in front of a device once the last one is more than TAP_SPACING behind,
-    and one closes the row.
+    With a tap kind, a tap goes in front of a device once the last one (at last_tap, if the row goes on
+    from another) is more than TAP_SPACING behind, and one closes the row.
     """
     tap_y = edge - 1.0 if up else edge
     taps = []
@@ -62,12 +72,14 @@ def place_row(devices, x, edge, up, kind, tap_kind=None, tap_net=None):
         route([(tap_net, x + 0.5, tap_y + 0.5, True)])
         return x
 
-    last_tap = x - 100
+    last_tap = x - 100 if last_tap is None else last_tap
     actives = []
     for name, w, l, drain, gate, source in devices:
         if tap_kind and x - last_tap > TAP_SPACING:
             last_tap = add_tap(x)
             x = last_tap + 2.0
+        if l < 1:
+            x += 0.6
         nets = (drain, gate, source)
         while not free(device_pins(terminals(l, x, edge, up), nets)):
             x += 0.1
@@ -147,6 +159,7 @@ NMOS_ROW = [
     ("xnhold", 4, 4, "vss", "sense", "vss"),
     ("xnbuf1", 0.3, 8, "senseb", "sense", "vss"),
     ("xnbuf2", 0.3, 2, "ready", "senseb", "vss"),
+    ("xshortingn", 0.3, 0.45, "shortingb", "shorting", "vss"),
 ]
 assert max(w for _, w, *_ in NMOS_ROW) <= NMOS_HEIGHT
 nmos_taps, _ = place_row(NMOS_ROW, array_left + 0.5, NMOS_EDGE, True, "nmosHV", "ptap1", "vss")
@@ -188,7 +201,32 @@ pmos_left, pmos_right = span(pmos_taps)
 strip_y = PMOS_EDGE + max(active.height() for active in pmos_actives) + 1.0
 tier_edge = strip_y + 2.5
 _, tier_actives = place_row(PMOS_TIER, pmos_left + 2.0, tier_edge, False, "pmosHV")
-pmos_right = max(pmos_right, span(tier_actives)[1] + 1.0)
+
+# switch-only bias, on from the row's last tie, after the tier so that its drops move no device of the tier
+SHORT_ROW = [
+    ("xpshort", 4, 10, "shortsrc", "pgate", "vdd"),
+    ("xpshortsw", 1, 0.4, "ibias_short", "shortingb", "shortsrc"),
+    ("xshortingp", 0.3, 0.4, "shortingb", "shorting", "vdd"),
+]
+short_taps, _ = place_row(SHORT_ROW, pmos_taps[-1].left + 2.0, PMOS_EDGE, False, "pmosHV", "ntap1", "vdd",
+                          last_tap=pmos_taps[-1].left)
+pmos_taps += short_taps
+pmos_right = max(span(pmos_taps)[1], span(tier_actives)[1] + 1.0)
+
+# Capacitor on shortsrc over the channel, its bottom plate on the vdd bus at its left edge. The top plate
+# is strapped down on TopMetal1 to the shortsrc bus, which runs under the channel.
+CAP_SIZE = 5.6
+strap_x = sum(bus_points["shortsrc"]) / len(bus_points["shortsrc"])
+cap_x = strap_x - CAP_SIZE + 1.0
+cap_y = bus_y["vdd"] - CAP_SIZE
+cap = block.layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIZE}u", "l": f"{CAP_SIZE}u"})
+block.top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cap_x, cap_y)))
+for x, y, top_layer in ((cap_x - 0.2, bus_y["vdd"], "Metal5"), (strap_x, bus_y["shortsrc"], "TopMetal1")):
+    block.via_stack("Metal3", top_layer, x, y, 1, 1)
+    box(METAL4, x, y, 0.2)
+bus_points["vdd"].append(cap_x - 0.2)
+block.rect(TOPMETAL1, strap_x - 0.82, bus_y["shortsrc"], strap_x + 0.82, cap_y + 1.72)
+
 well_strip = tap("ntap1", pmos_left, strip_y, pmos_right - pmos_left)
 for tie in pmos_taps:
     x = tie.center().x

@@ -12,13 +12,15 @@ BUS_ORDER = [
     "nand", "openb", "on", "vss", "sense", "ibias", "decb2", "dec", "decb", "hyst", "gate",
     "ndiode", "vrect", "vout", "s2p", "s1p", "vdd",
 ]
-channel = Channel(block, BUS_ORDER)
+# The interlock's buses go under the others, so the buses, pins and rows above keep their places.
+INTERLOCK_BUSES = ["nandshort", "shortb", "short"]
+channel = Channel(block, INTERLOCK_BUSES + BUS_ORDER, base=0.6 - 0.7 * len(INTERLOCK_BUSES))
 bus_y, bus_points, net_drops = channel.y, channel.points, channel.pins
 free, route = channel.free, channel.route
 box, via1, via2 = block.box, block.via1, block.via2
 CHANNEL_TOP = bus_y["vdd"] + 0.6
 
-PORTS = ["vrect", "vout", "cmp", "mode", "ibias", "ready", "vdd", "vss"]
+PORTS = ["vrect", "vout", "cmp", "mode", "ibias", "ready", "short", "vdd", "vss"]
 
 
 
@@ -242,14 +244,13 @@ NMOS_ROW = [
     ("xs3n", 0.3, 8, "decb2", "dec", "vss"),
     ("xs4n", 0.3, 2, "on", "decb2", "vss"),
     ("xnandna", 0.5, 0.45, "openb", "on", "nand"),
-    ("xnandnr", 0.5, 0.45, "nand", "ready", "vss"),
+    ("xnandnr", 0.5, 0.45, "nand", "ready", "nandshort"),
     ("xoutn", 2, 0.45, "cmp", "openb", "vss"),
     ("xhdn1", 0.3, 10, "hystp", "openb", "vss"),
     ("xhdn2", 0.3, 10, "hystn", "hystp", "vss"),
 ]
 NMOS_EDGE = -2.5
 nmos_left, nmos_right = place_row(NMOS_ROW, sink_right + 1.0, NMOS_EDGE, True, "nmosHV", "ptap1", "vss")
-block.rect(THICK_OXIDE, nmos_left - 1.4, NMOS_EDGE - 3.0, nmos_right, NMOS_EDGE + 1.0)
 
 
 # input pair, one well per finger, dummies in their own wells at both ends
@@ -305,8 +306,6 @@ PMOS_ROW = [
     ("xhdp2", 0.3, 10, "hystn", "hystp", "vdd"),
 ]
 pmos_left, pmos_right = place_row(PMOS_ROW, pair_right + 4.0, PMOS_EDGE, False, "pmosHV", "ntap1", "vdd")
-block.rect(NWELL, pmos_left - 1.5, PMOS_EDGE - 1.2, pmos_right + 0.5, PMOS_EDGE + 13.0)
-block.rect(THICK_OXIDE, pmos_left - 1.5, PMOS_EDGE - 1.2, pmos_right + 0.5, PMOS_EDGE + 13.0)
 
 
 # designed capacitors over the channel, each plate taken down to its bus
@@ -337,6 +336,22 @@ for top_net, bottom_net, size in sorted(CAPACITORS, key=lambda cap: sum(net_drop
     stack(strap_x, top_y, "TopMetal1")
     bus_points[top_net].append(strap_x)
     cap_x = cap_x + size + 3.8
+
+# Short interlock at the right end of both rows. It goes in after the rows and the capacitors, so that
+# its drops move none of their devices.
+INTERLOCK_PMOS = [
+    ("xshortp", 0.3, 0.4, "shortb", "short", "vdd"),
+    ("xnandps", 0.5, 0.4, "openb", "shortb", "vdd"),
+]
+INTERLOCK_NMOS = [
+    ("xshortn", 0.3, 0.45, "shortb", "short", "vss"),
+    ("xnandns", 0.5, 0.45, "nandshort", "shortb", "vss"),
+]
+_, pmos_right = place_row(INTERLOCK_PMOS, pmos_right, PMOS_EDGE, False, "pmosHV", "ntap1", "vdd")
+_, nmos_right = place_row(INTERLOCK_NMOS, nmos_right, NMOS_EDGE, True, "nmosHV", "ptap1", "vss")
+block.rect(THICK_OXIDE, nmos_left - 1.4, NMOS_EDGE - 3.0, nmos_right, NMOS_EDGE + 1.0)
+block.rect(NWELL, pmos_left - 1.5, PMOS_EDGE - 1.2, pmos_right + 0.5, PMOS_EDGE + 13.0)
+block.rect(THICK_OXIDE, pmos_left - 1.5, PMOS_EDGE - 1.2, pmos_right + 0.5, PMOS_EDGE + 13.0)
 
 channel.draw()
 

@@ -50,10 +50,10 @@ def read_waves(path, names):
     return columns
 
 
-def window(time, frequency):
-    """Start and end of the ten cycles after the first five."""
-    start = SETTLE_CYCLES / frequency
-    end = (SETTLE_CYCLES + WINDOW_CYCLES) / frequency
+def window(time, frequency, settle=SETTLE_CYCLES, cycles=WINDOW_CYCLES):
+    """Start and end of the window of cycles after the settling ones (ten after five by default)."""
+    start = settle / frequency
+    end = (settle + cycles) / frequency
     if time[0] > start or time[-1] < end * (1 - 1e-9):
         raise MeasureError(
             f"waveform covers {time[0]:.6g} s to {time[-1]:.6g} s, the window needs {start:.6g} s to {end:.6g} s")
@@ -135,14 +135,14 @@ def threshold_at(designed_mv, temperature):
     return 1e-3 * designed_mv * (temperature + 273.15) / 300.15
 
 
-def efficiency(waves, frequency):
+def efficiency(waves, frequency, settle=SETTLE_CYCLES, cycles=WINDOW_CYCLES):
     """Power conversion efficiency and reverse charge over the window.
 
     P_in  = mean(v_inp i_inp + v_inn i_inn)
     P_out = mean(v_store (i_vout - i_vdd))
     """
     time = waves["time"]
-    start, end = window(time, frequency)
+    start, end = window(time, frequency, settle, cycles)
 
     power_in = mean(time, waves["inp"] * waves["i_inp"] + waves["inn"] * waves["i_inn"], start, end)
     if not power_in > 0:
@@ -297,6 +297,78 @@ def switching(waves, frequency, vdd, turn_on, turn_off, turn_off_from="threshold
     return figures
 
 
+def pulses(time, signal, level, start, end):
+    """Rising and falling edges of each pulse of signal above level that rises inside the window."""
+    rises = crossings(time, signal, level, 0, time[-1], rising=True)
+    falls = crossings(time, signal, level, 0, time[-1], rising=False)
+    pairs = []
+    for rise in rises[(rises >= start) & (rises < end)]:
+        after = falls[falls > rise]
+        if not len(after):
+            raise MeasureError(f"the short that rises at {1e6 * rise:.6g} us never ends")
+        pairs.append((rise, after[0]))
+    return pairs
+
+
+def switch_only(waves, frequency, vdd, amplitude_ratio, capacitance, detector, settle, cycles):
+    """Output power against the ideal full bridge, and the shorts that earn it.
+
+    ratio = P_out / (4 C_P f V_S (V_P - V_S)), with V_S the mean storage over the window and
+    V_P = amplitude_ratio vdd. Each short is timed on `short` through vdd / 2; its current is the
+    larger terminal current while it is high and for a microsecond after, when the legs' gate is still
+    falling. The detector's delay runs from vrect - store falling through -detector (the designed
+    threshold at the corner's temperature) to the short's rise.
+    """
+    figures = efficiency(waves, frequency, settle, cycles)
+    time = waves["time"]
+    start, end = window(time, frequency, settle, cycles)
+    storage = mean(time, waves["store"], start, end)
+    amplitude = amplitude_ratio * vdd
+    ideal = 4 * capacitance * frequency * storage * (amplitude - storage)
+    if not ideal > 0:
+        raise MeasureError(f"V_P {amplitude:.4g} V is not above the storage {storage:.4g} V")
+    figures["power_ratio"] = 1e-6 * figures["output_uw"] / ideal
+    figures["ideal_bridge_uw"] = 1e6 * ideal
+
+    shorts = pulses(time, waves["short"], vdd / 2, start, end)
+    if not shorts:
+        raise MeasureError("no short rose in the window")
+    gate = waves["gate"]
+    closings = crossings(time, gate, vdd / 2, start, end, rising=False)
+    terminal = np.abs(waves["inp"] - waves["inn"])
+    current = np.maximum(np.abs(waves["i_inp"]), np.abs(waves["i_inn"]))
+    falls = crossings(time, waves["vrect"] - waves["store"], -detector, 0, end, rising=False)
+    lengths, residuals, peaks, levels, lows, detector_delays = [], [], [], [], [], []
+    overlap = 0.0
+    for rise, fall in shorts:
+        lengths.append(fall - rise)
+        residuals.append(float(np.interp(fall, time, terminal)) / float(np.interp(fall, time, waves["store"])))
+        during = (time >= rise) & (time <= fall + 1e-6)
+        peaks.append(float(np.max(current[during])))
+        levels.append(float(np.max(waves["level"][during])))
+        lows.append(float(np.min(np.minimum(waves["inp"], waves["inn"])[during])))
+        overlap += integral(time, (gate < vdd / 2).astype(float), rise, fall)
+        before = falls[falls <= rise]
+        if len(before):
+            detector_delays.append(rise - before[-1])
+    if not detector_delays:
+        raise MeasureError("no short follows a fall of vrect below storage by the detector's threshold")
+    figures.update({
+        "shorts_per_s": len(shorts) / (end - start),
+        "bursts_per_s": len(closings) / (end - start),
+        "t_short_us": 1e6 * float(np.median(lengths)),
+        "t_short_max_us": 1e6 * float(np.max(lengths)),
+        "residual_pct": 100 * float(np.max(residuals)),
+        "peak_short_ma": 1e3 * float(np.max(peaks)),
+        "leg_gate_source_v": float(np.max(levels)),
+        "far_terminal_min_v": float(np.min(lows)),
+        "detector_delay_us": 1e6 * float(np.median(detector_delays)),
+        "detector_delay_max_us": 1e6 * float(np.max(detector_delays)),
+        "overlap_us": 1e6 * overlap,
+    })
+    return figures
+
+
 def diode_drop(voltage, current, at):
     """Drop of a diode at current `at`, read off its conducting samples."""
     conducting = current > 0
@@ -387,7 +459,7 @@ def bias_start(waves, vdd, fast_ramp=10e-3, slow_ramp=1.0, average=1e-3):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["efficiency", "passive_bridge", "bias_start"])
+    parser.add_argument("kind", choices=["efficiency", "switch_only", "passive_bridge", "bias_start"])
     parser.add_argument("--frequency", type=float, help="transducer frequency, efficiency and passive bridge")
     parser.add_argument("--amplitude", type=float, help="V_P of the transducer, passive bridge only")
     parser.add_argument("--capacitance", type=float, default=20e-9, help="C_P of the transducer")
@@ -398,6 +470,10 @@ def main(argv=None):
                              "crossing (fast mode)")
     parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")),
                         help="corner temperature in C, from SIGNOFF_TEMP by default")
+    parser.add_argument("--amplitude-ratio", type=float, default=1.5, help="V_P over storage, switch-only mode")
+    parser.add_argument("--detector-mv", type=float, default=46.0, help="designed detector threshold at 27 C")
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES, help="cycles before the window")
+    parser.add_argument("--window-cycles", type=int, default=WINDOW_CYCLES, help="cycles in the window")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     arguments = parser.parse_args(argv)
 
@@ -415,6 +491,17 @@ def main(argv=None):
                                      threshold_at(arguments.turn_on_mv, arguments.temperature),
                                      threshold_at(arguments.turn_off_mv, arguments.temperature),
                                      turn_off_from=arguments.turn_off_from))
+        elif arguments.kind == "switch_only":
+            if not math.isfinite(arguments.temperature):
+                raise MeasureError("no corner temperature: set SIGNOFF_TEMP or pass --temperature")
+            if "SIGNOFF_VDD" not in os.environ:
+                raise MeasureError("no corner storage voltage: SIGNOFF_VDD is not set")
+            names = ["store", "i_vout", "i_vdd", "inp", "inn", "i_inp", "i_inn", "vrect", "gate", "short", "level"]
+            waves = read_waves(arguments.file, names)
+            figures = switch_only(waves, arguments.frequency, float(os.environ["SIGNOFF_VDD"]),
+                                  arguments.amplitude_ratio, arguments.capacitance,
+                                  threshold_at(arguments.detector_mv, arguments.temperature),
+                                  arguments.settle_cycles, arguments.window_cycles)
         elif arguments.kind == "bias_start":
             names = ["i_reference", "i_fast", "i_slow", "ready_reference", "ready_fast", "ready_slow"]
             figures = bias_start(read_waves(arguments.file, names), float(os.environ.get("SIGNOFF_VDD", "nan")))

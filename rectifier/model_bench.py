@@ -53,8 +53,8 @@ print r_upper_ohm r_lower_ohm
 """
 
 NOISE = """comparator input noise at the turn-off trip, slow mode
-xbias ibias ready vdd 0 bias
-xcomp vrect store cmp 0 ibias ready vdd 0 comparator
+xbias ibias ibias_short 0 ready vdd 0 bias
+xcomp vrect store cmp 0 ibias ready 0 vdd 0 comparator
 xswitch store store cmp vdd 0 series_switch
 vvdd store vdd 0
 vstore store 0 {vdd}
@@ -85,8 +85,8 @@ print noise_uv
 # threshold, which closes the switch, to the switch's drop at the mode's mean current, inside the
 # hysteresis band, and the vdd draw is read once the comparator has settled there
 CLOSED = """fast-mode closed-state vdd draw at the conduction drop
-xbias ibias ready vdd 0 bias
-xcomp vrect store cmp mode ibias ready vdd 0 comparator
+xbias ibias ibias_short 0 ready vdd 0 bias
+xcomp vrect store cmp mode ibias ready 0 vdd 0 comparator
 xswitch store store cmp vdd 0 series_switch
 vvdd store vdd 0
 cstore store 0 1u

@@ -6,11 +6,15 @@
         [--band-edges build/characterisation/band_edges --band-edges-name "RUN"]
         [--reverse-mismatch build/characterisation/reverse_mismatch --reverse-mismatch-name "RUN"]
         [--threshold-causes build/characterisation/threshold_causes --threshold-causes-name "RUN"]
-        [--macro build/signoff/macro --macro-name "RUN" [--blocks build/merged]] [--out doc/data]
+        [--macro build/signoff/macro --macro-name "RUN" [--blocks build/merged]]
+        [--switch-only-corners build/characterisation/switch_only_corners --switch-only-corners-name "RUN"]
+        [--out doc/data]
 
 --run is a `signoff run signoff/rectifier.toml` folder; --name says which run it was, and every
 file written names its run on its first lines. From it come spec/values.csv, the `model` bench's
-parameters at each corner and the cold-start curves at each corner (thinned to 400 points).
+parameters at each corner, the cold-start curves at each corner (thinned to 400 points) and one short of the
+fast switch-only bench at tt, and both modes' figures at 1 kHz at each corner (the plain mode's output over
+the ideal full bridge's is taken at the corner's storage).
 --offset is a `make offset-mismatch` folder, from which each sample's threshold comes.
 --sweep-check is a `make sweep-check` folder, from which the model and transistor figures of each
 checked sweep point come.
@@ -20,6 +24,8 @@ threshold-cause runs (read from the header that its run was given).
 --macro is a `signoff run signoff/macro.toml` folder: its spec/values.csv, and the wiring capacitance
 that the macro's extraction (netlists/rectifier.spice) adds on its main nets over the blocks' own
 merged extractions in --blocks.
+--switch-only-corners is a `make switch-only-corners` folder: the slow switch-only bench's figures at each
+corner, read from the run log that its measurement wrote.
 A missing file or figure stops the copy with its name.
 """
 
@@ -30,7 +36,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from rectifier import band_edges, model, reverse_mismatch, wiring
+from rectifier import band_edges, measure, model, reverse_mismatch, wiring
 from rectifier.sweep import MODES, NAMES
 from rectifier.sweep_check import POINTS
 
@@ -56,6 +62,56 @@ def values(run, out, name, target="values.csv"):
     with open(out / target, "w") as handle:
         header(handle, name, source)
         handle.write(source.read_text())
+
+
+SHORT_CORNER = "tt"
+SHORT_SPAN = (-20e-6, 30e-6)
+
+
+def short_curve(run, out, name):
+    """One short of the fast switch-only bench at tt, the first that rises in the measured window."""
+    source = run / "spec" / "switch_only_fast" / SHORT_CORNER / "waves.txt"
+    try:
+        waves = measure.read_waves(source, ["inp", "inn", "i_inp", "i_inn", "short", "level", "vrect", "store"])
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from None
+    time = waves["time"]
+    start, end = measure.window(time, 1000.0)
+    rises = measure.crossings(time, waves["short"], 0.5 * float(waves["store"][0]), start, end, rising=True)
+    if not len(rises):
+        raise RecordError(f"{source}: no short in the window")
+    inside = (time >= rises[0] + SHORT_SPAN[0]) & (time <= rises[0] + SHORT_SPAN[1])
+    with open(out / f"short_{SHORT_CORNER}.csv", "w") as handle:
+        header(handle, name, source)
+        handle.write("time_us,terminal_v,vrect_v,store_v,short_v,level_v,terminal_ma\n")
+        for index in range(len(time)):
+            if not inside[index]:
+                continue
+            current = max(abs(waves["i_inp"][index]), abs(waves["i_inn"][index]))
+            handle.write(",".join(f"{value:.5g}" for value in (
+                1e6 * (time[index] - rises[0]), waves["inp"][index] - waves["inn"][index], waves["vrect"][index],
+                waves["store"][index], waves["short"][index], waves["level"][index], 1e3 * current)) + "\n")
+
+
+MODE_BENCHES = {"plain": "efficiency_fast", "switch_only": "switch_only_fast"}
+MODE_FIGURES = ["output_uw", "input_uw", "efficiency_pct", "reverse_charge_pct", "bursts_per_s"]
+SHORT_FIGURES = ["power_ratio", "t_short_us", "residual_pct", "peak_short_ma", "detector_delay_us"]
+
+
+def modes(run, out, name):
+    """Both modes at 1 kHz at each corner, with the output power over the ideal full bridge's."""
+    rows = []
+    for corner in CORNERS:
+        storage = STORAGE[corner]
+        ideal = 4 * 20e-9 * 1000.0 * storage * (1.5 * storage - storage)
+        for mode, bench in MODE_BENCHES.items():
+            log = run / "spec" / bench / corner / "post.log"
+            figures = model.read_figures(log)
+            found = need_figures(log, figures, MODE_FIGURES + (SHORT_FIGURES if mode == "switch_only" else []))
+            ratio = found[len(MODE_FIGURES)] if mode == "switch_only" else f"{1e-6 * figures['output_uw'] / ideal:.5g}"
+            extra = found[len(MODE_FIGURES) + 1:] if mode == "switch_only" else [""] * (len(SHORT_FIGURES) - 1)
+            rows.append([corner, mode, *found[:len(MODE_FIGURES)], ratio, *extra])
+    write_table(out / "modes.csv", name, run / "spec", ["corner", "mode", *MODE_FIGURES, *SHORT_FIGURES], rows)
 
 
 def parameters(run, out, name):
@@ -198,12 +254,26 @@ def macro_run(folder, blocks, out, name):
                 rows)
 
 
+SWITCH_ONLY_FIGURES = ["power_ratio", "efficiency_pct", "reverse_charge_pct", "output_uw", "ideal_bridge_uw",
+                       "peak_short_ma", "t_short_us", "t_short_max_us", "residual_pct", "detector_delay_us",
+                       "shorts_per_s", "bursts_per_s", "leg_gate_source_v", "far_terminal_min_v"]
+
+
+def switch_only_corners(folder, out, name):
+    rows = []
+    for corner in CORNERS:
+        log = folder / "spec" / "switch_only_slow" / corner / "run.log"
+        rows.append([corner, *need_figures(log, model.read_figures(log), SWITCH_ONLY_FIGURES)])
+    write_table(out / "switch_only_corners.csv", name, folder, ["corner", *SWITCH_ONLY_FIGURES], rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rectifier.record", description=__doc__.splitlines()[0])
     # each source folder and the name of the run that made it
     flags = [("--run", "--name"), ("--offset", "--offset-name"), ("--sweep-check", "--sweep-check-name"),
              ("--band-edges", "--band-edges-name"), ("--reverse-mismatch", "--reverse-mismatch-name"),
-             ("--threshold-causes", "--threshold-causes-name"), ("--macro", "--macro-name")]
+             ("--threshold-causes", "--threshold-causes-name"), ("--macro", "--macro-name"),
+             ("--switch-only-corners", "--switch-only-corners-name")]
     for folder_flag, name_flag in flags:
         parser.add_argument(folder_flag, type=Path)
         parser.add_argument(name_flag)
@@ -217,7 +287,7 @@ def main(argv=None):
             parser.error(f"{folder_flag} and {name_flag} go together")
     if all(folder is None for folder, *_ in sources):
         parser.error("nothing to record: give --run, --offset, --sweep-check, --band-edges, --reverse-mismatch, "
-                     "--threshold-causes or --macro")
+                     "--threshold-causes, --macro or --switch-only-corners")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
@@ -225,6 +295,8 @@ def main(argv=None):
             values(arguments.run, arguments.out, arguments.name)
             parameters(arguments.run, arguments.out, arguments.name)
             curves(arguments.run, arguments.out, arguments.name)
+            short_curve(arguments.run, arguments.out, arguments.name)
+            modes(arguments.run, arguments.out, arguments.name)
         if arguments.offset:
             offsets(arguments.offset, arguments.out, arguments.offset_name)
         if arguments.sweep_check:
@@ -237,6 +309,8 @@ def main(argv=None):
             threshold_conditions(arguments.threshold_causes, arguments.out, arguments.threshold_causes_name)
         if arguments.macro:
             macro_run(arguments.macro, arguments.blocks, arguments.out, arguments.macro_name)
+        if arguments.switch_only_corners:
+            switch_only_corners(arguments.switch_only_corners, arguments.out, arguments.switch_only_corners_name)
     except (RecordError, model.ModelError, band_edges.BenchError, wiring.WiringError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -21,12 +21,15 @@ from rectifier.sweep_check import point_deck
 
 # the offset bench's cells, replaced by the rectifier's cells in the rectifier's order
 OFFSET_CELLS = re.compile(r"^xbias .*\nxcomp .*\n(\*.*\n)?xswitch .*\n", re.M)
-IN_ORDER = """* the cells in the rectifier's order (bridge, switch, comparator, reference), so that a seed draws
-* the devices it draws in the efficiency decks; the bridge sits unused with every pin grounded
+IN_ORDER = """* the cells in the rectifier's order (bridge, switch, comparator, reference, short control, short
+* switch), so that a seed draws the devices it draws in the efficiency decks; the bridge and the short's
+* blocks sit unused with shorting low and every other pin grounded
 xbridge 0 0 0 0 bridge
 xswitch store store cmp vdd 0 series_switch
-xcomp vrect store cmp mode ibias ready vdd 0 comparator
-xbias ibias ready vdd 0 bias
+xcomp vrect store cmp mode ibias ready short vdd 0 comparator
+xbias ibias ibias_short 0 ready vdd 0 bias
+xcontrol vrect store cmp 0 mode ibias_short ready 0 short vdd 0 short_control
+xshort 0 0 short 0 short_switch
 """
 FREQUENCIES = {"fast_1khz": 1000.0, "fast_2khz": 2000.0}
 # the fast-mode bench's designed thresholds at 27 C

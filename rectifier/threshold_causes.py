@@ -15,8 +15,8 @@ from pathlib import Path
 
 from rectifier.model_bench import BenchError, deck_body, need, simulate
 
-BIAS_LINE = re.compile(r"^xbias ibias ready vdd 0 bias$", re.M)
-MEASURED = """xbias ibias_out ready vdd 0 bias
+BIAS_LINE = re.compile(r"^xbias ibias ibias_short 0 ready vdd 0 bias$", re.M)
+MEASURED = """xbias ibias_out ibias_short 0 ready vdd 0 bias
 * reads the reference current the comparator takes
 vreference ibias_out ibias 0
 """

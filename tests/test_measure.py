@@ -431,3 +431,61 @@ def test_bias_start_fails_without_a_conducting_reference():
     waves["ready_reference"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="reference"):
         measure.bias_start(waves, 2.0)
+
+
+def with_shorts(waves, length=5e-6, lead=100e-6, peak=0.03, level=1.2):
+    """Shorts of known length a half-period apart, each after vrect has fallen 0.2 V below storage."""
+    time = waves["time"]
+    half = 0.5 / FREQUENCY
+    rises = np.arange(0.25 / FREQUENCY, time[-1] - 2 * length, half)
+    waves["short"] = np.zeros_like(time)
+    waves["level"] = np.zeros_like(time)
+    for rise in rises:
+        on = (time >= rise) & (time < rise + length)
+        waves["short"][on] = waves["store"][on]
+        waves["level"][on] = level
+        waves["i_inp"][on] = peak
+        waves["vrect"][(time >= rise - lead) & (time < rise)] = waves["store"][0] - 0.2
+    return waves, rises
+
+
+def test_switch_only_ratio_and_shorts_known_answer():
+    waves, _ = with_shorts(sine_into_resistor(points=100000))
+    figures = measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+    ideal = 4 * 20e-9 * FREQUENCY * 2.0 * (3.0 - 2.0)
+    assert figures["power_ratio"] == pytest.approx(1e-6 * figures["output_uw"] / ideal, rel=1e-9)
+    assert figures["t_short_us"] == pytest.approx(5, abs=0.01)
+    assert figures["shorts_per_s"] == pytest.approx(2 * FREQUENCY)
+    assert figures["peak_short_ma"] == pytest.approx(30)
+    assert figures["leg_gate_source_v"] == pytest.approx(1.2)
+    assert figures["detector_delay_us"] == pytest.approx(100, abs=0.1)
+    assert figures["overlap_us"] == pytest.approx(0)
+
+
+def test_switch_only_short_overlapping_a_closure_shows():
+    waves, rises = with_shorts(sine_into_resistor(points=100000))
+    for rise in rises:
+        waves["gate"][(waves["time"] >= rise) & (waves["time"] < rise + 2e-6)] = 0.0
+    figures = measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+    assert figures["overlap_us"] == pytest.approx(10 * 2 * 2, abs=0.5)
+
+
+def test_switch_only_without_shorts_fails():
+    waves = sine_into_resistor(points=100000)
+    waves["short"] = np.zeros_like(waves["time"])
+    waves["level"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="no short"):
+        measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+
+
+def test_switch_only_short_that_never_ends_fails():
+    waves, _ = with_shorts(sine_into_resistor(points=100000))
+    waves["short"][waves["time"] > 0.14] = 2.0
+    with pytest.raises(MeasureError, match="never ends"):
+        measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+
+
+def test_switch_only_below_storage_fails():
+    waves, _ = with_shorts(sine_into_resistor(points=100000))
+    with pytest.raises(MeasureError, match="not above the storage"):
+        measure.switch_only(waves, FREQUENCY, 2.0, 0.9, 20e-9, 0.05, 5, 10)

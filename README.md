@@ -130,6 +130,16 @@ Every deck saves only the vectors that its measurement reads. Peak resident memo
 
 The band-edge runs at 05174f4 took 72.7, 83.1 and 88.6 CPU minutes for the 750 ms runs at 20 Hz at tt, ss_cold and ff_hot (60 to 74 before) and 48.80, 40.81, 64.22 CPU minutes for the runs at fast 200 Hz, and peaked at 366 MB (`doc/datasheet.rst`, Band edges).
 
+## Switch-only mode
+
+With the `shorting` pin high, the IP shorts the transducer's terminals for a few microseconds at the end of every conduction, so the transducer capacitance C_P restarts each half-cycle from zero instead of from the other storage level (Design and Implementation of Energy Harvesting Circuits for Medical Devices, 4.2.2). The same transducer then delivers 2 C_P f V_S (2 V_P - V_S) against 4 C_P f V_S (V_P - V_S) for the plain bridge, twice as much at V_P = 1.5 V_S, with no part outside the IP. The efficiency of the specification (storage power over terminal power) falls towards 80 %, because each short dissipates 1/2 C_P V_S^2. With `shorting` low the IP is the specification's rectifier, and every locked row is run that way.
+
+Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 3 to 4.3 us while the legs empty C_P. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change.
+
+**Condition of use (design review R23).** With `shorting` high and a light load, storage climbs towards 2 V_P, because every half-cycle delivers C_P (2 V_P - V_S). Until a storage guard exists, the system must hold storage within 3.3 V whenever `shorting` is high (a shunt regulator on storage, or a load that draws at least the harvested power), or keep `shorting` low while storage is near 3.3 V. In the plain mode storage charges towards V_P, so the same holds above V_P = 3.3 V.
+
+SWITCH_ONLY_RESULTS
+
 ## Layout
 
 Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KLayout script under `layout/`, and each has its own sign-off configuration of kind analog with the three corners of the locked limits. That run checks zero errors in the kit's KLayout DRC deck, an LVS match by Magic and Netgen, a capacitance-only extraction, and one row on the block alone. Magic writes every finger of an array as a device of its own, which doubled the time of a whole-rectifier transient, so `layout/fingers.py` merges the fingers of each device back into one multi-finger device, and these merged netlists are simulated everywhere. signoff checks each of them against the schematic and against the wiring capacitance that Magic finds. The GDS, the extraction and the merged netlists are built by `make layout` and never committed.
@@ -154,48 +164,31 @@ Four faults are planted by the sign-off runs, each as a patch on a copy of the t
 
 ## Macro
 
-The rectifier is delivered as one macro, the cell `rectifier`, which a chip team places and wires like any hard block. `layout/rectifier.py` reads the GDS of the four blocks that their own scripts wrote, places them as subcells and joins every net between them with explicit straps. The blocks' own port labels are dropped in the copies, so only the straps join them.
+The rectifier is delivered as one macro, the cell `rectifier`, which a chip team places and wires like any hard block. `layout/rectifier.py` reads the GDS of the six blocks that their own scripts wrote, places them as subcells and joins every net between them with explicit straps. The blocks' own port labels are dropped in the copies, so only the straps join them.
 
 ![rectifier macro](doc/rectifier_layout.png)
 
-The macro measures 208.22 by 210.26 um (43,780 um2, within the 45,000 um2 target; `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of 78f5a99). The bridge sits in a ptap guard ring on the bottom edge, under the comparator's empty lower right corner, and the series switch sits beside it above its right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above both, and the bias reference is turned over on top, its ports facing the comparator's. The power path is strapped at 1 mA per um of metal width for the 3 mA peak: `inp` and `inn` leave the bridge's middle busses on 3 um of Metal2 beside it, `vss` leaves its bus on 10 um of Metal2, `vrect` crosses on 15 um and `vout` leaves the switch's bus on 4.6 um of Metal4. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and switch take `vss` on one Metal4 line that joins the bridge's `vss` only at the pin.
+The macro measures 231.74 by 279.15 um (MACRO_AREA). The short switch lies on the bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring above it, the short control in the lower left corner beside it, and the series switch above the bridge's right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above them, and the bias reference is turned over on top, its ports facing the comparator's. The short's return (up to 20 mA through the bridge's lower NMOS) runs on drops of Metal2, Metal4 and Metal5, 7 um wide on each, from the ends of the bridge's terminal plates down to the short switch's plates beside it, and on Metal5 over the short switch from its vss bus to the bridge's vss plates and guard ring. The conduction path is strapped at 1 mA per um of metal width for the 3 mA peak, and the short's path at 1 mA per um, counted over the layers, for its 20 to 40 mA peaks. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and short control take `vss` on one line along the bottom and left edges that joins the short switch's vss bus at its left end, which the short's current does not cross, and the series switch takes it from the bridge's guard ring.
 
-The pins, as `make lef` wrote them at 78f5a99 (the layout has not changed since):
+The pins, as `make lef` wrote them (MACRO_RUN):
 
 | Pin | Direction | Metal | Edge | Position (um from the lower left corner) | Width |
 |---|---|---|---|---|---|
-| `inp` | inout | Metal2 | bottom | x 87.20 to 90.20 | 3.0 um |
-| `vss` | inout (ground) | Metal2 | bottom | x 152.00 to 162.00 | 10.0 um |
-| `inn` | inout | Metal2 | bottom | x 204.80 to 207.80 | 3.0 um |
-| `vout` | inout | Metal4 | right | y 55.03 to 59.63 | 4.6 um |
-| `vdd` | inout (power) | Metal5 | right | y 111.73 to 112.73 | 1.0 um |
-| `mode` | input | Metal5 | right | y 117.13 to 117.53 | 0.4 um |
+| `inp` | inout | Metal3 | bottom | x 112.34 to 206.20 | 93.86 um |
+| `inn` | inout | Metal4 | bottom | x 112.34 to 206.20 | 93.86 um |
+| `vss` | inout (ground) | Metal5 | bottom | x 111.04 to 207.42 | 96.38 um |
+| `vout` | inout | Metal4 | right | y 75.23 to 79.83 | 4.6 um |
+| `vdd` | inout (power) | Metal5 | right | y 180.52 to 181.52 | 1.0 um |
+| `mode` | input | Metal5 | right | y 185.92 to 186.32 | 0.4 um |
+| `shorting` | input | Metal5 | right | y 186.72 to 187.12 | 0.4 um |
 
-`vout` and `vdd` stay separate pins, and both are tied to storage outside the macro. `inp`, `inn`, `vss` and `vout` carry the 3 mA peak and need at least 3 um of metal up to the pads and the storage capacitor. The LEF abstract (`build/lef/rectifier.lef`, written by `make lef` with Magic's `lef write -hide -nomaster` from the macro's GDS, and never committed) has these pins and one obstruction on each metal layer from Metal1 to TopMetal1 over the rest, so only TopMetal2 can cross the macro, and it must carry no switching net over the comparator, whose starved nodes lie under its upper half. `cells/rectifier.v` is the port-only Verilog module for the chip's netlist, with the subcircuit's ports in their order.
+`inp`, `inn` and `vss` lie one over the other along the bottom edge, and each carries the short's peak of up to 40 mA as well as the 3 mA conduction peak, so each needs at least 40 um of metal up to the pads. `vout` carries the 3 mA peak and needs at least 3 um up to the storage capacitor. `vout` and `vdd` stay separate pins, and both are tied to storage outside the macro. The LEF abstract (`build/lef/rectifier.lef`, written by `make lef` with Magic's `lef write -hide -nomaster` from the macro's GDS, and never committed) has these pins and one obstruction on each metal layer from Metal1 to TopMetal1 over the rest, so only TopMetal2 can cross the macro, and it must carry no switching net over the comparator, whose starved nodes lie under its middle. `cells/rectifier.v` is the port-only Verilog module for the chip's netlist, with the subcircuit's ports in their order.
 
-What the macro needs around it: `vss` is also the substrate, so it must be the chip's substrate ground. During a cold start the bridge's terminals fall a diode drop below `vss` and its body diodes inject into the substrate. The guard ring inside the macro collects that current near the bridge, and the chip should place no n-well or substrate-sensitive circuit next to the bottom edge between x = 88 and 208 um, or give such a circuit a guard ring of its own. The bias reference's n-well reaches the left edge, so a neighbouring n-well on another net needs the kit's well spacing (about 2.3 um with nBuLay) from that edge.
+What the macro needs around it: `vss` is also the substrate, so it must be the chip's substrate ground. During a cold start the bridge's terminals fall a diode drop below `vss`, and during a short the far terminal falls up to 0.18 V below it, and their body diodes inject into the substrate. The guard rings inside the macro collect that current near the bridge and the short switch, and the chip should place no n-well or substrate-sensitive circuit next to the bottom edge between x = 105 and 232 um, or give such a circuit a guard ring of its own. The bias reference's and the short control's n-wells reach the left edge, so a neighbouring n-well on another net needs the kit's well spacing (about 2.3 um with nBuLay) from that edge.
 
-`signoff/macro.toml` holds the macro as one cell of kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen against `cells/rectifier.spice` with the four blocks' subcircuits, a capacitance-only extraction of the whole, flat, with its fingers merged by `layout/fingers.py`, the `lef` check of the abstract, the strap fault, and one row on the macro alone: fast-mode efficiency at 1 kHz, at least 65 %, at every corner. The row has its own deck, `benches/macro_efficiency_fast.sp`, because the extraction is flat (`xswitch_gate`, not `xdut.xswitch.gate`) and the schematic top level must not stand beside it (design review R21). Its `spec/values.csv` names the netlist `layout`, the macro's own extraction, where the four-block run names `configured`.
+`signoff/macro.toml` holds the macro as one cell of kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen against `cells/rectifier.spice` with the six blocks' subcircuits, a capacitance-only extraction of the whole, flat, with its fingers merged by `layout/fingers.py`, the `lef` check of the abstract, the strap fault, and two rows on the macro alone at every corner: fast-mode efficiency at 1 kHz with `shorting` low, at least 65 %, and the switch-only mode's output at 1 kHz over the ideal full bridge's, at least 1.8. Each row has its own deck (`benches/macro_efficiency_fast.sp`, `benches/macro_switch_only_fast.sp`), because the extraction is flat (`xswitch_gate` and `xshort_level`, not `xdut.xswitch.gate`) and the schematic top level must not stand beside it (design review R21). Its `spec/values.csv` names the netlist `layout`, the macro's own extraction, where the block run names `configured`.
 
-The macro's row from `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of 78f5a99, beside the same row of the locked run on the four blocks' extractions (the clean-clone `.ci/run` of 05174f4), and the wiring capacitance that the macro's extraction has on its main nets over the blocks' own extractions (`make record-macro`, from the same run):
-
-| Corner | Macro, fast mode, 1 kHz | Four blocks | Macro less blocks |
-|---|---|---|---|
-| tt | 98.5547 % | 98.5552 % | -0.0005 points |
-| ss_cold | 98.2267 % | 98.2279 % | -0.0012 points |
-| ff_hot | 98.5912 % | 98.5918 % | -0.0006 points |
-
-| Net | Blocks' own extractions | Macro's extraction | Added by the macro |
-|---|---|---|---|
-| `vrect` | 402.9 fF | 459.6 fF | +56.6 fF |
-| `vout` | 97.5 fF | 146.7 fF | +49.2 fF |
-| `cmp` | 17.0 fF | 28.5 fF | +11.4 fF |
-| `ibias` | 117.3 fF | 140.6 fF | +23.3 fF |
-| `gate` (`xswitch_gate`) | 44.2 fF | 44.5 fF | +0.2 fF |
-
-The straps add about 0.06 pF to `vrect` and `vout`, and 11 fF on `cmp`, which swings in every burst, costs about 38 fC of vdd charge a burst at 3.3 V against the 14.67 pC that a fast-mode burst draws at ff_hot. The efficiency moves by about a thousandth of a point.
-
-The macro's configuration runs beside the rectifier's in `make signoff`, whose critical path is one core for its slow-mode benches. In the clean-clone `.ci/run` of 78f5a99 the macro's configuration took 20.3 minutes of wall time (18:28:34 to 18:48:50, read from the times of its run folder), with its fast-mode run at ff_hot the last to finish, while the rectifier's configuration took 60.4 minutes. The macro therefore ended 40 minutes before the rectifier's run, and the whole `.ci/run` took 61.9 minutes. That is over the 30-minute aim, which the rectifier's own slow-mode bench at ff_hot already misses (`burst_budget` in `signoff/pending`).
+MACRO_RESULTS
 
 ## Commands
 
