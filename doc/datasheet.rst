@@ -117,6 +117,51 @@ the behavioural model's figures, with its parameters from block decks at each co
 
 .. include:: data/characteristics.rst
 
+Switch-only mode
+================
+
+With ``shorting`` high the short control detects the end of each conduction, once ``vrect`` has
+fallen 46 mV (n Ut ln 4 at tt) below ``vout`` after a closure of the series switch, and holds
+``short`` high for 3 to 4.4 us. The short switch's two 560 um legs then empty the transducer
+capacitance into ``vss`` at a current that a two-threshold clamp on their gate holds near 32 mA at
+tt and ff_hot (16 mA at ss_cold, where the legs are fully on), so C_P restarts each half-cycle from
+zero. The short never rises while ``cmp`` is high, and the comparator holds ``cmp`` low while the
+short is high. The ideal output is 2 C_P f V_S (2 V_P - V_S), twice the ideal full bridge's
+4 C_P f V_S (V_P - V_S) at V_P = 1.5 V_S, and the ideal efficiency (4 V_P - 2 V_S) / (4 V_P - V_S)
+is 80 % there, because each short dissipates 1/2 C_P V_S^2.
+
+Both modes at 1 kHz, fast mode, V_P 1.5 times storage, on the extracted blocks, from the fast-mode
+efficiency bench with ``shorting`` low and the fast switch-only bench with it high
+(``make record``). The plain mode's ratio is its output over the ideal full bridge's at the
+corner's storage. t_short is the median width of the short, the residual is the largest
+|v(inp, inn)| at the end of a short, and the detector's delay runs from ``vrect`` falling through
+the designed threshold (scaled with absolute temperature) to the short's rise.
+
+.. include:: data/modes.rst
+
+Slow mode, 100 Hz, V_P 1.5 times storage, at every corner (``make switch-only-corners``, outside
+CI, which runs tt alone):
+
+.. include:: data/switch_only_slow.rst
+
+One short at tt, fast mode: the terminal voltage, ``vrect``, ``short`` and the legs' gate, and the
+terminal current (``make datasheet-plots``):
+
+.. image:: short_waveform.png
+
+The detector fires 20 to 30 us after ``vrect`` crosses its threshold, when the terminal has fallen
+by about 100 to 140 mV, and that fall is charge the transducer gives up before the short. The far
+terminal falls up to 0.18 V below ``vss`` at the first instant of a short, through the bridge's
+lower NMOS, which carries up to 19 mA of the return at ff_hot (``short_current`` bench of the short
+switch's configuration).
+
+**Condition of use.** With ``shorting`` high and a light load, storage climbs towards 2 V_P. Until
+a storage guard exists, the system must hold storage within 3.3 V while ``shorting`` is high, by a
+shunt on storage or a load that draws at least the harvested power, or keep ``shorting`` low
+while storage is near 3.3 V (design review R23). In the plain mode storage charges towards V_P, so
+the same holds above V_P = 3.3 V. The short control's ``full`` input, which holds the short closed
+for such a guard, is tied low in the macro.
+
 Behavioural model
 =================
 
@@ -195,11 +240,12 @@ notes. The run was not repeated on the present circuit.
 Macro
 =====
 
-The IP is delivered as one hard macro, cell ``rectifier``, of 208.22 by 210.26 um (43,780 um2 in
-the macro's sign-off run of the clean-clone ``.ci/run`` of 78f5a99, pins as ``make lef`` wrote them there),
-with its LEF abstract written by Magic from the macro's GDS (``make lef``) and a port-only Verilog
-module, ``cells/rectifier.v``. The bridge sits in a ptap guard ring on the bottom edge and the
-series switch beside it, the comparator above them and the bias reference on top.
+The IP is delivered as one hard macro, cell ``rectifier``, of 231.74 by 279.15 um (MACRO_AREA_DS,
+pins as ``make lef`` wrote them), with its LEF abstract written by Magic from the macro's GDS
+(``make lef``) and a port-only Verilog module, ``cells/rectifier.v``. The short switch lies on the
+bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring
+above it, the short control in the lower left corner, the series switch above the bridge, the
+comparator above them and the bias reference on top.
 
 .. image:: rectifier_layout.png
 
@@ -214,57 +260,67 @@ series switch beside it, the comparator above them and the bias reference on top
      - Width (um)
    * - ``inp``
      - inout
-     - Metal2
+     - Metal3
      - bottom
-     - x 87.20 to 90.20
-     - 3.0
-   * - ``vss``
-     - inout, ground
-     - Metal2
-     - bottom
-     - x 152.00 to 162.00
-     - 10.0
+     - x 112.34 to 206.20
+     - 93.86
    * - ``inn``
      - inout
-     - Metal2
+     - Metal4
      - bottom
-     - x 204.80 to 207.80
-     - 3.0
+     - x 112.34 to 206.20
+     - 93.86
+   * - ``vss``
+     - inout, ground
+     - Metal5
+     - bottom
+     - x 111.04 to 207.42
+     - 96.38
    * - ``vout``
      - inout
      - Metal4
      - right
-     - y 55.03 to 59.63
+     - y 75.23 to 79.83
      - 4.6
    * - ``vdd``
      - inout, power
      - Metal5
      - right
-     - y 111.73 to 112.73
+     - y 180.52 to 181.52
      - 1.0
    * - ``mode``
      - input
      - Metal5
      - right
-     - y 117.13 to 117.53
+     - y 185.92 to 186.32
+     - 0.4
+   * - ``shorting``
+     - input
+     - Metal5
+     - right
+     - y 186.72 to 187.12
      - 0.4
 
-``inp``, ``inn``, ``vss`` and ``vout`` carry the 3 mA peak and must be wired with at least 3 um of
-metal. ``vout`` and ``vdd`` are both tied to storage outside the macro. The abstract obstructs
-Metal1 to TopMetal1 over the whole macro, and TopMetal2 must carry no switching net over the
-comparator, which fills the middle of the macro.
+``inp``, ``inn`` and ``vss`` lie one over the other along the bottom edge and carry the short's
+peak of up to 40 mA as well as the 3 mA conduction peak, so each must be wired with at least 40 um
+of metal. ``vout`` carries the 3 mA peak and needs at least 3 um. ``vout`` and ``vdd`` are both
+tied to storage outside the macro. The abstract obstructs Metal1 to TopMetal1 over the whole
+macro, and TopMetal2 must carry no switching net over the comparator, which fills the middle of
+the macro.
 
 ``vss`` is also the substrate and must be the chip's substrate ground. During a cold start the
-bridge's terminals fall a diode drop below ``vss`` and its body diodes inject into the substrate.
-The guard ring collects that current near the bridge, and no n-well or substrate-sensitive circuit
-of the chip should lie next to the bottom edge between x = 88 and 208 um unless it has a guard
-ring of its own. The bias reference's n-well reaches the left edge, so a neighbouring n-well on
-another net needs the kit's well spacing from that edge.
+bridge's terminals fall a diode drop below ``vss``, and during a short the far terminal falls up
+to 0.18 V below it, so their body diodes inject into the substrate. The guard rings collect that
+current near the bridge and the short switch, and no n-well or substrate-sensitive circuit of the
+chip should lie next to the bottom edge between x = 105 and 232 um unless it has a guard ring of
+its own. The bias reference's and the short control's n-wells reach the left edge, so a
+neighbouring n-well on another net needs the kit's well spacing from that edge.
 
-The macro's own row is fast-mode efficiency at 1 kHz, V_P 1.5 times storage, simulated on the
-macro's flat extraction (``signoff/macro.toml``), set beside the same row on the four blocks'
-extractions. The second table gives the wiring capacitance that the macro's straps add on its main
-nets over the blocks' own extractions.
+The macro's own rows are fast-mode efficiency at 1 kHz with ``shorting`` low and the switch-only
+mode's output at 1 kHz over the ideal full bridge's, V_P 1.5 times storage, both simulated on the
+macro's flat extraction (``signoff/macro.toml``). The first is set beside the same row on the
+blocks' extractions, and the second table gives the wiring capacitance that the macro's straps add
+on its main nets over the blocks' own extractions.
 
 .. include:: data/macro.rst
 
@@ -300,12 +356,14 @@ samples in the sign-off run give a mean of 4.77 mV against the 5 mV design:
 
 .. image:: offset_histogram.png
 
-Layouts of the four drawn blocks, placed in the macro above (``make plots``):
+Layouts of the six drawn blocks, placed in the macro above (``make plots``):
 
 .. image:: bridge_layout.png
 .. image:: series_switch_layout.png
 .. image:: comparator_layout.png
 .. image:: bias_layout.png
+.. image:: short_switch_layout.png
+.. image:: short_control_layout.png
 
 Open items
 ==========
@@ -321,7 +379,9 @@ Reproduction
    * - Command
      - What it writes
    * - ``make record RUN_NAME="..."``
-     - ``doc/data/values.csv``, ``model_parameters.csv`` and the cold-start curves from a finished ``signoff run signoff/rectifier.toml``
+     - ``doc/data/values.csv``, ``model_parameters.csv``, the cold-start curves, one short at tt (``short_tt.csv``) and both modes at 1 kHz (``modes.csv``) from a finished ``signoff run signoff/rectifier.toml``
+   * - ``make record-switch-only-corners RUN_NAME="..."``
+     - ``doc/data/switch_only_corners.csv`` from ``make switch-only-corners``
    * - ``make record-offset RUN_NAME="..."``
      - ``doc/data/offset_samples.csv`` from ``make offset-mismatch``
    * - ``make record-sweep-check RUN_NAME="..."``
@@ -337,6 +397,6 @@ Reproduction
    * - ``make record-macro RUN_NAME="..."``
      - ``doc/data/macro_values.csv`` and ``macro_wiring.csv`` from a finished ``signoff run signoff/macro.toml`` and the blocks' merged extractions in ``build/merged``
    * - ``make datasheet-plots``
-     - the cold-start and offset plots and the generated tables ``characteristics.rst``, ``model_checks.rst``, ``band_edges.rst``, ``reverse_mismatch.rst``, ``threshold_causes.rst`` and ``macro.rst`` in ``doc/data``
+     - the cold-start, short and offset plots and the generated tables ``characteristics.rst``, ``model_checks.rst``, ``band_edges.rst``, ``reverse_mismatch.rst``, ``threshold_causes.rst``, ``macro.rst``, ``modes.rst`` and ``switch_only_slow.rst`` in ``doc/data``
 
 Every file in ``doc/data`` names its generator and its run on its first lines.

@@ -1,4 +1,4 @@
-from kit import Block, Channel, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, TOPMETAL1, db
+from kit import Block, Channel, terminals, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, TOPMETAL1, db
 
 THICK_OXIDE = (44, 0)
 
@@ -22,17 +22,6 @@ TAP_SPACING = 12.0
 PORTS = ["ibias", "ibias_short", "shorting", "ready", "vdd", "vss"]
 
 gate_pins = {}
-
-
-def terminals(l, x, edge, up):
-    sign = 1 if up else -1
-    pad_y = edge - sign * 0.16
-    if l >= 1:
-        gate = (x + 0.34 + l / 2, edge + sign * 0.22)
-    else:
-        # short gate, contact beside the source so the three drops keep their spacing
-        gate = (x - 0.42, edge + sign * 0.29)
-    return {"d": (x + l + 0.53, pad_y), "g": gate, "s": (x + 0.15, pad_y)}
 
 
 def mos(kind, w, l, x, edge, up):

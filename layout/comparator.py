@@ -1,6 +1,6 @@
 import random
 
-from kit import Block, Channel, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, TOPMETAL1
+from kit import Block, Channel, terminals, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, TOPMETAL1
 
 THICK_OXIDE = (44, 0)
 
@@ -24,26 +24,9 @@ PORTS = ["vrect", "vout", "cmp", "mode", "ibias", "ready", "short", "vdd", "vss"
 
 
 
-def place_at(pcell, params, x, y):
-    cell = block.layout.create_cell(pcell, "SG13_dev", params)
-    outline = cell.dbbox()
-    return block.place(pcell, params, x + outline.left, y + outline.bottom)
-
-
-def terminals(l, x, edge, up):
-    sign = 1 if up else -1
-    pad_y = edge - sign * 0.16
-    if l >= 1:
-        gate = (x + 0.34 + l / 2, edge + sign * 0.22)
-    else:
-        # short gate, contact beside the source so the three drops keep their spacing
-        gate = (x - 0.42, edge + sign * 0.29)
-    return {"d": (x + l + 0.53, pad_y), "g": gate, "s": (x + 0.15, pad_y)}
-
-
 def mos(kind, w, l, x, y, up):
     """One ng=1 device with its Activ corner at (x, y) and its pins on the top edge if up, else the bottom."""
-    place_at(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+    block.place_at(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
     sign = 1 if up else -1
     edge = y + w if up else y
     pins = terminals(l, x, edge, up)
@@ -56,7 +39,7 @@ def mos(kind, w, l, x, y, up):
 
 
 def tap(kind, x, y):
-    place_at(kind, {"w": "1u", "l": "1u"}, x, y)
+    block.place_at(kind, {"w": "1u", "l": "1u"}, x, y)
     return x + 0.5, y + 0.5
 
 
@@ -153,7 +136,7 @@ def unit_array(x0, top, plan, rows, gate_net, tracks, left_rail=True):
         y = bottom + row * UNIT_PITCH
         for c in range(3):
             x = column_x(c)
-            place_at("nmosHV", {"w": "2u", "l": "20u", "ng": "1"}, x, y)
+            block.place_at("nmosHV", {"w": "2u", "l": "20u", "ng": "1"}, x, y)
 
             # gate contacts on a poly tab above the drain end
             block.rect(GATPOLY, x + 18.4, y + 2.0, x + 20.34, y + 2.45)
@@ -317,7 +300,7 @@ CAPACITORS = [
 
 
 def stack(x, y, top_layer):
-    place_at("via_stack", {"vn_columns": 1, "vn_rows": 1, "b_layer": "Metal3", "t_layer": top_layer}, x, y)
+    block.place_at("via_stack", {"vn_columns": 1, "vn_rows": 1, "b_layer": "Metal3", "t_layer": top_layer}, x, y)
     box(METAL4, x, y, 0.2)
 
 
@@ -328,7 +311,7 @@ for top_net, bottom_net, size in sorted(CAPACITORS, key=lambda cap: sum(net_drop
     cap_y = (top_y + bottom_y) / 2 - size / 2
     assert cap_y + 0.9 <= top_y <= cap_y + size - 0.9
     assert cap_y - 0.29 <= bottom_y <= cap_y + size + 0.29
-    place_at("cmim", {"w": f"{size}u", "l": f"{size}u"}, cap_x, cap_y)
+    block.place_at("cmim", {"w": f"{size}u", "l": f"{size}u"}, cap_x, cap_y)
     stack(cap_x - 0.2, bottom_y, "Metal5")
     bus_points[bottom_net].append(cap_x - 0.2)
     strap_x = cap_x + size + 1.2

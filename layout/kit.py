@@ -39,6 +39,12 @@ class Block:
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell.dbbox().transformed(trans)
 
+    def place_at(self, pcell, params, x, y):
+        """Place one kit PCell with its own origin at (x, y); return its box."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        outline = cell.dbbox()
+        return self.place(pcell, params, x + outline.left, y + outline.bottom)
+
     def place_active(self, pcell, params, x=0.0, y=0.0):
         """Place one kit PCell with the lower left corner of its Activ at (x, y); return its Activ box."""
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
@@ -127,6 +133,18 @@ class Channel:
         for net, points in self.points.items():
             if points:
                 self.block.rect(METAL3, min(points) - 0.3, self.y[net] - 0.15, max(points) + 0.3, self.y[net] + 0.15)
+
+
+def terminals(l, x, edge, up):
+    """Drain, gate and source contact points of a one-finger device whose pins sit on its Activ edge."""
+    sign = 1 if up else -1
+    pad_y = edge - sign * 0.16
+    if l >= 1:
+        gate = (x + 0.34 + l / 2, edge + sign * 0.22)
+    else:
+        # short gate, contact beside the source so the three drops keep their spacing
+        gate = (x - 0.42, edge + sign * 0.29)
+    return {"d": (x + l + 0.53, pad_y), "g": gate, "s": (x + 0.15, pad_y)}
 
 
 def mos_fingers(block, box):

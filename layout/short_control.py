@@ -1,4 +1,4 @@
-from kit import Block, Channel, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, METAL5, TOPMETAL1
+from kit import Block, Channel, terminals, GATPOLY, CONT, NWELL, METAL1, METAL2, METAL4, METAL5, TOPMETAL1
 
 THICK_OXIDE = (44, 0)
 
@@ -111,26 +111,9 @@ PMOS_EDGE = bus_y["vdd"] + 1.6
 PMOS_EDGES = [PMOS_EDGE + row * ROW_PITCH for row in range(LOGIC_ROWS)]
 
 
-def place_at(pcell, params, x, y):
-    cell = block.layout.create_cell(pcell, "SG13_dev", params)
-    outline = cell.dbbox()
-    return block.place(pcell, params, x + outline.left, y + outline.bottom)
-
-
-def terminals(l, x, edge, up):
-    sign = 1 if up else -1
-    pad_y = edge - sign * 0.16
-    if l >= 1:
-        gate = (x + 0.34 + l / 2, edge + sign * 0.22)
-    else:
-        # short gate, contact beside the source so the three drops keep their spacing
-        gate = (x - 0.42, edge + sign * 0.29)
-    return {"d": (x + l + 0.53, pad_y), "g": gate, "s": (x + 0.15, pad_y)}
-
-
 def mos(kind, w, l, x, y, up):
     """One ng=1 device with its Activ corner at (x, y) and its pins on the top edge if up, else the bottom."""
-    place_at(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+    block.place_at(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
     sign = 1 if up else -1
     edge = y + w if up else y
     pins = terminals(l, x, edge, up)
@@ -143,7 +126,7 @@ def mos(kind, w, l, x, y, up):
 
 
 def tap(kind, x, y, width=1.0):
-    place_at(kind, {"w": f"{width}u", "l": "1u"}, x, y)
+    block.place_at(kind, {"w": f"{width}u", "l": "1u"}, x, y)
     return x + 0.5, y + 0.5
 
 
@@ -175,7 +158,7 @@ def unit_array(x0, bottom, plan, gate_net, tracks):
         y = bottom + row * UNIT_PITCH
         for c in range(columns):
             x = column_x(c)
-            place_at("nmosHV", {"w": "2u", "l": "20u", "ng": "1"}, x, y)
+            block.place_at("nmosHV", {"w": "2u", "l": "20u", "ng": "1"}, x, y)
 
             # gate contacts on a poly tab above the drain end
             block.rect(GATPOLY, x + 18.4, y + 2.0, x + 20.34, y + 2.45)
@@ -335,7 +318,7 @@ CAP_PITCH = CAP_PLATE + (CAP_ROWS - 1) * RISER_PITCH + 2.2
 
 
 def stack(x, y, bottom_layer, top_layer):
-    place_at("via_stack", {"vn_columns": 1, "vn_rows": 1, "b_layer": bottom_layer, "t_layer": top_layer}, x, y)
+    block.place_at("via_stack", {"vn_columns": 1, "vn_rows": 1, "b_layer": bottom_layer, "t_layer": top_layer}, x, y)
 
 
 def mean_x(net):
@@ -351,7 +334,7 @@ for column in range(0, len(ordered), CAP_ROWS):
     for row, net in enumerate(nets):
         cap_y = cap_bottom + row * CAP_PLATE
         size = sizes[net]
-        place_at("cmim", {"w": f"{size}u", "l": f"{size}u"}, cap_x, cap_y)
+        block.place_at("cmim", {"w": f"{size}u", "l": f"{size}u"}, cap_x, cap_y)
         riser_x = cap_x + CAP_PLATE + row * RISER_PITCH
         middle = cap_y + size / 2
         block.rect(TOPMETAL1, cap_x + size - 1.0, middle - 0.82, riser_x, middle + 0.82)

@@ -146,21 +146,25 @@ Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KL
 
 | Block | Area | Wiring | Matching and straps | Row on the block alone | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| comparator | 19,160 um2 | 967 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the six diode units in one 3 by 19 common-centroid array with dummy rows; the 15 reference units in a 3 by 5 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 4.80 mV | 2.52 mV | 5.00 mV |
+| comparator | 19,875 um2 | 986 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the six diode units in one 3 by 19 common-centroid array with dummy rows; the 15 reference units in a 3 by 5 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel; the short interlock at the row ends | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 4.80 mV | 2.52 mV | 5.00 mV |
 | series_switch | 1,473 um2 | 169 fF | 30 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 23.4 ohm | 52.6 ohm | 14.1 ohm |
-| bridge | 5,094 um2 | 556 fF | four arrays of 10 um fingers (32 in each NMOS, 64 in each PMOS), each in a tap ring, Metal2 on every stripe and 3 um buses, gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 51.0 mV | 99.8 mV | 34.2 mV |
-| bias | 16,523 um2 | 980 fF | 36 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (9.6 nA) | 0 ms (5.1 nA) | 0 ms (18.1 nA) |
+| bridge | 5,094 um2 | 830 fF | four arrays of 10 um fingers (32 in each NMOS, 64 in each PMOS), each in a tap ring, 3 um Metal2 buses, and for the short's return Metal2 to Metal4 on every lower stripe, Metal2 to Metal5 over 6 um of vss bus and 10 um Metal4 and Metal5 plates on the inp and inn buses; gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 51.0 mV | 99.8 mV | 34.2 mV |
+| bias | 16,748 um2 | 1,015 fF | 36 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes, the switched `ibias_short` source at the row ends | start-up after 10 ms and 1 s ramps | at most 1 ms | BIAS_ROW |
+| short_switch | 2,020 um2 | 607 fF | both legs as one array of 112 fingers of 10 um with stripes in the order inp, vss, inn, vss, so the return through the other leg turns inside the array; the two clamp devices and the gate resistor beside it; a ptap guard ring; inp on a Metal3 plate, inn on a Metal4 plate and vss on a Metal2 bus along the bottom edge | peak short current, 20 nF from storage, with the bridge as the return path | at most 40 mA | 32.0 mA | 16.1 mA | 31.7 mA |
+| short_control | 7,365 um2 | 752 fF | the detector's two PMOS in their own wells; the 20 sink units of 2 by 20 um in a 7 by 3 array with dummy rows; the logic in three NMOS and three PMOS rows around a routing channel; the 24 MIM capacitors over the channel; all eleven ports on the top edge | width of the short after one closure, fast mode, fed by the bias block | at most 5 us | 3.23 us | 4.35 us | 3.07 us |
 
-Each row comes from the block's own configuration in the clean-clone `.ci/run` of 05174f4. The four blocks come to 42,250 um2 (37,418 um2 before the margin work, which doubled the bridge and lengthened the bias reference's resistor array). The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+Each row comes from the block's own configuration in the clean-clone `.ci/run` of CI_COMMIT. The six blocks come to 52,576 um2, of which the short switch and the short control take 9,386 um2. The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
 
 ![comparator](doc/comparator_layout.png)
 ![series switch](doc/series_switch_layout.png)
 ![bridge](doc/bridge_layout.png)
 ![bias reference](doc/bias_layout.png)
+![short switch](doc/short_switch_layout.png)
+![short control](doc/short_control_layout.png)
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Four faults are planted by the sign-off runs, each as a patch on a copy of the tree. The clean-clone `.ci/run` of 05174f4 caught the first three, and the clean-clone `.ci/run` of 78f5a99 caught all four. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail (it finds 44 nets against 43).
+Five faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of CI_COMMIT FAULT_RESULT. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
 
 ## Macro
 
