@@ -34,16 +34,17 @@ plots: layout
 	for block in $(DRAWN); do python3 layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # The rectifier's configuration is one core long for most of its run (its slow-mode benches), so the macro
-# and the blocks run beside it, six and two runs at a time so that no run waits for a core (a run's
-# minutes are wall time); each configuration's output is printed whole when it ends.
+# and the blocks run beside it. The rectifier's eight and the macro's three runs at a time start the
+# switch-only benches early, at the cost of a few runs sharing a core, which the benches' minutes allow
+# for; each configuration's output is printed whole when it ends.
 signoff:
 	@$(MAKE) --no-print-directory -k -j $(words $(NAMES)) --output-sync=target $(NAMES:%=signoff-%)
 
 signoff-rectifier:
-	signoff run signoff/rectifier.toml -j 6
+	signoff run signoff/rectifier.toml -j 8
 
 signoff-macro:
-	signoff run signoff/macro.toml -j 2
+	signoff run signoff/macro.toml -j 3
 
 $(filter-out signoff-rectifier signoff-macro,$(NAMES:%=signoff-%)): signoff-%:
 	signoff run signoff/$*.toml -j 1

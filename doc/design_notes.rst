@@ -413,7 +413,7 @@ Quiescent draw with shorting low
    With ``shorting`` low the short control drew 376 nA at tt (a split-supply deck on the schematics), against the plain mode's 46 nA. Its sense node was held at vdd, and between conductions vrect sits near 0.6 V, so the drain of the vrect-side detector device was forward biased into its own well. The node is now held low, which reads as "fired" and cannot fire anything while ``en`` is low, and the mirror's gate is pulled low as well. The control then draws 0.36 nA.
 
 Timer at 1.2 V in the cold
-   The one-shot's timer discharges a node from vdd with a copy of the bias current and ends the short where an inverter trips. With two equal long-channel devices the inverter's output rose only once the node fell near 0.2 V at ss_cold, where a 1.2 V supply barely turns on the hv PMOS, so the short lasted 7.0 us (schematic) and 7.7 us (extracted) against 5 us. A second timer charged by a PMOS copy of the bias, its inverter tripping low in the cold, did not help, because at 1.2 V that inverter was as slow. A strong 1 um by 0.45 um pull-down against the weak pull-up sets the trip high where storage is large, and with nine sink fingers on 50 fF the short lasts 2.98, 4.26 and 3.11 us at tt, ss_cold and ff_hot (``short_control`` configuration, extracted).
+   The one-shot's timer discharges a node from vdd with a copy of the bias current and ends the short where an inverter trips. With two equal long-channel devices the inverter's output rose only once the node fell near 0.2 V at ss_cold, where a 1.2 V supply barely turns on the hv PMOS, so the short lasted 7.0 us (schematic) and 7.7 us (extracted) against 5 us. A second timer charged by a PMOS copy of the bias, its inverter tripping low in the cold, did not help, because at 1.2 V that inverter was as slow. A strong 1 um by 0.45 um pull-down against the weak pull-up sets the trip high where storage is large, and with nine sink fingers on 50 fF and the 2 um switch of the next entry the short lasts 3.23, 4.35 and 3.07 us at tt, ss_cold and ff_hot (``short_control`` configuration in the clean-clone ``.ci/run`` of d9a21e7).
 
 Timer switch edge
    With the timer's switch at minimum length the fast switch-only bench stopped at the first short at ff_hot: a Newton log showed the sink's inner bulk node jumping on 998 iterations as the switch connected it to the timer. A 2 um switch turns on more slowly, and the bench runs through.

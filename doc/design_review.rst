@@ -183,19 +183,19 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - serious
      - Cold start with ``shorting`` high, tt, 100 nF, no load, V_P 2.5 V. The plain bridge stops charging near V_P, but with the short each half-cycle delivers C_P (2 V_P - V_S), so storage passes 3.3 V about 20 ms after the comparator takes over and ends near 2 V_P (4.9 V). A sleeping node on a wagon is exactly this light load, for any V_P between 1.65 and 3.3 V.
      - A storage guard that holds the short closed while storage is above V_guard (3.35 to 3.6 V), in either mode. Until it exists, the system must hold storage within 3.3 V while ``shorting`` is high (README and datasheet, Switch-only mode), and the short control's ``full`` input, which holds the short closed, is tied low in the macro.
-     - R23_RUN
+     - Not repaired: the storage guard is not built (``storage_guard`` in ``signoff/pending``), and no cold start with ``shorting`` high was run. The condition of use stands in the README and the datasheet (Switch-only mode). Open.
    * - R24
      - serious
      - First instant of a short at ff_hot, 3.3 V. The far terminal is held at vss by the bridge's lower NMOS (about 4 ohm), so legs sized as resistances for 40 mA draw 72 mA, while a 5 % residual within the short at ss_cold needs them six times stronger. The return also crosses the lower NMOS and the vss strap, sized for 3 mA.
      - The legs' gate is clamped near two thresholds by two diode-connected copies of the leg, so the short saturates near 32 mA at tt and ff_hot, and the legs are fully on at ss_cold, where the clamp lies above storage. The bridge's vss, inp and inn busses and the macro's drops carry 20 mA at 1 mA per um of metal counted over the layers.
-     - R24_RUN
+     - ``short_current`` of the short switch's configuration on the extracted block and bridge: 32.0, 16.1 and 31.7 mA into the leg, 14.5, 3.3 and 19.0 mA in the bridge's lower NMOS, 1.73, 2.34 and 2.68 us to 5 % of storage at tt, ss_cold and ff_hot. ``switch_only_fast`` in the clean-clone ``.ci/run`` of d9a21e7 (stopped, read from each run's ``post.log``): peak terminal current 30.8, 14.8, 29.5 mA and legs' gate 1.24, 1.19, 1.12 V at tt, ss_cold and ff_hot. Covered.
    * - R25
      - minor
      - 2 kHz, fast mode. The short begins after the terminal has fallen by V_off + V_det, where the current is already about 0.2 I_P, so a 10 us short loses 2.3 to 2.8 % of the output, and the detector costs the whole fall from the last opening plus its delay times the slope.
-     - t_short at most 5 us in fast mode (3 to 4.3 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
-     - R25_RUN
+     - t_short at most 5 us in fast mode (3.1 to 4.4 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
+     - ``switch_only_fast`` in the same run: t_short 3.16, 4.37, 3.85 us, residual 0.071, 0.113, 0.031 % of storage, detector delay 22.5, 29.8, 22.2 us at tt, ss_cold and ff_hot; the short control's own row ``short_time`` gives 3.23, 4.35 and 3.07 us. The detector fires 20 to 30 us after its threshold, when the terminal has fallen about 100 to 140 mV. Covered for t_short; the delay is printed, with no aim of its own.
    * - R26
      - minor
      - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
      - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
-     - R26_RUN
+     - ``switch_only_slow`` runs at tt in CI; 11,400 bursts a second there. ``make switch-only-corners`` has not been run to its end, and the whole ``.ci/run`` has not been timed alone (``switch_only_corners`` and ``switch_only_ci`` in ``signoff/pending``). Open.

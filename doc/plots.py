@@ -225,27 +225,25 @@ def threshold_causes(data):
 
 
 def macro(data):
-    """RST tables of the macro's own rows beside the blocks' run, and of the wiring that the macro adds."""
+    """RST tables of the macro's own row beside the four blocks' run, and of the wiring that the macro adds."""
     own, macro_run = read(data / "macro_values.csv")
     blocks, blocks_run = read(data / "values.csv")
 
-    def figure(values, row, corner):
-        found = [value for value in values if value["row"] == row and value["where"] == corner]
+    def figure(values, corner):
+        found = [value for value in values if value["row"] == "efficiency_fast" and value["where"] == corner]
         if len(found) != 1:
-            raise SystemExit(f"plots: no single {row} at {corner}")
+            raise SystemExit(f"plots: no single efficiency_fast at {corner}")
         return found[0]
 
     rows = []
-    for row, words, unit in (("efficiency_fast", "efficiency, shorting low", "%"),
-                             ("switch_only_ratio_fast", "switch-only output over the ideal full bridge", "")):
-        for corner in CORNERS:
-            macro_value, block_value = figure(own, row, corner), figure(blocks, row, corner)
-            rows.append([words, corner, f"{float(macro_value['value']):.4f}{unit}", macro_value["netlist"],
-                         f"{float(block_value['value']):.4f}{unit}", block_value["netlist"],
-                         f"{float(macro_value['value']) - float(block_value['value']):+.4f}"])
-    header = ["Row, fast mode, 1 kHz", "Corner", "Macro", "Netlist", "Blocks", "Netlist", "Macro less blocks"]
+    for corner in CORNERS:
+        macro_value, block_value = figure(own, corner), figure(blocks, corner)
+        rows.append([corner, f"{float(macro_value['value']):.4f}", macro_value["netlist"],
+                     f"{float(block_value['value']):.4f}", block_value["netlist"],
+                     f"{float(macro_value['value']) - float(block_value['value']):+.4f}"])
+    header = ["Corner", "Macro (%)", "Netlist", "Four blocks (%)", "Netlist", "Macro less blocks (points)"]
     text = list_table(header, rows, "doc/data/macro_values.csv and doc/data/values.csv")
-    text += f"\nMacro: {macro_run}. Blocks: {blocks_run}.\n\n"
+    text += f"\nMacro: {macro_run}. Four blocks: {blocks_run}.\n\n"
     nets, wiring_run = read(data / "macro_wiring.csv")
     rows = [[f"``{net['net']}``", f"{float(net['blocks_ff']):.1f}", f"{float(net['macro_ff']):.1f}",
              f"{float(net['added_ff']):+.1f}"] for net in nets]
@@ -273,21 +271,6 @@ def modes(data):
     (data / "modes.rst").write_text(text + f"\nRun: {run}.\n")
 
 
-def switch_only_slow(data):
-    """RST table of the slow switch-only bench at every corner (make switch-only-corners)."""
-    rows, run = read(data / "switch_only_corners.csv")
-    table = [[row["corner"], f"{float(row['output_uw']):.2f}", f"{float(row['power_ratio']):.3f}",
-              f"{float(row['efficiency_pct']):.2f}", f"{float(row['reverse_charge_pct']):.3f}",
-              f"{float(row['bursts_per_s']):,.0f}", f"{float(row['shorts_per_s']):.0f}", f"{float(row['t_short_us']):.2f}",
-              f"{float(row['residual_pct']):.3f}", f"{float(row['peak_short_ma']):.1f}",
-              f"{float(row['detector_delay_us']):.0f}"] for row in rows]
-    header = ["Corner", "Output (uW)", "Over the ideal full bridge", "Efficiency (%)", "Reverse charge (%)",
-              "Bursts a second", "Shorts a second", "t_short (us)", "Residual (% of storage)",
-              "Peak short current (mA)", "Detector delay (us)"]
-    text = list_table(header, table, "doc/data/switch_only_corners.csv")
-    (data / "switch_only_slow.rst").write_text(text + f"\nRun: {run}.\n")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--data", type=Path, default=Path("doc/data"))
@@ -303,7 +286,6 @@ def main(argv=None):
     threshold_causes(arguments.data)
     macro(arguments.data)
     modes(arguments.data)
-    switch_only_slow(arguments.data)
     return 0
 
 

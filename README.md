@@ -1,6 +1,6 @@
 # freight-vibration-rectifier
 
-An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric transducer on a freight-wagon bearing into a storage capacitor of 1.2 to 3.3 V, which is also its own supply. A cross-coupled sg13_hv bridge converts the negative half-wave, and one sg13_hv PMOS series switch with bulk switching replaces the output diode. A continuous-time common-gate comparator closes the switch while the rectified node is above storage and opens it at a designed turn-off threshold, just before the current would reverse. The threshold is +13 mV in slow mode, where the switch runs in bursts, and +5 mV in fast mode, where it stays closed through most of the conduction and bursts in its tail. A beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz to 2 kHz) level chosen by the `mode` pin. Every device is sg13_hv because storage reaches 3.3 V. Every starved node of the comparator and the switch driver carries a MIM capacitor, because the kit's MOS model has no voltage limiting and a Newton iteration on a node that carries nA through a few fF would otherwise run away.
+An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric transducer on a freight-wagon bearing into a storage capacitor of 1.2 to 3.3 V, which is also its own supply. A cross-coupled sg13_hv bridge converts the negative half-wave, and one sg13_hv PMOS series switch with bulk switching replaces the output diode. A continuous-time common-gate comparator closes the switch while the rectified node is above storage and opens it at a designed turn-off threshold, just before the current would reverse. The threshold is +13 mV in slow mode, where the switch runs in bursts, and +5 mV in fast mode, where it stays closed through most of the conduction and bursts in its tail. A beta-multiplier reference on rhigh biases the comparator at a slow (20 to 200 Hz) or fast (200 Hz to 2 kHz) level chosen by the `mode` pin. With the `shorting` pin high, a short switch and its control short the transducer at the end of each conduction (switch-only mode), which doubles the output of the same transducer at V_P = 1.5 V_S. Every device is sg13_hv because storage reaches 3.3 V. Every starved node of the comparator and the switch driver carries a MIM capacitor, because the kit's MOS model has no voltage limiting and a Newton iteration on a node that carries nA through a few fF would otherwise run away.
 
 ```
                 +----------+  vrect   +-------------------+   vout
@@ -18,7 +18,9 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, and the switch-only mode and storage guard of the architecture, not yet built, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
+Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, and the storage guard of the architecture, not yet built, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
+
+The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after that run. The clean-clone `.ci/run` of d9a21e7, on the extractions of all six blocks with `shorting` low for every locked row, was stopped after 115 minutes, before the rectifier's configuration had ended (see the CI time below), so it wrote no `spec/values.csv`. Read from the `post.log` and `run.log` of each finished run, at tt, ss_cold and ff_hot: `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, `efficiency_slow` 97.82 % at tt and 97.26 % at ff_hot, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, and a mean fast-mode threshold of 4.99 mV with sigma 1.18 mV over the 30 offset samples, so 3 sigma spans -3.55 to +3.55 mV about it. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode, and 0.053 points against the transistors at tt (97.82 %). `efficiency_slow` at ss_cold had not finished when the run was stopped. The six block configurations of that run ended in SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -116,6 +118,8 @@ The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma a
 
 The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
 
+The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes, alone on the machine except for its first ten minutes, when a run of `make switch-only-corners` at the lowest priority shared it: the rectifier's `switch_only_slow` at tt had started 67 minutes in, after every locked run, and its faults, which signoff runs after all the rows, were still to come. An earlier clean-clone run of a759fe2 lost `efficiency_fast` at ss_cold to its 40-minute limit with eleven runs on the eight cores. The CPU time of the rows, the macro's runs and the faults comes to roughly 850 CPU minutes, over 100 minutes of wall time on 8 cores, close to CI's 120-minute limit (`switch_only_ci` in `signoff/pending`).
+
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
 Every deck saves only the vectors that its measurement reads. Peak resident memory of one run of each long bench at its slowest corner, read by GNU time around `signoff sim` on the former circuit, before (8ec2a41, every node saved) and after (f921845), with the minutes of the same runs, each made beside four to eight other runs, so the minutes compare only roughly (not measured again on the present circuit):
@@ -134,11 +138,37 @@ The band-edge runs at 05174f4 took 72.7, 83.1 and 88.6 CPU minutes for the 750 m
 
 With the `shorting` pin high, the IP shorts the transducer's terminals for a few microseconds at the end of every conduction, so the transducer capacitance C_P restarts each half-cycle from zero instead of from the other storage level (Design and Implementation of Energy Harvesting Circuits for Medical Devices, 4.2.2). The same transducer then delivers 2 C_P f V_S (2 V_P - V_S) against 4 C_P f V_S (V_P - V_S) for the plain bridge, twice as much at V_P = 1.5 V_S, with no part outside the IP. The efficiency of the specification (storage power over terminal power) falls towards 80 %, because each short dissipates 1/2 C_P V_S^2. With `shorting` low the IP is the specification's rectifier, and every locked row is run that way.
 
-Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 3 to 4.3 us while the legs empty C_P. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change.
+```
+  inp o---+----------------> bridge (as above)
+  inn o---|--+-------------> bridge
+          |  |
+       +--+--+--------+  short  +-----------------+<--- vrect, vout, cmp (series switch)
+       | short_switch +<--------+ short_control   +<--- ready, ibias_short (bias reference)
+       +------+-------+    |    +--------+--------+
+              |            +--> comparator (holds cmp low)
+             vss                         ^
+                              shorting o-+
+```
+
+Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 3.1 to 4.4 us while the legs empty C_P. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change.
 
 **Condition of use (design review R23).** With `shorting` high and a light load, storage climbs towards 2 V_P, because every half-cycle delivers C_P (2 V_P - V_S). Until a storage guard exists, the system must hold storage within 3.3 V whenever `shorting` is high (a shunt regulator on storage, or a load that draws at least the harvested power), or keep `shorting` low while storage is near 3.3 V. In the plain mode storage charges towards V_P, so the same holds above V_P = 3.3 V.
 
-SWITCH_ONLY_RESULTS
+Both modes side by side at 1 kHz, fast mode, V_P 1.5 times storage, on the extracted blocks, from the `post.log` of each run of `efficiency_fast` (`shorting` low) and `switch_only_fast` (`shorting` high) in the clean-clone `.ci/run` of d9a21e7, which was stopped before its end (`doc/data/modes.csv`). The plain mode's ratio is its output over the ideal full bridge's at the corner's storage. t_short is the median width of the short, the residual the largest |v(inp, inn)| at the end of a short as a share of storage, and the detector's delay runs from `vrect` falling through the designed threshold (scaled with absolute temperature) to the short's rise.
+
+| Corner | Mode | Output | Over the ideal full bridge | Efficiency | Reverse charge | Bursts a second | t_short | Residual | Peak short current | Detector delay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | plain | 156.4 uW | 0.978 | 98.55 % | 0.196 % | 16,000 | | | | |
+| tt | switch-only | 301.9 uW | 1.888 | 80.92 % | 0.079 % | 16,000 | 3.16 us | 0.071 % | 30.8 mA | 22.5 us |
+| ss_cold | plain | 57.2 uW | 0.994 | 98.22 % | 0.167 % | 4,000 | | | | |
+| ss_cold | switch-only | 107.5 uW | 1.868 | 81.46 % | 0.069 % | 4,000 | 4.37 us | 0.113 % | 14.8 mA | 29.8 us |
+| ff_hot | plain | 429.8 uW | 0.987 | 98.58 % | 0.225 % | 24,000 | | | | |
+| ff_hot | switch-only | 831.8 uW | 1.911 | 80.66 % | 0.089 % | 24,000 | 3.85 us | 0.031 % | 29.5 mA | 22.2 us |
+
+Every switch-only figure there meets its project row: the ratio at least 1.8, the efficiency at least 75 %, the reverse charge at most 1 % and the peak short current at most 40 mA. In slow mode at 100 Hz at tt the same run gave `switch_only_ratio_slow` 1.851 (at least 1.8) and `switch_only_efficiency_slow` 79.25 % (at least 75 %), with 11,400 bursts and 200 shorts a second and t_short 3.20 us. The far terminal falls at most -0.18 V below `vss` at the first instant of a short, and no short overlapped a closure.
+
+![one short at tt](doc/short_waveform.png)
+
 
 ## Layout
 
@@ -149,11 +179,11 @@ Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KL
 | comparator | 19,875 um2 | 986 fF | input pair as two 10 um fingers a side in four wells (vrect, vout, vout, vrect) with dummies; the 57 sink and hysteresis units and the six diode units in one 3 by 19 common-centroid array with dummy rows; the 15 reference units in a 3 by 5 array; a vss shield beside `sense`; the eleven MIM capacitors over the routing channel; the short interlock at the row ends | fast-mode turn-off threshold, fed by the bias block with the switch driver as load | 0 to 7.5 mV | 4.80 mV | 2.52 mV | 5.00 mV |
 | series_switch | 1,473 um2 | 169 fF | 30 fingers of 10 um in the switched well with its three selectors and an ntap strip, a ptap guard ring, Metal1 and Metal2 on every stripe and 4.6 um Metal3 buses, the driver row and its four capacitors beside it | on-resistance at 3 mA | at most 100 ohm | 23.4 ohm | 52.6 ohm | 14.1 ohm |
 | bridge | 5,094 um2 | 830 fF | four arrays of 10 um fingers (32 in each NMOS, 64 in each PMOS), each in a tap ring, 3 um Metal2 buses, and for the short's return Metal2 to Metal4 on every lower stripe, Metal2 to Metal5 over 6 um of vss bus and 10 um Metal4 and Metal5 plates on the inp and inn buses; gates cross-coupled on Metal3 | drop at 3 mA with vrect at storage | at most 600 mV | 51.0 mV | 99.8 mV | 34.2 mV |
-| bias | 16,748 um2 | 1,015 fF | 36 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes, the switched `ibias_short` source at the row ends | start-up after 10 ms and 1 s ramps | at most 1 ms | BIAS_ROW |
+| bias | 16,748 um2 | 1,015 fF | 36 rhigh segments side by side with a dummy at each end, the mirror units interleaved around their diodes, the switched `ibias_short` source at the row ends | start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms (9.6 nA) | 0 ms (5.1 nA) | 0 ms (18.1 nA) |
 | short_switch | 2,020 um2 | 607 fF | both legs as one array of 112 fingers of 10 um with stripes in the order inp, vss, inn, vss, so the return through the other leg turns inside the array; the two clamp devices and the gate resistor beside it; a ptap guard ring; inp on a Metal3 plate, inn on a Metal4 plate and vss on a Metal2 bus along the bottom edge | peak short current, 20 nF from storage, with the bridge as the return path | at most 40 mA | 32.0 mA | 16.1 mA | 31.7 mA |
 | short_control | 7,365 um2 | 752 fF | the detector's two PMOS in their own wells; the 20 sink units of 2 by 20 um in a 7 by 3 array with dummy rows; the logic in three NMOS and three PMOS rows around a routing channel; the 24 MIM capacitors over the channel; all eleven ports on the top edge | width of the short after one closure, fast mode, fed by the bias block | at most 5 us | 3.23 us | 4.35 us | 3.07 us |
 
-Each row comes from the block's own configuration in the clean-clone `.ci/run` of CI_COMMIT. The six blocks come to 52,576 um2, of which the short switch and the short control take 9,386 um2. The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+Each row comes from the block's own configuration in the clean-clone `.ci/run` of d9a21e7. The six blocks come to 52,576 um2, of which the short switch and the short control take 9,386 um2. The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
 
 ![comparator](doc/comparator_layout.png)
 ![series switch](doc/series_switch_layout.png)
@@ -164,7 +194,7 @@ Each row comes from the block's own configuration in the clean-clone `.ci/run` o
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Five faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of CI_COMMIT FAULT_RESULT. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
+Five faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of d9a21e7 caught the series switch's, the bridge's and the macro's (on_resistance 181.2 ohm at ss_cold; LVS 5 nets against 4; LVS 89 nets against 88), and was stopped before the rectifier's two ran, which signoff runs after all of the rectifier's rows. On a copy made while the mode was built, the detector-polarity patch built and its layout matched LVS, but its row has not been run on it. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
 
 ## Macro
 
@@ -172,9 +202,9 @@ The rectifier is delivered as one macro, the cell `rectifier`, which a chip team
 
 ![rectifier macro](doc/rectifier_layout.png)
 
-The macro measures 231.74 by 279.15 um (MACRO_AREA). The short switch lies on the bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring above it, the short control in the lower left corner beside it, and the series switch above the bridge's right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above them, and the bias reference is turned over on top, its ports facing the comparator's. The short's return (up to 20 mA through the bridge's lower NMOS) runs on drops of Metal2, Metal4 and Metal5, 7 um wide on each, from the ends of the bridge's terminal plates down to the short switch's plates beside it, and on Metal5 over the short switch from its vss bus to the bridge's vss plates and guard ring. The conduction path is strapped at 1 mA per um of metal width for the 3 mA peak, and the short's path at 1 mA per um, counted over the layers, for its 20 to 40 mA peaks. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and short control take `vss` on one line along the bottom and left edges that joins the short switch's vss bus at its left end, which the short's current does not cross, and the series switch takes it from the bridge's guard ring.
+The macro measures 231.74 by 279.15 um (64,667 um2, `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of d9a21e7; 43,780 um2 before the switch-only blocks). The short switch lies on the bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring above it, the short control in the lower left corner beside it, and the series switch above the bridge's right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above them, and the bias reference is turned over on top, its ports facing the comparator's. The short's return (up to 20 mA through the bridge's lower NMOS) runs on drops of Metal2, Metal4 and Metal5, 7 um wide on each, from the ends of the bridge's terminal plates down to the short switch's plates beside it, and on Metal5 over the short switch from its vss bus to the bridge's vss plates and guard ring. The conduction path is strapped at 1 mA per um of metal width for the 3 mA peak, and the short's path at 1 mA per um, counted over the layers, for its 20 to 40 mA peaks. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and short control take `vss` on one line along the bottom and left edges that joins the short switch's vss bus at its left end, which the short's current does not cross, and the series switch takes it from the bridge's guard ring.
 
-The pins, as `make lef` wrote them (MACRO_RUN):
+The pins, as `make lef` wrote them (from the layout of d9a21e7):
 
 | Pin | Direction | Metal | Edge | Position (um from the lower left corner) | Width |
 |---|---|---|---|---|---|
@@ -192,7 +222,25 @@ What the macro needs around it: `vss` is also the substrate, so it must be the c
 
 `signoff/macro.toml` holds the macro as one cell of kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen against `cells/rectifier.spice` with the six blocks' subcircuits, a capacitance-only extraction of the whole, flat, with its fingers merged by `layout/fingers.py`, the `lef` check of the abstract, the strap fault, and two rows on the macro alone at every corner: fast-mode efficiency at 1 kHz with `shorting` low, at least 65 %, and the switch-only mode's output at 1 kHz over the ideal full bridge's, at least 1.8. Each row has its own deck (`benches/macro_efficiency_fast.sp`, `benches/macro_switch_only_fast.sp`), because the extraction is flat (`xswitch_gate` and `xshort_level`, not `xdut.xswitch.gate`) and the schematic top level must not stand beside it (design review R21). Its `spec/values.csv` names the netlist `layout`, the macro's own extraction, where the block run names `configured`.
 
-MACRO_RESULTS
+The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of d9a21e7, in 80 minutes of wall time, with its strap fault caught (LVS finds 89 nets against 88). Its rows beside the same benches on the six blocks' extractions in the rectifier's configuration of that run (`make record-macro`; the rectifier's run was stopped, so its figures are read from each run's `post.log`):
+
+| Row, fast mode, 1 kHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| efficiency, `shorting` low, macro | 98.5446 % | 98.2239 % | 98.5780 % |
+| efficiency, `shorting` low, six blocks | 98.5477 % | 98.2250 % | 98.5817 % |
+| switch-only output over the ideal full bridge, macro | 1.8799 | 1.8697 | 1.8278 |
+| switch-only output over the ideal full bridge, six blocks | 1.8883 | 1.8681 | 1.9110 |
+
+| Net | Blocks' own extractions | Macro's extraction | Added by the macro |
+|---|---|---|---|
+| `vrect` | 408.2 fF | 485.4 fF | +77.2 fF |
+| `vout` | 97.5 fF | 163.5 fF | +66.0 fF |
+| `cmp` | 17.0 fF | 117.2 fF | +100.2 fF |
+| `ibias` | 117.1 fF | 150.0 fF | +32.8 fF |
+| `gate` (`xswitch_gate`) | 44.2 fF | 44.5 fF | +0.2 fF |
+
+`cmp` now runs from the comparator to the short control in the lower left corner, so the macro adds 100 fF to it, about 0.33 pC of vdd charge a burst at 3.3 V against the 14.7 pC that a fast-mode burst draws at ff_hot. The macro's efficiency with `shorting` low stays within 0.006 points of the blocks', and its switch-only ratio is 0.008 lower, 0.002 higher and 0.083 lower at tt, ss_cold and ff_hot; the cause of the drop at ff_hot has not been traced.
+
 
 ## Commands
 
@@ -206,12 +254,13 @@ MACRO_RESULTS
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores for the former circuit). |
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
+| `make switch-only-corners` | Runs the slow switch-only bench (100 Hz, 70 ms) at tt, ss_cold and ff_hot on the extracted netlists, which CI runs at tt alone (about an hour a corner beside other runs). |
 | `make sweep` | Runs the behavioural model over V_P, frequency and storage at each corner in both modes, from the recorded model parameters, and writes `doc/data/sweep.csv` and the datasheet's efficiency plots (about 2 minutes on one core). |
 | `make sweep-check` | Runs the model and the transistor efficiency decks side by side at sweep points away from each corner's own point (about 25 minutes on 3 cores). |
 | `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (at 05174f4 2.8 hours on 6 cores beside the clean-clone `.ci/run` and the mismatch runs; its twelve transistor runs took 497 CPU minutes, the 750 ms runs at 20 Hz 73 to 89 each). |
 | `make reverse-mismatch` | Runs `efficiency_fast` at 1 kHz and at 2 kHz on 30 mismatch seeds at ss_cold, with each seed's threshold from the offset deck with its cells in the rectifier's order, and prints one seed a line (at 05174f4 two hours on 6 cores beside the clean-clone `.ci/run` and the band-edge runs, at low priority until 08:30, and 15 minutes more for the five seeds that timed out). |
 | `make threshold-causes` | Runs the offset deck nominally at each corner and with one of temperature, process and supply moved from tt at a time, with the reference as drawn and forced to 10 and 37 nA (about 5 minutes). |
-| `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes`, `make record-macro` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
+| `make record`, `make record-offset`, `make record-sweep-check`, `make record-band-edges`, `make record-reverse-mismatch`, `make record-threshold-causes`, `make record-macro`, `make record-switch-only-corners` | Copy a finished sign-off run or the make target of the same name into `doc/data`, each under the run name given as `RUN_NAME="..."`. |
 | `make datasheet-plots` | Draws the datasheet's cold-start and offset plots and writes its generated tables (rows, model checks, band edges, mismatch seeds, threshold causes) from `doc/data`. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`doc/crossings.rst`, about 4 minutes on 3 cores). |
 
