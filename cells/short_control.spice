@@ -45,6 +45,7 @@ xdetop det detb vdd vdd sg13_hv_pmos w=0.3u l=2u
 xdeton det detb vss vss sg13_hv_nmos w=0.3u l=2u
 
 * enable and cmp inverse
+* 0.3 um wide and 2 um long, light gates on static inputs and slow edges for the Newton hazard below
 xcmpbp cmpb cmp vdd vdd sg13_hv_pmos w=0.3u l=2u
 xcmpbn cmpb cmp vss vss sg13_hv_nmos w=0.3u l=2u
 xenp1 enb ready vdd vdd sg13_hv_pmos w=0.3u l=2u
@@ -73,6 +74,7 @@ xarmbn1 armedb setarm vss vss sg13_hv_nmos w=0.3u l=2u
 xarmbn2 armedb armed vss vss sg13_hv_nmos w=0.3u l=2u
 
 * fire, a four-input nand of armed, det, en and cmpb
+* nmos twice as wide as the pmos, four in series
 xfirep1 fireb armed vdd vdd sg13_hv_pmos w=0.3u l=2u
 xfirep2 fireb det vdd vdd sg13_hv_pmos w=0.3u l=2u
 xfirep3 fireb en vdd vdd sg13_hv_pmos w=0.3u l=2u
@@ -83,6 +85,7 @@ xfiren3 fire2 en fire3 vss sg13_hv_nmos w=0.6u l=2u
 xfiren4 fire3 cmpb vss vss sg13_hv_nmos w=0.6u l=2u
 
 * one-shot latch, set by fire, cleared by the timer or by en falling
+* 0.3 um by 2 um, loaded only by the next gates and their 50 fF
 * held is a nand of fireb and heldb, heldb a nand of held, done inverse and en
 xheldp1 held fireb vdd vdd sg13_hv_pmos w=0.3u l=2u
 xheldp2 held heldb vdd vdd sg13_hv_pmos w=0.3u l=2u
@@ -96,6 +99,7 @@ xheldbn2 heldbm1 doneb heldbm2 vss sg13_hv_nmos w=0.3u l=2u
 xheldbn3 heldbm2 en vss vss sg13_hv_nmos w=0.3u l=2u
 
 * output, cmpb and (held or full)
+* pmos twice as wide, two in series
 xorp1 heldorb held orp vdd sg13_hv_pmos w=0.6u l=2u
 xorp2 orp full vdd vdd sg13_hv_pmos w=0.6u l=2u
 xorn1 heldorb held vss vss sg13_hv_nmos w=0.3u l=2u
