@@ -1,5 +1,9 @@
 cold start from 0 V into 100 nF, no load, V_P 2.5 V, 100 Hz
 
+* KLU, not ngspice's default Sparse solver, which ran these decks ten to twenty times slower at ss_cold and
+* up to twice as slow at tt for the same figures (design notes, Simulation time)
+.option klu
+
 .include cells/rectifier.spice
 .param freq=100 cp=20n vp=2.5 ip={2*3.14159265359*freq*cp*vp}
 

@@ -1,5 +1,9 @@
 switch-only mode of the drawn macro, fast mode, 1 kHz, V_P 1.5 times storage
 
+* KLU, not ngspice's default Sparse solver, which ran these decks ten to twenty times slower at ss_cold and
+* up to twice as slow at tt for the same figures (design notes, Simulation time)
+.option klu
+
 * The macro's extraction is flat, so the switch's gate is xswitch_gate and the legs' gate xshort_level, and
 * the schematic top level is not included beside it.
 .param freq=1000 cp=20n vp={1.5*vdd} ip={2*3.14159265359*freq*cp*vp}

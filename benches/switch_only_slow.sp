@@ -1,5 +1,9 @@
 switch-only mode, slow mode, 100 Hz, V_P 1.5 times storage
 
+* KLU, not ngspice's default Sparse solver, which ran these decks ten to twenty times slower at ss_cold and
+* up to twice as slow at tt for the same figures (design notes, Simulation time)
+.option klu
+
 .include cells/rectifier.spice
 .param freq=100 cp=20n vp={1.5*vdd} ip={2*3.14159265359*freq*cp*vp}
 
