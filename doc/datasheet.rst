@@ -139,17 +139,57 @@ the designed threshold (scaled with absolute temperature) to the short's rise.
 
 .. include:: data/modes.rst
 
-Slow mode, 100 Hz, V_P 1.5 times storage, runs at tt in the sign-off run (1.851 times the ideal full bridge and 79.25 % in the clean-clone ``.ci/run`` of d9a21e7). At ss_cold
-and ff_hot it runs in ``make switch-only-corners``, outside CI, which has not been run to its end
-(``switch_only_corners`` in ``signoff/pending``).
+Slow mode, 100 Hz, V_P 1.5 times storage, 70 ms with five cycles measured after two, on the
+extracted blocks: the sign-off run takes it at tt, and ``make switch-only-corners`` at every corner
+(``doc/data/switch_only_corners.csv``, ``make switch-only-corners`` of 6e4384c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output
+     - Over the ideal full bridge
+     - Efficiency
+     - Reverse charge
+     - Bursts a second
+     - t_short
+     - Peak short current
+     - Detector delay
+   * - tt
+     - 29.61 uW
+     - 1.851
+     - 79.25 %
+     - 0.092 %
+     - 11,400
+     - 3.20 us
+     - 31.0 mA
+     - 135 us
+   * - ss_cold
+     - 10.82 uW
+     - 1.878
+     - 80.13 %
+     - 0.074 %
+     - 6,400
+     - 4.41 us
+     - 15.1 mA
+     - 166 us
+   * - ff_hot
+     - 81.16 uW
+     - 1.863
+     - 78.63 %
+     - 0.102 %
+     - 17,400
+     - 4.03 us
+     - 30.0 mA
+     - 126 us
 
 One short at tt, fast mode: the terminal voltage, ``vrect``, ``short`` and the legs' gate, and the
 terminal current (``make datasheet-plots``):
 
 .. image:: short_waveform.png
 
-The detector fires 20 to 30 us after ``vrect`` crosses its threshold, when the terminal has fallen
-by about 100 to 140 mV, and that fall is charge the transducer gives up before the short. The far
+In fast mode the detector fires 20 to 30 us after ``vrect`` crosses its threshold (126 to 166 us
+in slow mode at 100 Hz), when the terminal has fallen by about 100 to 140 mV at 1 kHz, and that fall is charge the transducer gives up before the short. The far
 terminal falls up to 0.18 V below ``vss`` at the first instant of a short, through the bridge's
 lower NMOS, which carries up to 19 mA of the return at ff_hot (``short_current`` bench of the short
 switch's configuration).

@@ -385,6 +385,9 @@ Fault builds that redraw the macro
 LEF pins
    Magic reads the label datatype (10/25 and the like) as plain text, so ``lef write`` wrote no PIN until the script made the ports itself. ``port makeall`` also turned inner labels such as ``ngate`` of the bias reference into pins, which signoff's lef check refused, and ``port NAME make`` without an index ran for over ten minutes at full CPU in Magic 8.3.629 and was stopped. ``layout/lef.tcl`` now makes exactly the schematic's ports, each with its index, takes each port's direction from the cell's Verilog, and fails when a port has no label or the written LEF lacks a PIN. A Tcl error inside Magic exits 0, so the script catches every error and exits 1 itself.
 
+The timer's bias beside the short's track
+   In the macro the shorts ended early: the macro's ``macro_switch_only_fast`` in the clean-clone ``.ci/run`` of d9a21e7 gave t_short 1.96, 3.14 and 2.24 us at tt, ss_cold and ff_hot against 3.16, 4.37 and 3.85 us on the blocks' extractions, and at ff_hot the terminals were still 9.7 % of storage apart when the short ended, against the 5 % the one-shot must reach (ratio 1.828 against 1.911). ``ibias_short``, the gate of the timer's sink, ran on the Metal5 band next to ``short``'s track at 0.4 um, 19 fF between them against 133 fF to vss; a 1.6 ms trial of the macro at tt showed the gate kicked up by 30 mV at the short's rise and still 27 mV up 1.5 us later, held there by its nA mirror (10 and 7 mV on the blocks), so the sink drew more and the timer ran out sooner. Its track now lies 2 um further up, and the extracted coupling is 3.5 fF. The same 1.6 ms trial then gave 2.91 us at tt and 3.53 us at ff_hot, with the terminals 1 and 7 mV apart at the end and the gate 12 mV up 0.5 us after the rise.
+
 Switch-only mode
 ----------------
 
@@ -423,6 +426,9 @@ Redrawn comparator and bias reference
 
 Precharge in the short switch's bench
    An ``sw`` element that charged the 20 nF and opened before the short stopped every run on "timestep too small" at the instant it opened. The precharge is a behavioural conductance ramped to zero over 10 ns.
+
+Simulation time
+   The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. Every long transient deck now sets ``.option klu``; the model bench's noise deck does not, because KLU breaks ``.noise``.
 
 Behavioural model
 -----------------

@@ -300,9 +300,12 @@ RISERS = {
 }
 for net, riser in control_risers.items():
     RISERS[net].append(riser)
+# ibias_short, the gate of the timer's sink, keeps its distance from short's track: at the 0.4 um spacing
+# their coupling kicked the gate up at each short's rise and ended the short early (design notes, Macro)
+GAPS = {"ibias_short": 2.0}
 y = band_y
 for net, width in TRACKS.items():
-    y += width / 2
+    y += GAPS.get(net, 0.0) + width / 2
     for point, layer in RISERS[net]:
         if layer != METAL4:
             stack(point, layer, METAL4)

@@ -262,7 +262,7 @@ SWITCH_ONLY_FIGURES = ["power_ratio", "efficiency_pct", "reverse_charge_pct", "o
 def switch_only_corners(folder, out, name):
     rows = []
     for corner in CORNERS:
-        log = folder / "spec" / "switch_only_slow" / corner / "run.log"
+        log = folder / "spec" / "switch_only_slow" / corner / "post.log"
         rows.append([corner, *need_figures(log, model.read_figures(log), SWITCH_ONLY_FIGURES)])
     write_table(out / "switch_only_corners.csv", name, folder, ["corner", *SWITCH_ONLY_FIGURES], rows)
 

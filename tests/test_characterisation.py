@@ -86,3 +86,29 @@ def test_closed_current_carries_the_output():
     # the switch is closed for part of the time, so its mean current while closed exceeds the mean output
     assert figures["closed_current_ua"] > figures["output_uw"] / 2.0
     assert figures["closed_current_ua"] < 1e3
+
+
+def switch_only_folder(tmp_path, drop=None):
+    for index, corner in enumerate(record.CORNERS):
+        run = tmp_path / "spec" / "switch_only_slow" / corner
+        run.mkdir(parents=True)
+        names = [name for name in record.SWITCH_ONLY_FIGURES if name != drop]
+        (run / "post.log").write_text("".join(f"{name} = {index + 1}.5\n" for name in names))
+        (run / "run.log").write_text("No. of Data Rows : 10\n")
+    return tmp_path
+
+
+def test_switch_only_corners_reads_each_corners_measurement(tmp_path):
+    folder = switch_only_folder(tmp_path / "run")
+    record.switch_only_corners(folder, tmp_path, "a named run")
+    lines = (tmp_path / "switch_only_corners.csv").read_text().splitlines()
+    assert "# run: a named run" in lines
+    rows = [line.split(",") for line in lines if line.split(",")[0] in record.CORNERS]
+    assert [row[0] for row in rows] == record.CORNERS
+    assert rows[2][1:] == ["3.5"] * len(record.SWITCH_ONLY_FIGURES)
+
+
+def test_switch_only_corners_fails_on_a_missing_figure(tmp_path):
+    folder = switch_only_folder(tmp_path / "run", drop="residual_pct")
+    with pytest.raises(record.RecordError, match="no residual_pct"):
+        record.switch_only_corners(folder, tmp_path, "a named run")
