@@ -1,8 +1,8 @@
 switch-only mode of the drawn macro, fast mode, 1 kHz, V_P 1.5 times storage
 
-* KLU, not ngspice's default Sparse solver, which ran these decks ten to twenty times slower at ss_cold and
-* up to twice as slow at tt for the same figures (design notes, Simulation time)
-.option klu
+* ngspice's default Sparse solver, not KLU as in the other long decks: with KLU this deck stopped on
+* "timestep too small" at 10.55 ms at tt, a Newton divergence in the short control's fire gate, where
+* Sparse ran through (design notes, Newton divergence in the macro)
 
 * The macro's extraction is flat, so the switch's gate is xswitch_gate and the legs' gate xshort_level, and
 * the schematic top level is not included beside it.

@@ -388,6 +388,9 @@ LEF pins
 The timer's bias beside the short's track
    In the macro the shorts ended early: the macro's ``macro_switch_only_fast`` in the clean-clone ``.ci/run`` of d9a21e7 gave t_short 1.96, 3.14 and 2.24 us at tt, ss_cold and ff_hot against 3.16, 4.37 and 3.85 us on the blocks' extractions, and at ff_hot the terminals were still 9.7 % of storage apart when the short ended, against the 5 % the one-shot must reach (ratio 1.828 against 1.911). ``ibias_short``, the gate of the timer's sink, ran on the Metal5 band next to ``short``'s track at 0.4 um, 19 fF between them against 133 fF to vss; a 1.6 ms trial of the macro at tt showed the gate kicked up by 30 mV at the short's rise and still 27 mV up 1.5 us later, held there by its nA mirror (10 and 7 mV on the blocks), so the sink drew more and the timer ran out sooner. Its track now lies 2 um further up, and the extracted coupling is 3.5 fF. The same 1.6 ms trial then gave 2.91 us at tt and 3.53 us at ff_hot, with the terminals 1 and 7 mV apart at the end and the gate 12 mV up 0.5 us after the rise.
 
+Newton divergence in the macro
+   In the clean-clone ``.ci/run`` of 3572d00, with KLU, ``macro_switch_only_fast`` at tt stopped on "timestep too small" at 10.55 ms, while ss_cold and ff_hot ran through (ratio 1.869 and 1.910, residual 0.10 and 0.22 %). A Newton log of that time point showed the detector's edge reaching the fire gate: within one time point's iterations ``fireb`` went to -16, -24 and -49 V, the stack node ``fire3`` to -14 V and ``heldorb`` to 10 V, although each of these nodes has its 50 fF. The same deck with the macro drawn before the previous entry ran through with KLU, and the new one ran through with Sparse, so the divergence lies on a knife edge of the iterates, not in the circuit's behaviour. The macro's switch-only deck runs on Sparse; the fire gate's Newton hazard is not repaired (``fire_gate_newton`` in ``signoff/pending``).
+
 Switch-only mode
 ----------------
 
@@ -427,8 +430,11 @@ Redrawn comparator and bias reference
 Precharge in the short switch's bench
    An ``sw`` element that charged the 20 nF and opened before the short stopped every run on "timestep too small" at the instant it opened. The precharge is a behavioural conductance ramped to zero over 10 ns.
 
+Detector fault counted as no catch
+   In the clean-clone ``.ci/run`` of 3572d00 signoff did not count the detector-polarity fault as caught: with no short in the window the measurement stopped with an error, every run of the patched copy gave no value, and signoff counts only a row that goes from pass to fail. A run without a short is a plain bridge, and its power figures stand, so the measurement now prints them and leaves out only the short's own figures, whose rows then get no value and fail. On that run's waves of the patched copy it gives a ratio of 0.978, 0.994 and 0.987 at tt, ss_cold and ff_hot, against at least 1.8.
+
 Simulation time
-   The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. Every long transient deck now sets ``.option klu``; the model bench's noise deck does not, because KLU breaks ``.noise``.
+   The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. The whole slow decks at tt and ff_hot gained less than the trials promised: with KLU, beside four to seven other runs, ``efficiency_slow`` took 39.8 minutes at tt (97.8161 %, Sparse 97.8162 %) and 56.0 minutes at ff_hot (97.2571 % both), and the ``model`` bench at tt about 45 minutes (``model_agreement`` 0.0532 points), against 49 and 67 minutes with Sparse in the stopped run of d9a21e7, which had more runs beside them. There the time goes into the device equations, and the two switch-only blocks, idle with ``shorting`` low, cost about as much a time point as the rest of the rectifier (3.5 against 1.8 ms of CPU a point with and without them, at ss_cold with KLU and the Newton log, in 150-second trials). Every long transient deck but the macro's switch-only deck (Macro, Newton divergence in the macro) now sets ``.option klu``; the model bench's noise deck does not, because KLU breaks ``.noise``.
 
 Behavioural model
 -----------------

@@ -330,11 +330,15 @@ def switch_only(waves, frequency, vdd, amplitude_ratio, capacitance, detector, s
     figures["power_ratio"] = 1e-6 * figures["output_uw"] / ideal
     figures["ideal_bridge_uw"] = 1e6 * ideal
 
-    shorts = pulses(time, waves["short"], vdd / 2, start, end)
-    if not shorts:
-        raise MeasureError("no short rose in the window")
     gate = waves["gate"]
     closings = crossings(time, gate, vdd / 2, start, end, rising=False)
+    shorts = pulses(time, waves["short"], vdd / 2, start, end)
+    figures["bursts_per_s"] = len(closings) / (end - start)
+    figures["shorts_per_s"] = len(shorts) / (end - start)
+    if not shorts:
+        # The power figures stand without a short (a run that never shorts is a plain bridge, ratio near 1);
+        # the short's own figures do not exist, so their rows get no value and fail.
+        return figures
     terminal = np.abs(waves["inp"] - waves["inn"])
     current = np.maximum(np.abs(waves["i_inp"]), np.abs(waves["i_inn"]))
     falls = crossings(time, waves["vrect"] - waves["store"], -detector, 0, end, rising=False)
@@ -354,8 +358,6 @@ def switch_only(waves, frequency, vdd, amplitude_ratio, capacitance, detector, s
     if not detector_delays:
         raise MeasureError("no short follows a fall of vrect below storage by the detector's threshold")
     figures.update({
-        "shorts_per_s": len(shorts) / (end - start),
-        "bursts_per_s": len(closings) / (end - start),
         "t_short_us": 1e6 * float(np.median(lengths)),
         "t_short_max_us": 1e6 * float(np.max(lengths)),
         "residual_pct": 100 * float(np.max(residuals)),
@@ -514,6 +516,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
+    if arguments.kind == "switch_only" and not figures["shorts_per_s"]:
+        print("measure note: no short rose in the window, so only the power figures are printed", file=sys.stderr)
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -470,12 +470,16 @@ def test_switch_only_short_overlapping_a_closure_shows():
     assert figures["overlap_us"] == pytest.approx(10 * 2 * 2, abs=0.5)
 
 
-def test_switch_only_without_shorts_fails():
+def test_switch_only_without_shorts_gives_the_power_and_no_short_figures():
     waves = sine_into_resistor(points=100000)
     waves["short"] = np.zeros_like(waves["time"])
     waves["level"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasureError, match="no short"):
-        measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+    figures = measure.switch_only(waves, FREQUENCY, 2.0, 1.5, 20e-9, 0.05, 5, 10)
+    ideal = 4 * 20e-9 * FREQUENCY * 2.0 * (3.0 - 2.0)
+    assert figures["power_ratio"] == pytest.approx(1e-6 * figures["output_uw"] / ideal, rel=1e-9)
+    assert figures["shorts_per_s"] == 0
+    for name in ("t_short_us", "residual_pct", "peak_short_ma", "detector_delay_us", "overlap_us"):
+        assert name not in figures
 
 
 def test_switch_only_short_that_never_ends_fails():

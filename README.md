@@ -254,7 +254,7 @@ The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of 
 | `make comparator-timing` | Runs the comparator's threshold, delay and burst-charge bench at tt, ss_cold and ff_hot (about 2 minutes on 3 cores). |
 | `make offset-mismatch` | Runs the offset bench on 300 mismatch seeds at tt (about 6 minutes on 8 cores for the former circuit). |
 | `make offset-corners` | Runs the offset bench's 30 seeds at ss_cold and ff_hot. |
-| `make switch-only-corners` | Runs the slow switch-only bench (100 Hz, 70 ms) at tt, ss_cold and ff_hot on the extracted netlists, which CI runs at tt alone (about an hour a corner beside other runs). |
+| `make switch-only-corners` | Runs the slow switch-only bench (100 Hz, 70 ms) at tt, ss_cold and ff_hot on the extracted netlists, which CI runs at tt alone (with KLU 31.3, 17.5 and 44.8 minutes at tt, ss_cold and ff_hot on 3 cores beside other runs, at 6e4384c). |
 | `make sweep` | Runs the behavioural model over V_P, frequency and storage at each corner in both modes, from the recorded model parameters, and writes `doc/data/sweep.csv` and the datasheet's efficiency plots (about 2 minutes on one core). |
 | `make sweep-check` | Runs the model and the transistor efficiency decks side by side at sweep points away from each corner's own point (about 25 minutes on 3 cores). |
 | `make band-edges` | Runs slow mode at 20 and 200 Hz and fast mode at 200 Hz and 2 kHz at every corner on the extracted netlists, the model beside each transistor run, with each run's CPU time and peak memory, and prints them as a table (at 05174f4 2.8 hours on 6 cores beside the clean-clone `.ci/run` and the mismatch runs; its twelve transistor runs took 497 CPU minutes, the 750 ms runs at 20 Hz 73 to 89 each). |
