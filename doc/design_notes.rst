@@ -382,6 +382,9 @@ Time-outs beside the rectifier's run
 Fault builds that redraw the macro
    The series switch's planted fault was built with ``make layout``, which now redraws the macro as well. The patched 80 um switch has shorter busses, so the macro's vout strap no longer met the switch's vout bus, Magic's extraction of the macro failed LVS, and signoff counted the failed build as no catch. Each planted fault that changes one block now rebuilds that block alone (``make layout-series_switch``, ``make layout-comparator``).
 
+Two fault builds at once
+   In the clean-clone ``.ci/run`` of 0bf2ea2 the mode-leg fault's build (``make layout-comparator``) failed, which signoff counts as no catch: the kit's PCell library writes preprocessed modules under fixed names in the temporary folder and removes them once loaded, and the detector fault's build (``make layout-short_control``) loaded it at the same moment and removed ``ntap1_code_pre.py`` first. ``layout/kit.py`` now gives each script a temporary folder of its own before it loads the library. Three block scripts run at once then finished, and the comparator's and short control's GDS compared equal to the former ones with KLayout's layout diff.
+
 LEF pins
    Magic reads the label datatype (10/25 and the like) as plain text, so ``lef write`` wrote no PIN until the script made the ports itself. ``port makeall`` also turned inner labels such as ``ngate`` of the bias reference into pins, which signoff's lef check refused, and ``port NAME make`` without an index ran for over ten minutes at full CPU in Magic 8.3.629 and was stopped. ``layout/lef.tcl`` now makes exactly the schematic's ports, each with its index, takes each port's direction from the cell's Verilog, and fails when a port has no label or the written LEF lacks a PIN. A Tcl error inside Magic exits 0, so the script catches every error and exits 1 itself.
 

@@ -3,13 +3,23 @@
 Each block script places PCells one at a time and draws its own wires; this module only loads the
 kit's library and writes the finished cell.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 _KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [_KIT, os.path.join(_KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's library writes preprocessed modules under fixed names in the temporary folder and removes them
+# once loaded, so two scripts that load it at once (two planted faults' builds) remove each other's files.
+# Each script loads it from a temporary folder of its own.
+_PRIVATE = tempfile.mkdtemp(prefix="kit-")
+atexit.register(shutil.rmtree, _PRIVATE, True)
+tempfile.tempdir = _PRIVATE
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # (layer, datatype) of the kit's layer map
