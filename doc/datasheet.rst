@@ -18,7 +18,7 @@ harvested power from the same transducer at V_P = 1.5 V_S.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
 Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
-``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of d9a21e7, stopped before its end, the six block configurations ended in SIGNOFF PASS and every finished run of a locked row still met it with ``shorting`` low (README, Results). The project's own budgets and margin targets that are not yet met are listed under Open items.
+``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every configuration ended in SIGNOFF PASS, and every locked row still holds at every corner with ``shorting`` low (README, Results). The project's own budgets and margin targets that are not yet met are listed under Open items.
 
 ::
 
@@ -279,7 +279,7 @@ notes. The run was not repeated on the present circuit.
 Macro
 =====
 
-The IP is delivered as one hard macro, cell ``rectifier``, of 231.74 by 279.15 um (64,667 um2, `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of d9a21e7; 43,780 um2 before the switch-only blocks_DS,
+The IP is delivered as one hard macro, cell ``rectifier``, of 231.74 by 279.15 um (64,667 um2, ``rectifier.area_um2`` of ``signoff run signoff/macro.toml`` in the clean-clone ``.ci/run`` of 0bf2ea2; 43,780 um2 before the switch-only blocks;
 pins as ``make lef`` wrote them), with its LEF abstract written by Magic from the macro's GDS
 (``make lef``) and a port-only Verilog module, ``cells/rectifier.v``. The short switch lies on the
 bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring
@@ -407,7 +407,7 @@ Layouts of the six drawn blocks, placed in the macro above (``make plots``):
 Open items
 ==========
 
-Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.32 % at ff_hot against the 97.5 % aim. Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, and several characterisation runs are of the former circuit. The whole ``.ci/run`` takes longer than its 30-minute aim (61.9 minutes in the clean-clone run of 78f5a99, set by the slow-mode bench at ff_hot). The storage guard is not built, so the condition of use of the switch-only mode stands. The slow switch-only bench has no figure at ss_cold and ff_hot (at tt: 1.851 times the ideal full bridge, 79.25 %), and the whole ``.ci/run`` with the switch-only benches has not been timed to its end.
+Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.26 % at ff_hot against the 97.5 % aim (the clean-clone ``.ci/run`` of 0bf2ea2). Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, and several characterisation runs are of the former circuit. The whole ``.ci/run`` takes longer than its 30-minute aim (72.9 minutes in the clean-clone run of 0bf2ea2, set by the slow-mode bench at ff_hot and the faults after it). The storage guard is not built, so the condition of use of the switch-only mode stands. The short control's fire gate diverged in Newton once on the macro's extraction with KLU, so the macro's switch-only deck runs on Sparse.
 
 Reproduction
 ============

@@ -188,7 +188,7 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - serious
      - First instant of a short at ff_hot, 3.3 V. The far terminal is held at vss by the bridge's lower NMOS (about 4 ohm), so legs sized as resistances for 40 mA draw 72 mA, while a 5 % residual within the short at ss_cold needs them six times stronger. The return also crosses the lower NMOS and the vss strap, sized for 3 mA.
      - The legs' gate is clamped near two thresholds by two diode-connected copies of the leg, so the short saturates near 32 mA at tt and ff_hot, and the legs are fully on at ss_cold, where the clamp lies above storage. The bridge's vss, inp and inn busses and the macro's drops carry 20 mA at 1 mA per um of metal counted over the layers.
-     - ``short_current`` of the short switch's configuration on the extracted block and bridge: 32.0, 16.1 and 31.7 mA into the leg, 14.5, 3.3 and 19.0 mA in the bridge's lower NMOS, 1.73, 2.34 and 2.68 us to 5 % of storage at tt, ss_cold and ff_hot. ``switch_only_fast`` in the clean-clone ``.ci/run`` of d9a21e7 (stopped, read from each run's ``post.log``): peak terminal current 30.8, 14.8, 29.5 mA and legs' gate 1.24, 1.19, 1.12 V at tt, ss_cold and ff_hot. Covered.
+     - ``short_current`` of the short switch's configuration on the extracted block and bridge: 32.0, 16.1 and 31.7 mA into the leg, 14.5, 3.3 and 19.0 mA in the bridge's lower NMOS, 1.73, 2.34 and 2.68 us to 5 % of storage at tt, ss_cold and ff_hot. ``switch_only_fast`` in the clean-clone ``.ci/run`` of 0bf2ea2: peak terminal current 30.8, 14.8, 29.5 mA and legs' gate 1.24, 1.19, 1.12 V at tt, ss_cold and ff_hot. Covered.
    * - R25
      - minor
      - 2 kHz, fast mode. The short begins after the terminal has fallen by V_off + V_det, where the current is already about 0.2 I_P, so a 10 us short loses 2.3 to 2.8 % of the output, and the detector costs the whole fall from the last opening plus its delay times the slope.
@@ -198,4 +198,4 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - minor
      - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
      - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
-     - ``switch_only_slow`` runs at tt in CI; 11,400 bursts a second there. ``make switch-only-corners`` has not been run to its end, and the whole ``.ci/run`` has not been timed alone (``switch_only_corners`` and ``switch_only_ci`` in ``signoff/pending``). Open.
+     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 0bf2ea2: 11,400 bursts a second, ratio 1.851, 79.25 %. ``make switch-only-corners`` of 6e4384c: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.851, 1.878 and 1.863, efficiency 79.25, 80.13 and 78.63 %, in 31.3, 17.5 and 44.8 minutes of wall time with KLU beside other runs. The whole clean-clone ``.ci/run`` of 0bf2ea2 took 72.9 minutes on 8 cores, all its rows passed, and it failed only on a planted fault's build, repaired since (README, CI time). Covered for the bursts and the corners; the CI run of the repaired tree is open (``switch_only_ci``).

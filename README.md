@@ -20,7 +20,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, and the storage guard of the architecture, not yet built, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
 
-The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after that run. The clean-clone `.ci/run` of d9a21e7, on the extractions of all six blocks with `shorting` low for every locked row, was stopped after 115 minutes, before the rectifier's configuration had ended (see the CI time below), so it wrote no `spec/values.csv`. Read from the `post.log` and `run.log` of each finished run, at tt, ss_cold and ff_hot: `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, `efficiency_slow` 97.82 % at tt and 97.26 % at ff_hot, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, and a mean fast-mode threshold of 4.99 mV with sigma 1.18 mV over the 30 offset samples, so 3 sigma spans -3.55 to +3.55 mV about it. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode, and 0.053 points against the transistors at tt (97.82 %). `efficiency_slow` at ss_cold had not finished when the run was stopped. The six block configurations of that run ended in SIGNOFF PASS.
+The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after that run. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode. The table below is still that of 05174f4, on the four blocks of the plain rectifier.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma a
 
 The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
 
-The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes, alone on the machine except for its first ten minutes, when a run of `make switch-only-corners` at the lowest priority shared it: the rectifier's `switch_only_slow` at tt had started 67 minutes in, after every locked run, and its faults, which signoff runs after all the rows, were still to come. An earlier clean-clone run of a759fe2 lost `efficiency_fast` at ss_cold to its 40-minute limit with eleven runs on the eight cores. The CPU time of the rows, the macro's runs and the faults comes to roughly 850 CPU minutes, over 100 minutes of wall time on 8 cores, close to CI's 120-minute limit (`switch_only_ci` in `signoff/pending`).
+The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, `make layout` and `signoff run signoff/rectifier.toml --only faults` was started at 09:12: both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed, and signoff had gone on to the faults' runs and the clean rows they are judged against, which had not finished when this was written. The whole `.ci/run` of 4670a75 has not been run (`switch_only_ci` in `signoff/pending`).
 
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
@@ -154,7 +154,7 @@ Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 
 
 **Condition of use (design review R23).** With `shorting` high and a light load, storage climbs towards 2 V_P, because every half-cycle delivers C_P (2 V_P - V_S). Until a storage guard exists, the system must hold storage within 3.3 V whenever `shorting` is high (a shunt regulator on storage, or a load that draws at least the harvested power), or keep `shorting` low while storage is near 3.3 V. In the plain mode storage charges towards V_P, so the same holds above V_P = 3.3 V.
 
-Both modes side by side at 1 kHz, fast mode, V_P 1.5 times storage, on the extracted blocks, from the `post.log` of each run of `efficiency_fast` (`shorting` low) and `switch_only_fast` (`shorting` high) in the clean-clone `.ci/run` of d9a21e7, which was stopped before its end (`doc/data/modes.csv`). The plain mode's ratio is its output over the ideal full bridge's at the corner's storage. t_short is the median width of the short, the residual the largest |v(inp, inn)| at the end of a short as a share of storage, and the detector's delay runs from `vrect` falling through the designed threshold (scaled with absolute temperature) to the short's rise.
+Both modes side by side at 1 kHz, fast mode, V_P 1.5 times storage, on the extracted blocks, from the `post.log` of each run of `efficiency_fast` (`shorting` low) and `switch_only_fast` (`shorting` high) in the clean-clone `.ci/run` of 0bf2ea2 (`doc/data/modes.csv`). The plain mode's ratio is its output over the ideal full bridge's at the corner's storage. t_short is the median width of the short, the residual the largest |v(inp, inn)| at the end of a short as a share of storage, and the detector's delay runs from `vrect` falling through the designed threshold (scaled with absolute temperature) to the short's rise.
 
 | Corner | Mode | Output | Over the ideal full bridge | Efficiency | Reverse charge | Bursts a second | t_short | Residual | Peak short current | Detector delay |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -165,7 +165,17 @@ Both modes side by side at 1 kHz, fast mode, V_P 1.5 times storage, on the extra
 | ff_hot | plain | 429.8 uW | 0.987 | 98.58 % | 0.225 % | 24,000 | | | | |
 | ff_hot | switch-only | 831.8 uW | 1.911 | 80.66 % | 0.089 % | 24,000 | 3.85 us | 0.031 % | 29.5 mA | 22.2 us |
 
-Every switch-only figure there meets its project row: the ratio at least 1.8, the efficiency at least 75 %, the reverse charge at most 1 % and the peak short current at most 40 mA. In slow mode at 100 Hz at tt the same run gave `switch_only_ratio_slow` 1.851 (at least 1.8) and `switch_only_efficiency_slow` 79.25 % (at least 75 %), with 11,400 bursts and 200 shorts a second and t_short 3.20 us. The far terminal falls at most -0.18 V below `vss` at the first instant of a short, and no short overlapped a closure.
+Every switch-only figure there meets its project row: the ratio at least 1.8, the efficiency at least 75 %, the reverse charge at most 1 %, the peak short current at most 40 mA and the residual at most 5 % (`switch_only_short_residual`, which holds the one-shot to the 5 % it must reach). The far terminal falls at most -0.18 V below `vss` at the first instant of a short, and no short overlapped a closure.
+
+Slow mode at 100 Hz, V_P 1.5 times storage, 70 ms with five cycles measured after two: the sign-off run takes it at tt (`switch_only_ratio_slow` and `switch_only_efficiency_slow`), and `make switch-only-corners` at every corner (`doc/data/switch_only_corners.csv`, `make switch-only-corners` of 6e4384c, which has the same circuit and decks as 0bf2ea2 but the macro's; tt gave the same figures in the sign-off run of 0bf2ea2):
+
+| Corner | Output | Over the ideal full bridge | Efficiency | Reverse charge | Bursts a second | t_short | Residual | Peak short current | Detector delay |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.61 uW | 1.851 | 79.25 % | 0.092 % | 11,400 | 3.20 us | 0.021 % | 31.0 mA | 135 us |
+| ss_cold | 10.82 uW | 1.878 | 80.13 % | 0.074 % | 6,400 | 4.41 us | 0.002 % | 15.1 mA | 166 us |
+| ff_hot | 81.16 uW | 1.863 | 78.63 % | 0.102 % | 17,400 | 4.03 us | 0.092 % | 30.0 mA | 126 us |
+
+At every corner the ratio and the efficiency meet the limits that CI holds at tt. In slow mode the detector fires 126 to 166 us after `vrect` crosses its threshold, against 20 to 30 us in fast mode, because the terminal falls ten times more slowly.
 
 ![one short at tt](doc/short_waveform.png)
 
@@ -183,7 +193,7 @@ Every block of the rectifier is drawn on the kit's SG13_dev PCells by its own KL
 | short_switch | 2,020 um2 | 607 fF | both legs as one array of 112 fingers of 10 um with stripes in the order inp, vss, inn, vss, so the return through the other leg turns inside the array; the two clamp devices and the gate resistor beside it; a ptap guard ring; inp on a Metal3 plate, inn on a Metal4 plate and vss on a Metal2 bus along the bottom edge | peak short current, 20 nF from storage, with the bridge as the return path | at most 40 mA | 32.0 mA | 16.1 mA | 31.7 mA |
 | short_control | 7,365 um2 | 752 fF | the detector's two PMOS in their own wells; the 20 sink units of 2 by 20 um in a 7 by 3 array with dummy rows; the logic in three NMOS and three PMOS rows around a routing channel; the 24 MIM capacitors over the channel; all eleven ports on the top edge | width of the short after one closure, fast mode, fed by the bias block | at most 5 us | 3.23 us | 4.35 us | 3.07 us |
 
-Each row comes from the block's own configuration in the clean-clone `.ci/run` of d9a21e7. The six blocks come to 52,576 um2, of which the short switch and the short control take 9,386 um2. The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
+Each row comes from the block's own configuration in the clean-clone `.ci/run` of 0bf2ea2 (the same figures as in that of d9a21e7). The six blocks come to 52,576 um2, of which the short switch and the short control take 9,386 um2. The switch and bridge rows split the 300 ohm that the budget allows the two together at ss_cold: a third to the switch and two thirds to the bridge. At tt the two together come to 40 ohm, within their 100 ohm budget there. Straps are sized at 1 mA per um of metal width for the 3 mA peak. That figure is assumed, because the kit's current-density table was not found in a readable document here.
 
 ![comparator](doc/comparator_layout.png)
 ![series switch](doc/series_switch_layout.png)
@@ -194,7 +204,7 @@ Each row comes from the block's own configuration in the clean-clone `.ci/run` o
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Five faults are planted by the sign-off runs, each as a patch on a copy of the tree, and the clean-clone `.ci/run` of d9a21e7 caught the series switch's, the bridge's and the macro's (on_resistance 181.2 ohm at ss_cold; LVS 5 nets against 4; LVS 89 nets against 88), and was stopped before the rectifier's two ran, which signoff runs after all of the rectifier's rows. On a copy made while the mode was built, the detector-polarity patch built and its layout matched LVS, but its row has not been run on it. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
+Five faults are planted by the sign-off runs, each as a patch on a copy of the tree. The clean-clone `.ci/run` of 0bf2ea2 caught the series switch's, the bridge's and the macro's (on_resistance fails at ss_cold; LVS 5 nets against 4; LVS 89 nets against 88) and the detector's, whose copy never shorts and gives a switch-only ratio of 0.978, 0.994 and 0.987 at tt, ss_cold and ff_hot (read from that run's waves of the patched copy). The mode-leg fault's build failed in that run, because the detector fault's build loaded the kit's PCell library at the same moment; `signoff run signoff/rectifier.toml --only faults` on a clean clone of 4670a75, which repairs that, was started at 09:12: both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed, and signoff had gone on to the faults' runs and the clean rows they are judged against, which had not finished when this was written. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
 
 ## Macro
 
@@ -202,9 +212,9 @@ The rectifier is delivered as one macro, the cell `rectifier`, which a chip team
 
 ![rectifier macro](doc/rectifier_layout.png)
 
-The macro measures 231.74 by 279.15 um (64,667 um2, `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of d9a21e7; 43,780 um2 before the switch-only blocks). The short switch lies on the bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring above it, the short control in the lower left corner beside it, and the series switch above the bridge's right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above them, and the bias reference is turned over on top, its ports facing the comparator's. The short's return (up to 20 mA through the bridge's lower NMOS) runs on drops of Metal2, Metal4 and Metal5, 7 um wide on each, from the ends of the bridge's terminal plates down to the short switch's plates beside it, and on Metal5 over the short switch from its vss bus to the bridge's vss plates and guard ring. The conduction path is strapped at 1 mA per um of metal width for the 3 mA peak, and the short's path at 1 mA per um, counted over the layers, for its 20 to 40 mA peaks. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and short control take `vss` on one line along the bottom and left edges that joins the short switch's vss bus at its left end, which the short's current does not cross, and the series switch takes it from the bridge's guard ring.
+The macro measures 231.74 by 279.15 um (64,667 um2, `rectifier.area_um2` of `signoff run signoff/macro.toml` in the clean-clone `.ci/run` of 0bf2ea2; 43,780 um2 before the switch-only blocks). The short switch lies on the bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring above it, the short control in the lower left corner beside it, and the series switch above the bridge's right half, so `vrect` runs 15 um wide on Metal4 from the bridge's bus straight up to the switch's. The comparator lies above them, and the bias reference is turned over on top, its ports facing the comparator's. The short's return (up to 20 mA through the bridge's lower NMOS) runs on drops of Metal2, Metal4 and Metal5, 7 um wide on each, from the ends of the bridge's terminal plates down to the short switch's plates beside it, and on Metal5 over the short switch from its vss bus to the bridge's vss plates and guard ring. The conduction path is strapped at 1 mA per um of metal width for the 3 mA peak, and the short's path at 1 mA per um, counted over the layers, for its 20 to 40 mA peaks. The comparator senses `vrect` and `vout` at the left ends of the switch's own busses (Kelvin), away from the power straps, and every signal and supply between the blocks runs on a band of Metal5 tracks over the comparator's top row, reached by Metal4 risers. The comparator, bias reference and short control take `vss` on one line along the bottom and left edges that joins the short switch's vss bus at its left end, which the short's current does not cross, and the series switch takes it from the bridge's guard ring.
 
-The pins, as `make lef` wrote them (from the layout of d9a21e7):
+The pins, as `make lef` wrote them (from the layout of 0bf2ea2, the same as that of d9a21e7):
 
 | Pin | Direction | Metal | Edge | Position (um from the lower left corner) | Width |
 |---|---|---|---|---|---|
@@ -222,14 +232,17 @@ What the macro needs around it: `vss` is also the substrate, so it must be the c
 
 `signoff/macro.toml` holds the macro as one cell of kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen against `cells/rectifier.spice` with the six blocks' subcircuits, a capacitance-only extraction of the whole, flat, with its fingers merged by `layout/fingers.py`, the `lef` check of the abstract, the strap fault, and two rows on the macro alone at every corner: fast-mode efficiency at 1 kHz with `shorting` low, at least 65 %, and the switch-only mode's output at 1 kHz over the ideal full bridge's, at least 1.8. Each row has its own deck (`benches/macro_efficiency_fast.sp`, `benches/macro_switch_only_fast.sp`), because the extraction is flat (`xswitch_gate` and `xshort_level`, not `xdut.xswitch.gate`) and the schematic top level must not stand beside it (design review R21). Its `spec/values.csv` names the netlist `layout`, the macro's own extraction, where the block run names `configured`.
 
-The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of d9a21e7, in 80 minutes of wall time, with its strap fault caught (LVS finds 89 nets against 88). Its rows beside the same benches on the six blocks' extractions in the rectifier's configuration of that run (`make record-macro`; the rectifier's run was stopped, so its figures are read from each run's `post.log`):
+The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of 0bf2ea2, with its strap fault caught (LVS finds 89 nets against 88). Its rows beside the same benches on the six blocks' extractions in the rectifier's configuration of that run (`make record-macro`):
 
 | Row, fast mode, 1 kHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | efficiency, `shorting` low, macro | 98.5446 % | 98.2239 % | 98.5780 % |
-| efficiency, `shorting` low, six blocks | 98.5477 % | 98.2250 % | 98.5817 % |
-| switch-only output over the ideal full bridge, macro | 1.8799 | 1.8697 | 1.8278 |
+| efficiency, `shorting` low, six blocks | 98.5476 % | 98.2250 % | 98.5817 % |
+| switch-only output over the ideal full bridge, macro | 1.8889 | 1.8689 | 1.9103 |
 | switch-only output over the ideal full bridge, six blocks | 1.8883 | 1.8681 | 1.9110 |
+| t_short, macro | 2.91 us | 4.11 us | 3.53 us |
+| t_short, six blocks | 3.16 us | 4.37 us | 3.85 us |
+| residual at the end of a short, macro (at most 5 %) | 0.031 % | 0.103 % | 0.220 % |
 
 | Net | Blocks' own extractions | Macro's extraction | Added by the macro |
 |---|---|---|---|
@@ -239,7 +252,7 @@ The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of 
 | `ibias` | 117.1 fF | 150.0 fF | +32.8 fF |
 | `gate` (`xswitch_gate`) | 44.2 fF | 44.5 fF | +0.2 fF |
 
-`cmp` now runs from the comparator to the short control in the lower left corner, so the macro adds 100 fF to it, about 0.33 pC of vdd charge a burst at 3.3 V against the 14.7 pC that a fast-mode burst draws at ff_hot. The macro's efficiency with `shorting` low stays within 0.006 points of the blocks', and its switch-only ratio is 0.008 lower, 0.002 higher and 0.083 lower at tt, ss_cold and ff_hot; the cause of the drop at ff_hot has not been traced.
+`cmp` now runs from the comparator to the short control in the lower left corner, so the macro adds 100 fF to it, about 0.33 pC of vdd charge a burst at 3.3 V against the 14.7 pC that a fast-mode burst draws at ff_hot. In the run of d9a21e7 the macro's shorts ended early (1.96, 3.14 and 2.24 us) and at ff_hot the terminals were still 9.7 % of storage apart at the end of a short (ratio 1.828): `ibias_short`, the gate of the timer's sink, ran on the Metal5 band next to `short` and was kicked up at each short's rise. Its track now lies 2 um further up (design notes, Macro), and `switch_only_short_residual` holds the residual in the macro's rows as in the rectifier's. The macro's switch-only deck runs on ngspice's Sparse solver, because with KLU it stopped once on a Newton divergence in the short control's fire gate (`fire_gate_newton` in `signoff/pending`).
 
 
 ## Commands
