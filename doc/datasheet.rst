@@ -18,7 +18,7 @@ harvested power from the same transducer at V_P = 1.5 V_S.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
 Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
-``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every configuration ended in SIGNOFF PASS, and every locked row still holds at every corner with ``shorting`` low (README, Results). The project's own budgets and margin targets that are not yet met are listed under Open items.
+``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every row of every configuration passed and every locked row still holds at every corner with ``shorting`` low, but the rectifier's configuration ended in SIGNOFF FAIL on one planted fault's build, repaired since; the whole ``.ci/run`` of the repaired tree is open (README, CI time). The project's own budgets and margin targets that are not yet met are listed under Open items.
 
 ::
 
@@ -108,9 +108,9 @@ Electrical characteristics
 
 The table gives every row of the rectifier's sign-off configuration at every corner it names,
 from signoff's ``spec/values.csv`` of the sign-off run that ``.ci/run`` made in a fresh clone of
-05174f4, on the extracted blocks. Min, Typ and Max are the
+0bf2ea2, on the extracted blocks with ``shorting`` low. Min, Typ and Max are the
 least value, the tt value and the greatest value over the corners. The last column names the
-netlist: ``configured`` is the extraction of the four drawn blocks with their fingers merged, and
+netlist: ``configured`` is the extraction of the six drawn blocks with their fingers merged, and
 ``schematic`` is the passive bridge, a test cell that is not drawn. The offset row's two values at
 tt are the ends of 3 sigma about the mean of 30 mismatch samples. The ``model_efficiency`` rows are
 the behavioural model's figures, with its parameters from block decks at each corner.
@@ -218,7 +218,7 @@ The noise term is an estimate. ngspice has no periodic noise analysis, so the in
 is divided by the slew of the sensed voltage at each crossing.
 
 The table holds the model against transistor runs at each corner's own points (the sign-off run
-of 05174f4) and at the checked sweep points (``make sweep-check`` at b92786f). The sweep-check
+of 0bf2ea2) and at the checked sweep points (``make sweep-check`` at b92786f). The sweep-check
 points are of the former circuit, before the margin work of the design notes, and predate the
 closed-state deck of the ``model`` bench, so their fast-mode model figures take the closed-state
 draw fully overdriven. They were not run again on the present circuit. The band-edge table below
@@ -226,8 +226,8 @@ is of the present circuit.
 
 .. include:: data/model_checks.rst
 
-At the corners' own points the model reads 0.04, 0.15 and 0.28 points high in slow mode and
-0.13, 0.15 and 0.15 points high in fast mode at tt, ss_cold and ff_hot. At the band edges it reads high at the lower edges (0.43 to 1.09 points at 20 Hz and 0.65, 0.58, 0.79 points in fast mode at 200 Hz) and lies within 0.16 points at the upper edges.
+At the corners' own points the model reads 0.05, 0.16 and 0.34 points high in slow mode and
+0.14, 0.16 and 0.16 points high in fast mode at tt, ss_cold and ff_hot (the sign-off run of 0bf2ea2). At the band edges it reads high at the lower edges (0.43 to 1.09 points at 20 Hz and 0.65, 0.58, 0.79 points in fast mode at 200 Hz) and lies within 0.16 points at the upper edges.
 
 One efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode at tt,
 against 2,471 s for the slow-mode transistor deck on one thread beside other runs, both in the

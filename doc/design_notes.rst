@@ -189,6 +189,9 @@ Wider main switch
 Measurement
 -----------
 
+Slow switch-only corners read from the wrong log
+   The first ``make record-switch-only-corners`` stopped with no figures: ``rectifier/record.py`` looked for the slow switch-only figures in each run's ``run.log``, which holds ngspice's output, while the measurement writes them to ``post.log``. It now reads ``post.log``, and two tests hold it to a folder with every figure and to one that lacks one.
+
 Delays undefined at a crossing
    The first version of the burst measurement failed the whole efficiency figure when no gate edge followed a crossing of the designed threshold. At the fast_hot_low crossing (ff, 1.2 V, 85 C) the fast-mode turn-off trip comes out at 3.2 mV against 3.0 mV designed, so every opening came before the drop reached the designed value, and ``make crossings`` lost the efficiency of that run. The measurement then printed the count of such edges and left out only the delay that could not be measured, with a note. That let a timed figure vanish, and the fast-mode turn-off is now timed from the drop's zero crossing (next entry), which every opening has. A delay that still has no edge to time now fails the whole measurement again, so the bench prints no figure and its rows fail, rather than losing one figure without notice.
 

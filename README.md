@@ -18,31 +18,31 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-Every figure below is simulated on the extracted netlists of all four drawn blocks (bridge, series switch, comparator and bias reference, see Layout), except the passive bridge, a separate test cell that stays a schematic. The rows come from the `signoff run signoff/rectifier.toml` that `.ci/run` made in a fresh clone of 05174f4, whose report is left in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). The band-edge and mismatch runs of the same commit ran beside it. The rectifier configuration ended in SIGNOFF PASS, with every row of the locked limits met at every corner that they name, the behavioural model's agreement included, and so did the four block configurations, with their planted faults caught. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, and the storage guard of the architecture, not yet built, and they are still open. The figures in parentheses are those of the former circuit, from the clean-clone `.ci/run` of 5a93f70, before the margin work of the design notes (Margins): the comparator's designed capacitors cut, the fast-mode threshold designed at 5 mV, the bias current halved, the bridge twice as wide and the switch 300 um instead of 200 um.
+The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and the open CI run of the present tree, and they are still open.
 
-The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after that run. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode. The table below is still that of 05174f4, on the four blocks of the plain rectifier.
+The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after 05174f4. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | 97.85 % (97.34) | | |
-| Efficiency, slow mode, 100 Hz | at least 70 % | 97.85 % (97.34) | 97.96 % (97.50) | 97.32 % (96.53) |
-| Efficiency, fast mode, 1 kHz | at least 65 % | 98.56 % (97.94) | 98.23 % (97.13) | 98.59 % (98.08) |
-| Reverse charge, fast mode | at most 3 % | 0.20 % (0.30) | 0.17 % (0.27) | 0.23 % (0.35) |
-| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -3.35 mV to +2.88 mV (-3.58 to +3.20) | | |
-| Comparator turn-off threshold, fast mode, mean of 30 samples | 5 mV designed (2.5 mV before) | 4.77 mV (2.31) | | |
-| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | 8.50 ms (8.46) | 9.57 ms (9.64) | 8.48 ms (8.52) |
-| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | 8.55 ms (8.51) | 9.70 ms (9.77) | 8.52 ms (8.57) |
-| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | 13.66 ms (13.67) | 13.18 ms (13.19) | 13.21 ms (13.24) |
-| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | 13.72 ms (13.74) | 13.23 ms (13.31) | 13.26 ms (13.29) |
-| Quiescent current, slow mode, 2.0 V | at most 150 nA | 45.9 nA: vout 13.0, vdd 32.9 (72.7) | | |
-| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | 0.360 uA: vout 211.0 nA, vdd 149.0 nA (0.575) | | |
-| Passive bridge against the formula | at most 10 % | 0.42 %, drops 423 mV and 888 mV at 2.75 uA (0.42) | | |
-| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms at 9.6 nA (0 ms at 19.9 nA) | 0 ms at 5.1 nA (at 10.4 nA) | 0 ms at 18.1 nA (at 37.7 nA) |
-| Model against transistors, slow mode, 100 Hz | at most 3 points | 0.035 points, model 97.88 %, transistors 97.85 % (0.005) | | |
-| Model efficiency, slow mode, 100 Hz (project row) | at least 70 % | 97.88 % (97.34) | 98.11 % (97.65) | 97.60 % (96.60) |
-| Model efficiency, fast mode, 1 kHz (project row) | at least 65 % | 98.69 % (98.17) | 98.38 % (97.42) | 98.74 % (98.33) |
+| Efficiency, slow mode, 100 Hz, typical (function_typical) | at least 70 % | 97.82 % (97.85) |  |  |
+| Efficiency, slow mode, 100 Hz | at least 70 % | 97.82 % (97.85) | 97.94 % (97.96) | 97.26 % (97.32) |
+| Efficiency, fast mode, 1 kHz | at least 65 % | 98.55 % (98.56) | 98.22 % (98.23) | 98.58 % (98.59) |
+| Reverse charge, fast mode | at most 3 % | 0.20 % (0.20) | 0.17 % (0.17) | 0.23 % (0.23) |
+| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -3.62 mV to +3.60 mV (-3.35 to +2.88) |  |  |
+| Comparator turn-off threshold, fast mode, mean of 30 samples | 5 mV designed | 4.99 mV (4.77) |  |  |
+| Cold start to 1.2 V, V_P 2.5 V | at most 100 ms | 8.49 ms (8.50) | 9.55 ms (9.57) | 8.53 ms (8.48) |
+| Cold start, comparator switching, V_P 2.5 V | at most 100 ms | 8.54 ms (8.55) | 9.67 ms (9.70) | 8.57 ms (8.52) |
+| Cold start to 1.2 V, V_P 2.0 V (stretch) | at most 100 ms | 13.66 ms (13.66) | 13.22 ms (13.18) | 13.21 ms (13.21) |
+| Cold start, comparator switching, V_P 2.0 V (stretch) | at most 100 ms | 13.72 ms (13.72) | 13.30 ms (13.23) | 13.25 ms (13.26) |
+| Quiescent current, slow mode, 2.0 V | at most 150 nA | 46.9 nA: vout 13.1, vdd 33.8 (45.9) |  |  |
+| Quiescent current, fast mode, 2.0 V | at most 1.2 uA | 0.362 uA: vout 211.7 nA, vdd 150.2 nA (0.360) |  |  |
+| Passive bridge against the formula | at most 10 % | 0.42 %, drops 423 mV and 888 mV at 2.75 uA (0.42) |  |  |
+| Bias start-up after 10 ms and 1 s ramps | at most 1 ms | 0 ms at 9.6 nA (0 ms) | 0 ms at 5.1 nA (0 ms) | 0 ms at 18.1 nA (0 ms) |
+| Model against transistors, slow mode, 100 Hz | at most 3 points | 0.053 points, model 97.87 %, transistors 97.82 % (0.035) |  |  |
+| Model efficiency, slow mode, 100 Hz (project row) | at least 70 % | 97.87 % (97.88) | 98.10 % (98.11) | 97.60 % (97.60) |
+| Model efficiency, fast mode, 1 kHz (project row) | at least 65 % | 98.68 % (98.69) | 98.38 % (98.38) | 98.74 % (98.74) |
 
-The model rows come from the `model` bench of the same run. At each corner it measures the switch and bridge drops, both thresholds and delays, the vdd charge of a burst, the quiescent draw of both pins, the fast-mode closed-state draw and the comparator's input noise on the extracted blocks, and runs the behavioural model `rectifier/model.py` on them. The closed-state draw comes from a deck that closes the switch from 150 mV above storage and then holds vrect at the switch's drop at the mean current that the model gives the closed switch (6.9 mV at tt), inside the hysteresis band, as in conduction. At tt the bench also runs the slow-mode transistor deck, so that `model_agreement` compares the two in one run. There one efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode, against 2,471 s for the transistor deck on one thread beside the other runs. The datasheet `doc/datasheet.rst` gives every row at every corner from the recorded run, the model's sweeps and checks, the band edges, the mismatch seeds at ss_cold and the cold-start and offset curves.
+The model rows come from the `model` bench of the run of 0bf2ea2. At each corner it measures the switch and bridge drops, both thresholds and delays, the vdd charge of a burst, the quiescent draw of both pins, the fast-mode closed-state draw and the comparator's input noise on the extracted blocks, and runs the behavioural model `rectifier/model.py` on them. The closed-state draw comes from a deck that closes the switch from 150 mV above storage and then holds vrect at the switch's drop at the mean current that the model gives the closed switch (6.9 mV at tt), inside the hysteresis band, as in conduction. At tt the bench also runs the slow-mode transistor deck, so that `model_agreement` compares the two in one run. There one efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode, against 2,471 s for the transistor deck on one thread beside the other runs. The datasheet `doc/datasheet.rst` gives every row at every corner from the recorded run, the model's sweeps and checks, the band edges, the mismatch seeds at ss_cold and the cold-start and offset curves.
 
 The model against the transistors at each corner's own point (the run of 05174f4) and at the band edges (`make band-edges` at 05174f4), V_P 1.5 times storage:
 
@@ -69,7 +69,7 @@ The model against the transistors at each corner's own point (the run of 05174f4
 
 Every band-edge point gained on the former circuit, most at the lower edges: slow mode at 20 Hz by 1.7 to 3.0 points and fast mode at 200 Hz by 2.13, 1.18, 2.51 points at tt, ss_cold and ff_hot. The model still reads high at the lower edges, by 0.43, 0.60 and 1.09 points at 20 Hz and by 0.65, 0.58, 0.79 points in fast mode at 200 Hz, within 0.16 points at the upper edges and within 0.28 points at each corner's own points. The design notes (behavioural model) split the former gap, which lay in the power path between the terminals and vout and in the longer delays at the slow slews of the band edges; that split was not repeated on the present circuit.
 
-The efficiency benches also print the figures that the design budgets watch, from the same run. The turn-on delay runs from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as a median over the bursts of the window. The slow-mode turn-off runs the same way from its designed threshold, because slow mode opens the switch before the current reverses by design. The fast-mode turn-off runs from the drop's fall through zero, where the switch current would reverse, so a negative figure means the switch opens before the reversal, and openings that reclose before any reversal are bursts and are counted apart. The drop at each opening less the scaled designed threshold shows where the comparator really trips. A timed figure with no edge to time fails its bench. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures, and the fast-mode closures at ff_hot, are too short to read a closed draw, so their extra draw counts in the burst charge. Figures of the former circuit (5a93f70) are in parentheses.
+The efficiency benches also print the figures that the design budgets watch; the table below holds them from the clean-clone `.ci/run` of 05174f4, on the four blocks, with the former circuit's in parentheses (not tabled again for the six blocks). The turn-on delay runs from the designed threshold (scaled with absolute temperature) to the switch gate crossing half of storage, as a median over the bursts of the window. The slow-mode turn-off runs the same way from its designed threshold, because slow mode opens the switch before the current reverses by design. The fast-mode turn-off runs from the drop's fall through zero, where the switch current would reverse, so a negative figure means the switch opens before the reversal, and openings that reclose before any reversal are bursts and are counted apart. The drop at each opening less the scaled designed threshold shows where the comparator really trips. A timed figure with no edge to time fails its bench. The vdd charge of a burst is the vdd charge less the steady draw with the switch open and closed, where the closed draw is read only away from both edges of a closure. Slow-mode closures, and the fast-mode closures at ff_hot, are too short to read a closed draw, so their extra draw counts in the burst charge. Figures of the former circuit (5a93f70) are in parentheses.
 
 | Figure | Budget | slow, tt | slow, ss_cold | slow, ff_hot | fast, tt | fast, ss_cold | fast, ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma a
 
 The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
 
-The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, `make layout` and `signoff run signoff/rectifier.toml --only faults` was started at 09:12: both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed, and signoff had gone on to the faults' runs and the clean rows they are judged against, which had not finished when this was written. The whole `.ci/run` of 4670a75 has not been run (`switch_only_ci` in `signoff/pending`).
+The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The whole `.ci/run` of the repaired tree is open (`switch_only_ci` in `signoff/pending`).
 
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
@@ -204,7 +204,7 @@ Each row comes from the block's own configuration in the clean-clone `.ci/run` o
 
 The plots are drawn by `layout/plot.py` (`make plots`).
 
-Five faults are planted by the sign-off runs, each as a patch on a copy of the tree. The clean-clone `.ci/run` of 0bf2ea2 caught the series switch's, the bridge's and the macro's (on_resistance fails at ss_cold; LVS 5 nets against 4; LVS 89 nets against 88) and the detector's, whose copy never shorts and gives a switch-only ratio of 0.978, 0.994 and 0.987 at tt, ss_cold and ff_hot (read from that run's waves of the patched copy). The mode-leg fault's build failed in that run, because the detector fault's build loaded the kit's PCell library at the same moment; `signoff run signoff/rectifier.toml --only faults` on a clean clone of 4670a75, which repairs that, was started at 09:12: both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed, and signoff had gone on to the faults' runs and the clean rows they are judged against, which had not finished when this was written. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
+Five faults are planted by the sign-off runs, each as a patch on a copy of the tree. The clean-clone `.ci/run` of 0bf2ea2 caught the series switch's, the bridge's and the macro's (on_resistance fails at ss_cold; LVS 5 nets against 4; LVS 89 nets against 88) and the detector's, whose copy never shorts and gives a switch-only ratio of 0.978, 0.994 and 0.987 at tt, ss_cold and ff_hot (read from that run's waves of the patched copy). The mode-leg fault's build failed in that run, because the detector fault's build loaded the kit's PCell library at the same moment; `signoff run signoff/rectifier.toml --only faults` on a clean clone of 4670a75, which repairs that, ran both planted faults' builds (make layout-short_control and make layout-comparator) at the same time, and both passed; that run was stopped before the faults' runs ended. In the rectifier configuration the fast-mode reference leg of the comparator is switched by the inverted mode signal, in the schematic and the layout alike, so LVS still matches and `quiescent_slow` must fail. In the series switch's configuration the main switch is entered as 80 um in eight fingers instead of 300 um in thirty, in the schematic and the layout alike, so LVS still matches and `on_resistance` must fail (181.2 ohm at ss_cold). The patch also moves the behavioural model's switch resistance: with the former 200 um switch and a fault of five fingers, the `model` bench at ss_cold on a patched copy gave 307.7 ohm against 79.6 ohm and a fast-mode model efficiency of 94.86 % against 97.42 % (`signoff sim` of that bench, not run again with the present switch). In the bridge's configuration one via of the cross-coupling is left out of the layout, so LVS must fail. In the macro's configuration the Metal4 strap that carries `ibias` from the comparator towards the bias reference is left out, so LVS must fail. In the rectifier configuration the end-of-conduction detector's two devices swap their sources, in the schematic and the layout alike, so the detector fires only when `vrect` rises above `vout`, no short follows a conduction, and `switch_only_ratio_fast` must fail.
 
 ## Macro
 
