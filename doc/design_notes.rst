@@ -442,6 +442,9 @@ Detector fault counted as no catch
 Simulation time
    The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. The whole slow decks at tt and ff_hot gained less than the trials promised: with KLU, beside four to seven other runs, ``efficiency_slow`` took 39.8 minutes at tt (97.8161 %, Sparse 97.8162 %) and 56.0 minutes at ff_hot (97.2571 % both), and the ``model`` bench at tt about 45 minutes (``model_agreement`` 0.0532 points), against 49 and 67 minutes with Sparse in the stopped run of d9a21e7, which had more runs beside them. There the time goes into the device equations, and the two switch-only blocks, idle with ``shorting`` low, cost about as much a time point as the rest of the rectifier (3.5 against 1.8 ms of CPU a point with and without them, at ss_cold with KLU and the Newton log, in 150-second trials). Every long transient deck but the macro's switch-only deck (Macro, Newton divergence in the macro) now sets ``.option klu``; the model bench's noise deck does not, because KLU breaks ``.noise``.
 
+The slow deck on a slower machine
+   The clean-clone ``.ci/run`` of a91fca9, the circuit of 0bf2ea2, ran on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast as the one of 0bf2ea2's run: beside the other runs ``efficiency_fast`` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5) and ``efficiency_slow`` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9), and the whole run 856 CPU minutes (434). ``efficiency_slow`` at ff_hot reached its 120-minute limit and was stopped, so that row failed. The slow deck is one ngspice run, so its minutes bound CI's whole time whatever the number of cores, and CI's own limit is also 120 minutes. Two trials on that machine, at nice 19 beside the end of that run, on the first 20 ms of the deck at ff_hot: ngspice's default reltol of 1e-3, set by a deck option after the configuration's 1e-4, stopped on "timestep too small" at 2.49 ms; a 2 us maximum step in place of 1 us took 954 s of CPU against 982 s, 3 % less, because the bursts, not the maximum step, set most of the 334,551 time points of a whole run. Neither is a remedy, and the slow deck's CPU at ff_hot (about 123 minutes there, 56 before) is open (``switch_only_ci`` in ``signoff/pending``); the switch-only blocks, idle with ``shorting`` low, account for about half of it (previous entry).
+
 Behavioural model
 -----------------
 
