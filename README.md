@@ -118,7 +118,7 @@ The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma a
 
 The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
 
-The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The clean-clone `.ci/run` of a91fca9, the circuit of 0bf2ea2 with the repaired loader, ran with an empty HOME, alone until `efficiency_slow` at ff_hot was stopped (in its last 35 minutes, the faults' runs, trial runs of the design notes ran beside it, the longer two at nice 19), on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast: beside the other runs `efficiency_fast` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5 in the run of 0bf2ea2) and `efficiency_slow` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9). `efficiency_slow` at ff_hot reached its 120-minute limit and was stopped, so that row and its two companions (`function_typical` is read at tt and passed; `efficiency_slow_stretch` was not measured at ff_hot) left the rectifier's configuration in SIGNOFF FAIL, and the run exited 2 after 152.3 minutes of wall time and 856 CPU minutes. pytest (125 cases), `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's after 97.5 minutes), both of the rectifier's planted faults were caught, and every figure that the rectifier's and the macro's runs printed equals that of the run of 0bf2ea2 to the digit. A green `.ci/run` on such a machine, within CI's 120 minutes, is open (`switch_only_ci` in `signoff/pending`; design notes, Simulation time, The slow deck on a slower machine).
+The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The clean-clone `.ci/run` of a91fca9, the circuit of 0bf2ea2 with the repaired loader, ran with an empty HOME, alone until `efficiency_slow` at ff_hot was stopped (in its last 35 minutes, the faults' runs, trial runs of the design notes ran beside it, the longer two at nice 19), on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast: beside the other runs `efficiency_fast` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5 in the run of 0bf2ea2) and `efficiency_slow` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9). `efficiency_slow` at ff_hot reached its 120-minute limit and was stopped, so that row and its two companions (`function_typical` is read at tt and passed; `efficiency_slow_stretch` was not measured at ff_hot) left the rectifier's configuration in SIGNOFF FAIL, and the run exited 2 after 152.3 minutes of wall time and 856 CPU minutes. pytest (125 cases), `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's after 97.5 minutes), both of the rectifier's planted faults were caught, and every row figure in the rectifier's and the macro's `spec/values.csv` equals that of the run of 0bf2ea2 to the digit. A green `.ci/run` on such a machine, within CI's 120 minutes, is open (`switch_only_ci` in `signoff/pending`; design notes, Simulation time, The slow deck on a slower machine).
 
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
