@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and the open CI run of the present tree, and they are still open.
+The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The last sign-off run, the clean-clone `.ci/run` of a91fca9 on the same circuit, gave every figure of the table to the digit but the slow-mode efficiency row at its three corners, which it did not measure because its run at ff_hot reached the 120-minute limit (its `post.log` at tt and ss_cold gave 97.8161 and 97.9368 %, as in the table; CI time below). The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and the open CI run of the present tree, and they are still open.
 
 The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after 05174f4. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode.
 
