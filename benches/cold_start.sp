@@ -28,7 +28,20 @@ rmode modedrive mode 10k
 .save v(store) v(xdut.xswitch.gate) v(xdut.ready) i(vvout)
 
 .control
+* The run pauses once storage passes 1.2 V and ends 40 ms later: every figure is read by then, and the
+* rest of the 120 ms only charges storage on towards V_P in bursts, at most of the deck's CPU. The curve for
+* the datasheet still reaches within a few percent of storage's final level. A start that never passes
+* 1.2 V runs the whole 120 ms, and a closure more than 40 ms after the crossing is missing, so that the
+* switching row fails rather than passes.
+stop when v(store) > 1.2
 tran 5u 120m 0 1u uic
+let crossing_at = time[length(time)-1]
+if crossing_at < 0.1199
+  delete all
+  let run_end = crossing_at + 40m
+  stop when time > $&run_end
+  resume
+end
 let drive = v(store)-v(xdut.xswitch.gate)
 meas tran storage when v(store)=1.2 rise=1
 meas tran closed when drive=0.6 rise=1 td=$&storage

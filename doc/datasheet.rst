@@ -384,7 +384,9 @@ this curve is an estimate away from that point:
 .. image:: efficiency_storage.png
 
 Cold start of storage and of the switch's gate from 0 V into 100 nF, no load, V_P 2.5 V, 100 Hz.
-Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plots``):
+Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plots``). The plot is of
+the run of 0bf2ea2, which ran the whole 120 ms; the bench now ends 40 ms after storage passes 1.2 V,
+so curves recorded from later runs end there, with storage within a few percent of its final level:
 
 .. image:: cold_start.png
 
