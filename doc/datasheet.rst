@@ -18,7 +18,7 @@ harvested power from the same transducer at V_P = 1.5 V_S.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
 Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
-``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every row of every configuration passed and every locked row still holds at every corner with ``shorting`` low, but the rectifier's configuration ended in SIGNOFF FAIL on one planted fault's build, repaired since. The clean-clone ``.ci/run`` of a91fca9, the same circuit, caught both of the rectifier's planted faults and gave the same row figures where it measured them, but on a machine about half as fast its slow-mode run at ff_hot reached the 120-minute limit, so that configuration ended in SIGNOFF FAIL again; a green ``.ci/run`` of the present tree is open (README, CI time). The project's own budgets and margin targets that are not yet met are listed under Open items.
+``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every row of every configuration passed and every locked row still holds at every corner with ``shorting`` low, but the rectifier's configuration ended in SIGNOFF FAIL on one planted fault's build, repaired since. The clean-clone ``.ci/run`` of a91fca9, the same circuit, caught both of the rectifier's planted faults and gave the same row figures where it measured them, but on a machine about half as fast its slow-mode run at ff_hot reached the 120-minute limit, so that configuration ended in SIGNOFF FAIL again. The clean-clone ``.ci/run`` of 00689f8, the same circuit, ended with every configuration in SIGNOFF PASS in 74.2 minutes on 8 cores and gave every row figure of the run of 0bf2ea2 to the digit; on a machine about half as fast the slow-mode run at ff_hot alone needs more than CI's 120 minutes (README, CI time). The project's own budgets and margin targets that are not yet met are listed under Open items.
 
 ::
 

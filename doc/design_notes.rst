@@ -449,7 +449,7 @@ Where the CPU of a time point goes
    Trials on the machine of the previous entry, on d941680 with the extractions of the run of a91fca9, in scratch copies, with ``signoff sim`` or with ngspice run by hand on a deck that ``signoff sim`` wrote and with the start-up file that it writes (the removals below are measurements only, never the product). A ``perf`` profile (cpu-clock sampling, 56,812 samples) of the first 2 ms of ``efficiency_fast`` at tt on KLU put 47.7 % of the CPU in the kit's PSP103 model, 16.9 % in the maths library (pow, log and exp, which the model calls), 2.1 % in the resistor model and 30.0 % in ngspice itself, so the device equations take about two thirds and the CPU of a time point follows the number of MOS devices. The first 20 ms of ``efficiency_slow`` at tt, three runs side by side, took 542 s of CPU as drawn, and 316 s with the short control taken out and ``short`` tied to vss, at the same number of time points (79,380 against 79,582): the idle short control, 76 of the 163 MOS devices, accounts for 42 % of the CPU and adds no points. Replacing every ``cap_cmim`` by a plain capacitor of about its value gave 75,003 points and the same CPU (494 s against 489 s), so the capacitor's series resistor sets no time steps. A looser truncation tolerance trades points for robustness: ``trtol`` 30 (ngspice's default is 7) cut the 20 ms slow-mode run to 407 s and 53,752 points, but ``efficiency_fast`` and ``switch_only_fast`` at tt then stopped on "timestep too small" at 4.48 and 2.43 ms, the Newton hazard of design review R11; ``trtol`` 15 ran ``efficiency_fast`` at tt whole in 88,894 points against 111,328 and 724 s of CPU against 835 s, at 98.5466 % against 98.5476 % (reverse charge 0.196444 against 0.196207 %). A 13 % gain on a tolerance that fails at twice its value is not taken. So the slow-mode deck at ff_hot, about 123 CPU minutes on this machine and one ngspice run, can come within CI's 120 minutes only with about a third less CPU a run: a short control with a small fraction of its devices, or fewer bursts (design review R14, ``burst_budget``); neither is built (``switch_only_ci`` in ``signoff/pending``).
 
 Cold-start decks ran past their figures
-   ``cold_start`` and ``cold_start_low`` ran 120 ms, so that a start up to the rows' 100 ms limit is seen, but every figure is read within a few milliseconds of storage passing 1.2 V, and the rest only charged storage on towards V_P in bursts: at tt 107,880 of ``cold_start``'s 185,322 time points lie before 48.5 ms (run of a91fca9). The decks now pause when storage passes 1.2 V and end 40 ms (``cold_start``, whose curve is the datasheet's) or 20 ms (``cold_start_low``) later. A start that never passes 1.2 V still runs the whole 120 ms, and a closure more than 40 or 20 ms after the crossing is missing, so that the switching row fails rather than passes. ``signoff sim`` of both benches at tt, ss_cold and ff_hot, six runs side by side, gave every figure of the run of a91fca9 to the digit (``cold_start`` 8.4902, 9.5480 and 8.5296 ms to 1.2 V and 8.5406, 9.6721 and 8.5744 ms to switching; ``cold_start_low`` 13.657, 13.223 and 13.206 ms and 13.718, 13.296 and 13.254 ms) in 40.1 and 26.6 CPU minutes for the three runs of each. By its share of time points the whole ``cold_start`` deck would have taken about 69 CPU minutes; ``cold_start_low`` has no curve of the whole run to read its share from.
+   ``cold_start`` and ``cold_start_low`` ran 120 ms, so that a start up to the rows' 100 ms limit is seen, but every figure is read within a few milliseconds of storage passing 1.2 V, and the rest only charged storage on towards V_P in bursts: at tt 107,880 of ``cold_start``'s 185,322 time points lie before 48.5 ms (run of a91fca9). The decks now pause when storage passes 1.2 V and end 40 ms (``cold_start``, whose curve is the datasheet's) or 20 ms (``cold_start_low``) later. A start that never passes 1.2 V still runs the whole 120 ms, and a closure more than 40 or 20 ms after the crossing is missing, so that the switching row fails rather than passes. ``signoff sim`` of both benches at tt, ss_cold and ff_hot, six runs side by side, gave every figure of the run of a91fca9 to the digit (``cold_start`` 8.4902, 9.5480 and 8.5296 ms to 1.2 V and 8.5406, 9.6721 and 8.5744 ms to switching; ``cold_start_low`` 13.657, 13.223 and 13.206 ms and 13.718, 13.296 and 13.254 ms) in 40.1 and 26.6 CPU minutes for the three runs of each. By its share of time points the whole ``cold_start`` deck would have taken about 69 CPU minutes; ``cold_start_low`` has no curve of the whole run to read its share from. In the clean-clone ``.ci/run`` of 00689f8, with the shortened decks, both rows gave these figures to the digit at every corner, and ``cold_start`` at tt took 8.8 minutes of wall time beside the other runs.
 
 Behavioural model
 -----------------

@@ -198,4 +198,4 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - minor
      - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
      - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
-     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 0bf2ea2: 11,400 bursts a second, ratio 1.851, 79.25 %. ``make switch-only-corners`` of 6e4384c: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.851, 1.878 and 1.863, efficiency 79.25, 80.13 and 78.63 %, in 31.3, 17.5 and 44.8 minutes of wall time with KLU beside other runs. The whole clean-clone ``.ci/run`` of 0bf2ea2 took 72.9 minutes on 8 cores, all its rows passed, and it failed only on a planted fault's build, repaired since (README, CI time). Covered for the bursts and the corners; the CI run of the repaired tree is open (``switch_only_ci``).
+     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 0bf2ea2: 11,400 bursts a second, ratio 1.851, 79.25 %. ``make switch-only-corners`` of 6e4384c: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.851, 1.878 and 1.863, efficiency 79.25, 80.13 and 78.63 %, in 31.3, 17.5 and 44.8 minutes of wall time with KLU beside other runs. The whole clean-clone ``.ci/run`` of 0bf2ea2 took 72.9 minutes on 8 cores, all its rows passed, and it failed only on a planted fault's build, repaired since (README, CI time). The clean-clone ``.ci/run`` of 00689f8, the same circuit with the repaired loader, ended with every configuration in SIGNOFF PASS in 74.2 minutes, ``switch_only_slow`` at tt taking 32.3 of them (README, CI time). Covered for the bursts, the corners and CI on a machine of that speed; on a machine about half as fast the plain slow-mode deck at ff_hot alone exceeds CI's 120 minutes (``switch_only_ci``).

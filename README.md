@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The last sign-off run, the clean-clone `.ci/run` of a91fca9 on the same circuit, gave every figure of the table to the digit but the slow-mode efficiency row at its three corners, which it did not measure because its run at ff_hot reached the 120-minute limit (its `post.log` at tt and ss_cold gave 97.8161 and 97.9368 %, as in the table; CI time below). The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and the open CI run of the present tree, and they are still open.
+The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The last sign-off run, the clean-clone `.ci/run` of 00689f8 on the same circuit, ended with every configuration in SIGNOFF PASS and gave every figure of the table to the digit (CI time below). The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and CI within its 120 minutes on a machine about half as fast as the one of the run of 00689f8, and they are still open.
 
 The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after 05174f4. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode.
 
@@ -116,9 +116,11 @@ The comparator's own bench (`make comparator-timing` at 05174f4, on the extracte
 
 The offset row's 30 samples at tt give a mean threshold of 4.77 mV, so 3 sigma about the designed 5 mV spans -3.35 to +2.88 mV. `make reverse-mismatch` at 05174f4 (recorded in `doc/data/reverse_mismatch.csv`) reads each seed's threshold from the offset deck with the cells in the rectifier's order and runs `efficiency_fast` on the same seed at 1 and 2 kHz at ss_cold. Seeds 1 to 5 timed out on the loaded machine in that run and were run again by `signoff sim --samples 5` of the same bench, which draws the same seeds. The 30 thresholds have a mean of 2.54 mV and sigma 1.06 mV, from 0.24 to 4.87 mV, so none lies below zero (mean 0.69 mV, five below zero before). The reverse charge reaches 0.29 % at 1 kHz and 0.71 % at 2 kHz (means 0.16 % and 0.14 %; 1.62 % and 2.11 % before), and the efficiency lies between 98.12 and 98.29 % at 1 kHz. Timed from the zero crossing, the median turn-off over the seeds is -22.0 us at 1 kHz and +0.78 us at 2 kHz, and the latest seed (seed 22, whose threshold is 0.24 mV) opens 4.07 and 7.33 us late. signoff's seed N draws each device's mismatch in netlist order, so the offset row's seed N, in a deck that instantiates the reference first, is not the comparator of seed N in an efficiency deck. The 300 seeds at tt (`make offset-mismatch`) and the 30 at ss_cold and ff_hot (`make offset-corners`) were not run again on the present circuit.
 
+### CI time
+
 The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran the same circuit and gave every figure of `spec/values.csv` of the rectifier's run to the same digits, and every configuration ended in SIGNOFF PASS. In that run, with the macro's and the four blocks' configurations beside it, `efficiency_slow` at ff_hot finished 59.1 minutes after the rectifier's run began, the `model` bench at tt, which signoff started 17.3 minutes in, finished after 58.9 minutes, and the whole `.ci/run` took 61.9 minutes.
 
-The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The clean-clone `.ci/run` of a91fca9, the circuit of 0bf2ea2 with the repaired loader, ran with an empty HOME, alone until `efficiency_slow` at ff_hot was stopped (in its last 35 minutes, the faults' runs, trial runs of the design notes ran beside it, the longer two at nice 19), on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast: beside the other runs `efficiency_fast` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5 in the run of 0bf2ea2) and `efficiency_slow` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9). `efficiency_slow` at ff_hot reached its 120-minute limit and was stopped, so that row and its two companions (`function_typical` is read at tt and passed; `efficiency_slow_stretch` was not measured at ff_hot) left the rectifier's configuration in SIGNOFF FAIL, and the run exited 2 after 152.3 minutes of wall time and 856 CPU minutes. pytest (125 cases), `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's after 97.5 minutes), both of the rectifier's planted faults were caught, and every row figure in the rectifier's and the macro's `spec/values.csv` equals that of the run of 0bf2ea2 to the digit. A green `.ci/run` on such a machine, within CI's 120 minutes, is open (`switch_only_ci` in `signoff/pending`; design notes, Simulation time, The slow deck on a slower machine).
+The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The clean-clone `.ci/run` of a91fca9, the circuit of 0bf2ea2 with the repaired loader, ran with an empty HOME, alone until `efficiency_slow` at ff_hot was stopped (in its last 35 minutes, the faults' runs, trial runs of the design notes ran beside it, the longer two at nice 19), on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast: beside the other runs `efficiency_fast` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5 in the run of 0bf2ea2) and `efficiency_slow` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9). `efficiency_slow` at ff_hot reached its 120-minute limit and was stopped, so that row and its two companions (`function_typical` is read at tt and passed; `efficiency_slow_stretch` was not measured at ff_hot) left the rectifier's configuration in SIGNOFF FAIL, and the run exited 2 after 152.3 minutes of wall time and 856 CPU minutes. pytest (125 cases), `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's after 97.5 minutes), both of the rectifier's planted faults were caught, and every row figure in the rectifier's and the macro's `spec/values.csv` equals that of the run of 0bf2ea2 to the digit. CI's own run of d941680, the same circuit, did not end within its 120 minutes either: the macro's configuration ended in SIGNOFF PASS after 6554 s of its spec, and the rectifier's was stopped. 00689f8 ends the cold-start decks 40 and 20 ms after storage passes 1.2 V and starts `switch_only_slow` earlier (design notes, Simulation time, Cold-start decks ran past their figures). The clean-clone `.ci/run` of 00689f8, alone on the machine (8 cores, AMD EPYC at 2.6 GHz) with an empty HOME, exited 0 after 74.2 minutes of wall time and 402 CPU minutes (GNU time: 24,042 s user and 100 s system). pytest (125 cases), `make layout` and `make lef` passed, and all eight configurations ended in SIGNOFF PASS: the six blocks', the macro's (its switch-only run at ss_cold, on Sparse, took 56.6 minutes) and the rectifier's, with 21 of 21 spec items in 3635 s and both planted faults caught in 769 s after them. `efficiency_slow` finished 44.8, 29.2 and 60.5 minutes after the rectifier's run began at tt, ss_cold and ff_hot, `efficiency_fast` 11.2, 3.6 and 17.0 minutes, and `switch_only_slow` at tt, started 17.0 minutes in, took 32.3 minutes. Every row figure of the rectifier's and the macro's `spec/values.csv` (57 and 9 rows) equals that of the run of 0bf2ea2 to the digit, the cold-start figures of the shortened decks included. These are CI's minutes on a machine as fast as that one; on the machine of the run of a91fca9 the slow deck at ff_hot alone needs more than CI's 120 minutes (`switch_only_ci` in `signoff/pending`; design notes, Simulation time, The slow deck on a slower machine).
 
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
