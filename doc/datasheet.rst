@@ -386,7 +386,9 @@ this curve is an estimate away from that point:
 Cold start of storage and of the switch's gate from 0 V into 100 nF, no load, V_P 2.5 V, 100 Hz.
 Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plots``). The plot is of
 the run of 0bf2ea2, which ran the whole 120 ms; the bench now ends 40 ms after storage passes 1.2 V,
-so curves recorded from later runs end there, with storage within a few percent of its final level:
+so curves recorded from later runs end there. In the clean-clone ``.ci/run`` of 00689f8 storage
+had reached 2.419, 2.411 and 2.390 V at that point at tt, ss_cold and ff_hot, 2.5, 3.0 and 3.6 %
+below the 2.482, 2.485 and 2.479 V of the run of 0bf2ea2 at 120 ms:
 
 .. image:: cold_start.png
 

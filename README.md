@@ -18,7 +18,7 @@ An active full-wave rectifier IP for IHP SG13G2 that harvests a piezoelectric tr
 
 ## Results
 
-The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The last sign-off run, the clean-clone `.ci/run` of 00689f8 on the same circuit, ended with every configuration in SIGNOFF PASS and gave every figure of the table to the digit (CI time below). The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the storage guard of the architecture, not yet built, and CI within its 120 minutes on a machine about half as fast as the one of the run of 00689f8, and they are still open.
+The results table below is the rectifier configuration's `spec/values.csv` of the clean-clone `.ci/run` of 0bf2ea2 (recorded in `doc/data/values.csv`), simulated on the extracted netlists of all six drawn blocks (bridge, series switch, comparator, bias reference, short switch and short control, see Layout) with `shorting` low, except the passive bridge, a separate test cell that stays a schematic. `.ci/run` leaves the report in `build/signoff/rectifier/` (`spec/table.md`, `spec/values.csv`, whose last column says which netlist each figure came from, and each bench's `post.log` and `run.log`). Every row of the locked limits is met at every corner that it names, the behavioural model's agreement included. The last sign-off run, the clean-clone `.ci/run` of 00689f8 on the same circuit, ended with every configuration in SIGNOFF PASS and gave every figure of the table to the digit (CI time below). The figures in parentheses are those of the clean-clone `.ci/run` of 05174f4, on the four blocks of the plain rectifier before the switch-only blocks; that run's own parentheses, the former circuit before the margin work of the design notes (Margins), are in the margin table below and in the datasheet. The items in `signoff/pending` are the project's own budgets and margin targets not yet met, the design review findings not yet repaired, the unchecked storage sweep, the detector threshold under mismatch, not yet measured, the storage guard of the architecture, not yet built, and CI within its 120 minutes on a machine about half as fast as the one of the run of 00689f8, and they are still open.
 
 The switch-only blocks, the bias reference's `ibias_short` source, the comparator's short interlock and the bridge's straps for the short's return were added after 05174f4. The clean-clone `.ci/run` of 0bf2ea2 ran every locked row on the extractions of all six blocks with `shorting` low, and every row of every configuration passed, but the run failed on one planted fault's build (CI time below). Its rectifier `spec/values.csv` (recorded in `doc/data/values.csv` by `make record`) gives, at tt, ss_cold and ff_hot: `efficiency_slow` 97.82, 97.94 and 97.26 %, `efficiency_fast` 98.55, 98.23 and 98.58 % with reverse charge 0.20, 0.17 and 0.23 %, the cold start to 1.2 V in 8.49, 9.55 and 8.53 ms with the comparator switching at 8.54, 9.67 and 8.57 ms, the stretch cold start in 13.66, 13.22 and 13.21 ms, the quiescent current 46.9 nA slow and 0.362 uA fast at tt, the bias start-up 0 ms at each corner, the passive bridge 0.42 % from its formula, a mean fast-mode threshold of 4.99 mV over the 30 offset samples with 3 sigma about it from -3.62 to +3.60 mV, and the model 0.053 points from the transistors at tt. Every one meets its row. The `model` bench gave 97.87, 98.10 and 97.60 % in slow mode and 98.68, 98.38 and 98.74 % in fast mode.
 
@@ -152,7 +152,7 @@ With the `shorting` pin high, the IP shorts the transducer's terminals for a few
                               shorting o-+
 ```
 
-Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 3.1 to 4.4 us while the legs empty C_P. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change.
+Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 3.1 to 4.4 us while the legs empty C_P. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change. With `shorting` high the quiescent bench at tt, no input, draws 51.74 nA in slow mode and 0.3765 uA in fast mode, against 46.88 nA and 0.3619 uA with it low, so the detector and its bias add 4.9 nA slow and 14.6 nA fast, within the 10 nA and 50 nA of the architecture (`signoff sim signoff/rectifier.toml quiescent --corner tt` on the extractions of 00689f8, in a scratch copy of the deck with `shorting` tied to storage; the CI run of 00689f8 for `shorting` low). It was not run at the other corners.
 
 **Condition of use (design review R23).** With `shorting` high and a light load, storage climbs towards 2 V_P, because every half-cycle delivers C_P (2 V_P - V_S). Until a storage guard exists, the system must hold storage within 3.3 V whenever `shorting` is high (a shunt regulator on storage, or a load that draws at least the harvested power), or keep `shorting` low while storage is near 3.3 V. In the plain mode storage charges towards V_P, so the same holds above V_P = 3.3 V.
 
