@@ -1,8 +1,9 @@
 switch-only mode of the drawn macro, fast mode, 1 kHz, V_P 1.5 times storage
 
-* ngspice's default Sparse solver, not KLU as in the other long decks: with KLU this deck stopped on
-* "timestep too small" at 10.55 ms at tt, a Newton divergence in the short control's fire gate, where
-* Sparse ran through (design notes, Newton divergence in the macro)
+* KLU, not ngspice's default Sparse solver, which ran this deck ten to twenty times slower at ss_cold (design
+* notes, Simulation time). The short control that stopped it on KLU at tt (design notes, Newton divergence in
+* the macro) has been replaced (design notes, Idle short control).
+.option klu
 
 * The macro's extraction is flat, so the switch's gate is xswitch_gate and the legs' gate xshort_level, and
 * the schematic top level is not included beside it.

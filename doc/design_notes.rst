@@ -395,7 +395,7 @@ The timer's bias beside the short's track
    In the macro the shorts ended early: the macro's ``macro_switch_only_fast`` in the clean-clone ``.ci/run`` of d9a21e7 gave t_short 1.96, 3.14 and 2.24 us at tt, ss_cold and ff_hot against 3.16, 4.37 and 3.85 us on the blocks' extractions, and at ff_hot the terminals were still 9.7 % of storage apart when the short ended, against the 5 % the one-shot must reach (ratio 1.828 against 1.911). ``ibias_short``, the gate of the timer's sink, ran on the Metal5 band next to ``short``'s track at 0.4 um, 19 fF between them against 133 fF to vss; a 1.6 ms trial of the macro at tt showed the gate kicked up by 30 mV at the short's rise and still 27 mV up 1.5 us later, held there by its nA mirror (10 and 7 mV on the blocks), so the sink drew more and the timer ran out sooner. Its track now lies 2 um further up, and the extracted coupling is 3.5 fF. The same 1.6 ms trial then gave 2.91 us at tt and 3.53 us at ff_hot, with the terminals 1 and 7 mV apart at the end and the gate 12 mV up 0.5 us after the rise.
 
 Newton divergence in the macro
-   In the clean-clone ``.ci/run`` of 3572d00, with KLU, ``macro_switch_only_fast`` at tt stopped on "timestep too small" at 10.55 ms, while ss_cold and ff_hot ran through (ratio 1.869 and 1.910, residual 0.10 and 0.22 %). A Newton log of that time point showed the detector's edge reaching the fire gate: within one time point's iterations ``fireb`` went to -16, -24 and -49 V, the stack node ``fire3`` to -14 V and ``heldorb`` to 10 V, although each of these nodes has its 50 fF. The same deck with the macro drawn before the previous entry ran through with KLU, and the new one ran through with Sparse, so the divergence lies on a knife edge of the iterates, not in the circuit's behaviour. The macro's switch-only deck runs on Sparse; the fire gate's Newton hazard is not repaired (``fire_gate_newton`` in ``signoff/pending``).
+   In the clean-clone ``.ci/run`` of 3572d00, with KLU, ``macro_switch_only_fast`` at tt stopped on "timestep too small" at 10.55 ms, while ss_cold and ff_hot ran through (ratio 1.869 and 1.910, residual 0.10 and 0.22 %). A Newton log of that time point showed the detector's edge reaching the fire gate: within one time point's iterations ``fireb`` went to -16, -24 and -49 V, the stack node ``fire3`` to -14 V and ``heldorb`` to 10 V, although each of these nodes has its 50 fF. The same deck with the macro drawn before the previous entry ran through with KLU, and the new one ran through with Sparse, so the divergence lies on a knife edge of the iterates, not in the circuit's behaviour. The macro's switch-only deck ran on Sparse from then until the short control lost its fire gate (Switch-only mode, Idle short control); it now runs on KLU.
 
 Switch-only mode
 ----------------
@@ -440,16 +440,56 @@ Detector fault counted as no catch
    In the clean-clone ``.ci/run`` of 3572d00 signoff did not count the detector-polarity fault as caught: with no short in the window the measurement stopped with an error, every run of the patched copy gave no value, and signoff counts only a row that goes from pass to fail. A run without a short is a plain bridge, and its power figures stand, so the measurement now prints them and leaves out only the short's own figures, whose rows then get no value and fail. On that run's waves of the patched copy it gives a ratio of 0.978, 0.994 and 0.987 at tt, ss_cold and ff_hot, against at least 1.8.
 
 Simulation time
-   The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. The whole slow decks at tt and ff_hot gained less than the trials promised: with KLU, beside four to seven other runs, ``efficiency_slow`` took 39.8 minutes at tt (97.8161 %, Sparse 97.8162 %) and 56.0 minutes at ff_hot (97.2571 % both), and the ``model`` bench at tt about 45 minutes (``model_agreement`` 0.0532 points), against 49 and 67 minutes with Sparse in the stopped run of d9a21e7, which had more runs beside them. There the time goes into the device equations, and the two switch-only blocks, idle with ``shorting`` low, cost about as much a time point as the rest of the rectifier (3.5 against 1.8 ms of CPU a point with and without them, at ss_cold with KLU and the Newton log, in 150-second trials). Every long transient deck but the macro's switch-only deck (Macro, Newton divergence in the macro) now sets ``.option klu``; the model bench's noise deck does not, because KLU breaks ``.noise``.
+   The clean-clone ``.ci/run`` of d9a21e7 was stopped at 115 minutes with ``efficiency_slow`` at ss_cold still running (about 60 minutes before the switch-only blocks), and CI's run of d4041b6 did not end within its 120 minutes. A Newton log of the first milliseconds of that deck showed two iterations a time point at ss_cold as at tt, but 25 ms of CPU a point against 3.6 ms at tt, and ``perf`` put four fifths of the CPU in ngspice's own code, not in the models. In 90-second trials at ss_cold, the deck without the short control (76 of the rectifier's 163 MOS devices) ran three times as far with ngspice's default Sparse solver, and the whole deck six times as far with KLU. In 150-second trials KLU ran ten to twenty times as far as Sparse at ss_cold (``efficiency_fast``, ``switch_only_fast``, the macro's switch-only bench) and about twice as far for the slow decks at tt. Whole runs with KLU gave the figures of the Sparse runs of d9a21e7 to four or five digits: ``efficiency_fast`` 98.5476, 98.225 and 98.5817 % at tt, ss_cold and ff_hot (98.5477, 98.225 and 98.5817), ``switch_only_fast`` ratio 1.88827, 1.86813 and 1.91098 (the same to five digits), and ``cold_start`` at tt 8.4902 ms (8.4902). ``efficiency_slow`` at ss_cold then finished in 24.9 minutes beside seven other runs, at 97.94 %. The whole slow decks at tt and ff_hot gained less than the trials promised: with KLU, beside four to seven other runs, ``efficiency_slow`` took 39.8 minutes at tt (97.8161 %, Sparse 97.8162 %) and 56.0 minutes at ff_hot (97.2571 % both), and the ``model`` bench at tt about 45 minutes (``model_agreement`` 0.0532 points), against 49 and 67 minutes with Sparse in the stopped run of d9a21e7, which had more runs beside them. There the time goes into the device equations, and the two switch-only blocks, idle with ``shorting`` low, cost about as much a time point as the rest of the rectifier (3.5 against 1.8 ms of CPU a point with and without them, at ss_cold with KLU and the Newton log, in 150-second trials). Every long transient deck now sets ``.option klu`` (the macro's switch-only deck only since the short control lost its fire gate, Idle short control); the model bench's noise deck does not, because KLU breaks ``.noise``.
 
 The slow deck on a slower machine
    The clean-clone ``.ci/run`` of a91fca9, the circuit of 0bf2ea2, ran on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast as the one of 0bf2ea2's run: beside the other runs ``efficiency_fast`` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5) and ``efficiency_slow`` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9), and the whole run 856 CPU minutes (434). ``efficiency_slow`` at ff_hot reached its 120-minute limit and was stopped, so that row failed. The slow deck is one ngspice run, so its minutes bound CI's whole time whatever the number of cores, and CI's own limit is also 120 minutes. Two trials on that machine, at nice 19 beside the end of that run, on the first 20 ms of the deck at ff_hot: ngspice's default reltol of 1e-3, set by a deck option after the configuration's 1e-4, stopped on "timestep too small" at 2.49 ms; a 2 us maximum step in place of 1 us took 954 s of CPU against 982 s, 3 % less, because the bursts, not the maximum step, set most of the 334,551 time points of a whole run. Neither is a remedy, and the slow deck's CPU at ff_hot (about 123 minutes there, 56 before) is open (``switch_only_ci`` in ``signoff/pending``); the switch-only blocks, idle with ``shorting`` low, account for about half of it (previous entry).
 
 Where the CPU of a time point goes
-   Trials on the machine of the previous entry, on d941680 with the extractions of the run of a91fca9, in scratch copies, with ``signoff sim`` or with ngspice run by hand on a deck that ``signoff sim`` wrote and with the start-up file that it writes (the removals below are measurements only, never the product). A ``perf`` profile (cpu-clock sampling, 56,812 samples) of the first 2 ms of ``efficiency_fast`` at tt on KLU put 47.7 % of the CPU in the kit's PSP103 model, 16.9 % in the maths library (pow, log and exp, which the model calls), 2.1 % in the resistor model and 30.0 % in ngspice itself, so the device equations take about two thirds and the CPU of a time point follows the number of MOS devices. The first 20 ms of ``efficiency_slow`` at tt, three runs side by side, took 542 s of CPU as drawn, and 316 s with the short control taken out and ``short`` tied to vss, at the same number of time points (79,380 against 79,582): the idle short control, 76 of the 163 MOS devices, accounts for 42 % of the CPU and adds no points. Replacing every ``cap_cmim`` by a plain capacitor of about its value gave 75,003 points and the same CPU (494 s against 489 s), so the capacitor's series resistor sets no time steps. A looser truncation tolerance trades points for robustness: ``trtol`` 30 (ngspice's default is 7) cut the 20 ms slow-mode run to 407 s and 53,752 points, but ``efficiency_fast`` and ``switch_only_fast`` at tt then stopped on "timestep too small" at 4.48 and 2.43 ms, the Newton hazard of design review R11; ``trtol`` 15 ran ``efficiency_fast`` at tt whole in 88,894 points against 111,328 and 724 s of CPU against 835 s, at 98.5466 % against 98.5476 % (reverse charge 0.196444 against 0.196207 %). A 13 % gain on a tolerance that fails at twice its value is not taken. So the slow-mode deck at ff_hot, about 123 CPU minutes on this machine and one ngspice run, can come within CI's 120 minutes only with about a third less CPU a run: a short control with a small fraction of its devices, or fewer bursts (design review R14, ``burst_budget``); neither is built (``switch_only_ci`` in ``signoff/pending``).
+   Trials on the machine of the previous entry, on d941680 with the extractions of the run of a91fca9, in scratch copies, with ``signoff sim`` or with ngspice run by hand on a deck that ``signoff sim`` wrote and with the start-up file that it writes (the removals below are measurements only, never the product). A ``perf`` profile (cpu-clock sampling, 56,812 samples) of the first 2 ms of ``efficiency_fast`` at tt on KLU put 47.7 % of the CPU in the kit's PSP103 model, 16.9 % in the maths library (pow, log and exp, which the model calls), 2.1 % in the resistor model and 30.0 % in ngspice itself, so the device equations take about two thirds and the CPU of a time point follows the number of MOS devices. The first 20 ms of ``efficiency_slow`` at tt, three runs side by side, took 542 s of CPU as drawn, and 316 s with the short control taken out and ``short`` tied to vss, at the same number of time points (79,380 against 79,582): the idle short control, 76 of the 163 MOS devices, accounts for 42 % of the CPU and adds no points. Replacing every ``cap_cmim`` by a plain capacitor of about its value gave 75,003 points and the same CPU (494 s against 489 s), so the capacitor's series resistor sets no time steps. A looser truncation tolerance trades points for robustness: ``trtol`` 30 (ngspice's default is 7) cut the 20 ms slow-mode run to 407 s and 53,752 points, but ``efficiency_fast`` and ``switch_only_fast`` at tt then stopped on "timestep too small" at 4.48 and 2.43 ms, the Newton hazard of design review R11; ``trtol`` 15 ran ``efficiency_fast`` at tt whole in 88,894 points against 111,328 and 724 s of CPU against 835 s, at 98.5466 % against 98.5476 % (reverse charge 0.196444 against 0.196207 %). A 13 % gain on a tolerance that fails at twice its value is not taken. So the slow-mode deck at ff_hot, about 123 CPU minutes on this machine and one ngspice run, can come within CI's 120 minutes only with about a third less CPU a run: a short control with a small fraction of its devices, or fewer bursts (design review R14, ``burst_budget``). The short control has since lost a third of its devices (Idle short control); fewer bursts are not built.
 
 Cold-start decks ran past their figures
    ``cold_start`` and ``cold_start_low`` ran 120 ms, so that a start up to the rows' 100 ms limit is seen, but every figure is read within a few milliseconds of storage passing 1.2 V, and the rest only charged storage on towards V_P in bursts: at tt 107,880 of ``cold_start``'s 185,322 time points lie before 48.5 ms (run of a91fca9). The decks now pause when storage passes 1.2 V and end 40 ms (``cold_start``, whose curve is the datasheet's) or 20 ms (``cold_start_low``) later. A start that never passes 1.2 V still runs the whole 120 ms, and a closure more than 40 or 20 ms after the crossing is missing, so that the switching row fails rather than passes. ``signoff sim`` of both benches at tt, ss_cold and ff_hot, six runs side by side, gave every figure of the run of a91fca9 to the digit (``cold_start`` 8.4902, 9.5480 and 8.5296 ms to 1.2 V and 8.5406, 9.6721 and 8.5744 ms to switching; ``cold_start_low`` 13.657, 13.223 and 13.206 ms and 13.718, 13.296 and 13.254 ms) in 40.1 and 26.6 CPU minutes for the three runs of each. By its share of time points the whole ``cold_start`` deck would have taken about 69 CPU minutes; ``cold_start_low`` has no curve of the whole run to read its share from. In the clean-clone ``.ci/run`` of 00689f8, with the shortened decks, both rows gave these figures to the digit at every corner, and ``cold_start`` at tt took 8.8 minutes of wall time beside the other runs.
+
+Idle short control
+   With ``shorting`` low the short control does nothing, but ngspice evaluates each of its devices at every time point of every deck, and its 76 MOS devices, of the rectifier's 163, took 42 % of the CPU of the slow-mode deck (previous entries), which kept CI over its 120 minutes on the slower machine. The control now has 50. The mode buffer is gone, because the detector's bias switches take the ``mode`` pin itself, and so are the enable inverter, the inverse of ``cmp``, the four-input fire gate, and the one-shot latch with its done inverter. The arming latch is two complex gates, ``armedb`` = not(``cmp`` and ``detb``, or ``armed``) and ``armed`` = nor(``armedb``, ``timerb``, ``enb``), and it is cleared when the timer runs out rather than when the short rises. The short holds itself through ``heldorb`` = not(``full``, or ``armed`` and (``det`` or ``short``)) until then, so the end of the timer ends the short through two gates instead of four.
+
+   In the first version the short followed the detector (``heldorb`` = not(``full``, or ``armed`` and ``det``)). On the extracted block the detector's output fell back for about a microsecond just after the short rose, and ``short_timing`` counted two shorts at tt and three at ff_hot. The short now holds itself. With that latch, ``switch_only_fast`` at tt stopped on KLU at 13.05 ms with "timestep too small", as the detector's edge reached the latch, while Sparse ran through with 29 shorts (hand runs of the deck that ``signoff sim`` wrote). With 50 fF on ``short``, the latch's output, as on every other latch node of the block, KLU ran through with 29 shorts of 2.85 to 2.90 us, and 100 fF gave the same. The timer's sink has a tenth finger, since with nine the short at ss_cold lasted 4.76 us of its 5 us on the extracted block. ``signoff run signoff/short_control.toml`` gives ``short_time`` 2.933, 4.237 and 3.509 us at tt, ss_cold and ff_hot (3.23, 4.35 and 3.07 us before).
+
+   The first 10 ms of ``efficiency_slow`` at ff_hot, run by hand twice side by side on the deck that ``signoff sim`` wrote, with the former and the present extraction of the block, took 221 s and 181 s of CPU, 18 % less. The macro's switch-only deck now runs on KLU. ``signoff sim`` at tt, ss_cold and ff_hot, nine runs on the eight cores, gave these figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``switch_only_fast``, ratio
+        - 1.8926 (1.888)
+        - 1.8746 (1.868)
+        - 1.913 (1.911)
+      * - ``switch_only_fast``, t_short
+        - 2.86 us (3.16)
+        - 4.25 us (4.37)
+        - 3.50 us (3.85)
+      * - ``macro_switch_only_fast``, ratio
+        - 1.8927
+        - 1.8752
+        - 1.9101
+      * - ``macro_switch_only_fast``, minutes
+        - 7.0
+        - 2.4 (56.6 on Sparse)
+        - 9.7
+      * - ``efficiency_fast``
+        - 98.55 % (98.55)
+        - 98.226 % (98.225)
+        - 98.585 % (98.582)
+
+   The figures in parentheses are of the clean-clone ``.ci/run`` of 00689f8 (the macro's Sparse run at ss_cold in it). The same deck on KLU with the former control and the macro of 00689f8 stopped at 10.55 ms at tt, as in the clean-clone ``.ci/run`` of 3572d00 (Macro, Newton divergence in the macro), while ss_cold and ff_hot ran through (``signoff sim``).
+
+Slow deck on the trapezoidal rule
+   The tool notes measured a 10 ms slow-mode run at ff_hot 15 % faster with the trapezoidal rule than with gear. ``signoff sim`` of ``efficiency_slow`` with ``.option method=trap`` in the deck stopped at ff_hot on "timestep too small" at 64.4 ms, so the decks keep gear.
 
 Behavioural model
 -----------------

@@ -8,7 +8,7 @@ SCHEMATIC = "cells/short_control.spice"
 # sink units, 2u x 20u each with its gate on ibias_short: one row of the table a row of the array (top to
 # bottom), each unit named by its drain net, None for a dummy
 UNIT_PLAN = [
-    ["timersrc", "timersrc", None],
+    ["timersrc", "timersrc", "timersrc"],
     ["timersrc", "timersrc", "timersrc"],
     ["dgatef", "dsensef", "dgatef"],
     ["dsensef", "dgate", "dsensef"],
@@ -28,11 +28,9 @@ PORTS = ["vrect", "vout", "cmp", "short", "vdd", "vss", "shorting", "mode", "rea
 # dgate, dsense and timer lie between static nets, so that no switching neighbour couples into them, and
 # blank tracks beside timer keep its wiring load down (None is a blank track).
 BUS_ORDER = [
-    "vss", "ibias_short", "dgatef", "dsensef", "timersrc", "enmid", "fire1", "fire2", "fire3", "heldmid",
-    "heldbm1", "heldbm2", "modeb", "mode", "dgate", "fast", "dsense", "ready", "detslow", "detb", "det",
-    "cmp", "armed", "cmpb", "shorting", "setarm", "armedb", "heldb", "doneb", "held", "enb", "timerb",
-    "fireb", "full", None, "timer", None, "en", "heldorb", "short", "setp", "armp", "armp2", "armbp", "orp",
-    "outp", "vdd",
+    "vss", "ibias_short", "dgatef", "dsensef", "timersrc", "enmid", "setn", "orn", "mode", "dgate", "shorting",
+    "dsense", "ready", "detslow", "detb", "det", "cmp", "armed", "armedb", "enb", "timerb", "full", None,
+    "timer", None, "heldorb", "short", "setp", "armp1", "armp2", "orp", "orp2", "outp", "vdd",
 ]
 
 

@@ -254,7 +254,7 @@ The macro's configuration ended in SIGNOFF PASS in the clean-clone `.ci/run` of 
 | `ibias` | 117.1 fF | 150.0 fF | +32.8 fF |
 | `gate` (`xswitch_gate`) | 44.2 fF | 44.5 fF | +0.2 fF |
 
-`cmp` now runs from the comparator to the short control in the lower left corner, so the macro adds 100 fF to it, about 0.33 pC of vdd charge a burst at 3.3 V against the 14.7 pC that a fast-mode burst draws at ff_hot. In the run of d9a21e7 the macro's shorts ended early (1.96, 3.14 and 2.24 us) and at ff_hot the terminals were still 9.7 % of storage apart at the end of a short (ratio 1.828): `ibias_short`, the gate of the timer's sink, ran on the Metal5 band next to `short` and was kicked up at each short's rise. Its track now lies 2 um further up (design notes, Macro), and `switch_only_short_residual` holds the residual in the macro's rows as in the rectifier's. The macro's switch-only deck runs on ngspice's Sparse solver, because with KLU it stopped once on a Newton divergence in the short control's fire gate (`fire_gate_newton` in `signoff/pending`).
+`cmp` now runs from the comparator to the short control in the lower left corner, so the macro adds 100 fF to it, about 0.33 pC of vdd charge a burst at 3.3 V against the 14.7 pC that a fast-mode burst draws at ff_hot. In the run of d9a21e7 the macro's shorts ended early (1.96, 3.14 and 2.24 us) and at ff_hot the terminals were still 9.7 % of storage apart at the end of a short (ratio 1.828): `ibias_short`, the gate of the timer's sink, ran on the Metal5 band next to `short` and was kicked up at each short's rise. Its track now lies 2 um further up (design notes, Macro), and `switch_only_short_residual` holds the residual in the macro's rows as in the rectifier's. The macro's switch-only deck ran on ngspice's Sparse solver while the short control had a fire gate, on which it stopped once with KLU; the smaller short control has none, and the deck runs on KLU (design notes, Switch-only mode, Idle short control).
 
 
 ## Commands
