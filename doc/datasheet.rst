@@ -18,7 +18,7 @@ harvested power from the same transducer at V_P = 1.5 V_S.
 
 The IP has no clocked logic, so no logic testbench, reset test or synthesis flow applies to it.
 Every sign-off configuration of the IP, the macro's included, ends in SIGNOFF PASS (the clean-clone
-``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every row of every configuration passed and every locked row still holds at every corner with ``shorting`` low, but the rectifier's configuration ended in SIGNOFF FAIL on one planted fault's build, repaired since. The clean-clone ``.ci/run`` of a91fca9, the same circuit, caught both of the rectifier's planted faults and gave the same row figures where it measured them, but on a machine about half as fast its slow-mode run at ff_hot reached the 120-minute limit, so that configuration ended in SIGNOFF FAIL again. The clean-clone ``.ci/run`` of 00689f8, the same circuit, ended with every configuration in SIGNOFF PASS in 74.2 minutes on 8 cores and gave every row figure of the run of 0bf2ea2 to the digit; on a machine about half as fast the slow-mode run at ff_hot alone needs more than CI's 120 minutes (README, CI time). The project's own budgets and margin targets that are not yet met are listed under Open items.
+``.ci/run`` of 78f5a99, whose rectifier figures equal those of 05174f4 tabled below). The switch-only blocks were added after that run. In the clean-clone ``.ci/run`` of 0bf2ea2, with the switch-only blocks, every row of every configuration passed and every locked row still holds at every corner with ``shorting`` low, but the rectifier's configuration ended in SIGNOFF FAIL on one planted fault's build, repaired since. The clean-clone ``.ci/run`` of a91fca9, the same circuit, caught both of the rectifier's planted faults and gave the same row figures where it measured them, but on a machine about half as fast its slow-mode run at ff_hot reached the 120-minute limit, so that configuration ended in SIGNOFF FAIL again. The clean-clone ``.ci/run`` of 00689f8, the same circuit, ended with every configuration in SIGNOFF PASS in 74.2 minutes on 8 cores and gave every row figure of the run of 0bf2ea2 to the digit; on a machine about half as fast its slow-mode run at ff_hot alone needed more than CI's 120 minutes. 57fcd66 made the short control a third smaller, and its clean-clone ``.ci/run`` ended with every configuration in SIGNOFF PASS in 43.9 minutes on 8 cores, every locked row holding at every corner with ``shorting`` low; the figures below are of that run (README, CI time). The project's own budgets and margin targets that are not yet met are listed under Open items.
 
 ::
 
@@ -108,7 +108,7 @@ Electrical characteristics
 
 The table gives every row of the rectifier's sign-off configuration at every corner it names,
 from signoff's ``spec/values.csv`` of the sign-off run that ``.ci/run`` made in a fresh clone of
-0bf2ea2, on the extracted blocks with ``shorting`` low. Min, Typ and Max are the
+57fcd66, on the extracted blocks with ``shorting`` low. Min, Typ and Max are the
 least value, the tt value and the greatest value over the corners. The last column names the
 netlist: ``configured`` is the extraction of the six drawn blocks with their fingers merged, and
 ``schematic`` is the passive bridge, a test cell that is not drawn. The offset row's two values at
@@ -122,7 +122,7 @@ Switch-only mode
 
 With ``shorting`` high the short control detects the end of each conduction, once ``vrect`` has
 fallen 46 mV (n Ut ln 4 at tt) below ``vout`` after a closure of the series switch, and holds
-``short`` high for 3.1 to 4.4 us. The short switch's two 560 um legs then empty the transducer
+``short`` high for 2.9 to 4.3 us. The short switch's two 560 um legs then empty the transducer
 capacitance into ``vss`` at a current that a two-threshold clamp on their gate holds near 32 mA at
 tt and ff_hot (16 mA at ss_cold, where the legs are fully on), so C_P restarts each half-cycle from
 zero. The short never rises while ``cmp`` is high, and the comparator holds ``cmp`` low while the
@@ -134,14 +134,14 @@ Both modes at 1 kHz, fast mode, V_P 1.5 times storage, on the extracted blocks, 
 efficiency bench with ``shorting`` low and the fast switch-only bench with it high
 (``make record``). The plain mode's ratio is its output over the ideal full bridge's at the
 corner's storage. t_short is the median width of the short, the residual is the largest
-|v(inp, inn)| at the end of a short, and the detector's delay runs from ``vrect`` falling through
+\|v(inp, inn)\| at the end of a short, and the detector's delay runs from ``vrect`` falling through
 the designed threshold (scaled with absolute temperature) to the short's rise.
 
 .. include:: data/modes.rst
 
 Slow mode, 100 Hz, V_P 1.5 times storage, 70 ms with five cycles measured after two, on the
 extracted blocks: the sign-off run takes it at tt, and ``make switch-only-corners`` at every corner
-(``doc/data/switch_only_corners.csv``, ``make switch-only-corners`` of 6e4384c):
+(``doc/data/switch_only_corners.csv``, ``make switch-only-corners`` of 57fcd66):
 
 .. list-table::
    :header-rows: 1
@@ -156,39 +156,39 @@ extracted blocks: the sign-off run takes it at tt, and ``make switch-only-corner
      - Peak short current
      - Detector delay
    * - tt
-     - 29.61 uW
-     - 1.851
-     - 79.25 %
+     - 29.62 uW
+     - 1.852
+     - 79.23 %
      - 0.092 %
      - 11,400
-     - 3.20 us
+     - 2.88 us
      - 31.0 mA
-     - 135 us
+     - 129 us
    * - ss_cold
      - 10.82 uW
-     - 1.878
-     - 80.13 %
-     - 0.074 %
+     - 1.879
+     - 80.08 %
+     - 0.073 %
      - 6,400
-     - 4.41 us
+     - 4.28 us
      - 15.1 mA
-     - 166 us
+     - 158 us
    * - ff_hot
-     - 81.16 uW
-     - 1.863
-     - 78.63 %
+     - 81.19 uW
+     - 1.864
+     - 78.62 %
      - 0.102 %
      - 17,400
-     - 4.03 us
+     - 3.64 us
      - 30.0 mA
-     - 126 us
+     - 121 us
 
 One short at tt, fast mode: the terminal voltage, ``vrect``, ``short`` and the legs' gate, and the
 terminal current (``make datasheet-plots``):
 
 .. image:: short_waveform.png
 
-In fast mode the detector fires 20 to 30 us after ``vrect`` crosses its threshold (126 to 166 us
+In fast mode the detector fires 20 to 30 us after ``vrect`` crosses its threshold (121 to 158 us
 in slow mode at 100 Hz), when the terminal has fallen by about 100 to 140 mV at 1 kHz, and that fall is charge the transducer gives up before the short. The far
 terminal falls up to 0.18 V below ``vss`` at the first instant of a short, through the bridge's
 lower NMOS, which carries up to 19 mA of the return at ff_hot (``short_current`` bench of the short
@@ -218,7 +218,7 @@ The noise term is an estimate. ngspice has no periodic noise analysis, so the in
 is divided by the slew of the sensed voltage at each crossing.
 
 The table holds the model against transistor runs at each corner's own points (the sign-off run
-of 0bf2ea2) and at the checked sweep points (``make sweep-check`` at b92786f). The sweep-check
+of 57fcd66) and at the checked sweep points (``make sweep-check`` at b92786f). The sweep-check
 points are of the former circuit, before the margin work of the design notes, and predate the
 closed-state deck of the ``model`` bench, so their fast-mode model figures take the closed-state
 draw fully overdriven. They were not run again on the present circuit. The band-edge table below
@@ -226,8 +226,8 @@ is of the present circuit.
 
 .. include:: data/model_checks.rst
 
-At the corners' own points the model reads 0.05, 0.16 and 0.34 points high in slow mode and
-0.14, 0.16 and 0.16 points high in fast mode at tt, ss_cold and ff_hot (the sign-off run of 0bf2ea2). At the band edges it reads high at the lower edges (0.43 to 1.09 points at 20 Hz and 0.65, 0.58, 0.79 points in fast mode at 200 Hz) and lies within 0.16 points at the upper edges.
+At the corners' own points the model reads 0.04, 0.16 and 0.33 points high in slow mode and
+0.13, 0.16 and 0.16 points high in fast mode at tt, ss_cold and ff_hot (the sign-off run of 57fcd66). At the band edges it reads high at the lower edges (0.43 to 1.09 points at 20 Hz and 0.65, 0.58, 0.79 points in fast mode at 200 Hz) and lies within 0.16 points at the upper edges.
 
 One efficiency point of the model took 0.94 s of CPU in slow mode and 0.31 s in fast mode at tt,
 against 2,471 s for the slow-mode transistor deck on one thread beside other runs, both in the
@@ -279,7 +279,7 @@ notes. The run was not repeated on the present circuit.
 Macro
 =====
 
-The IP is delivered as one hard macro, cell ``rectifier``, of 231.74 by 279.15 um (64,667 um2, ``rectifier.area_um2`` of ``signoff run signoff/macro.toml`` in the clean-clone ``.ci/run`` of 0bf2ea2; 43,780 um2 before the switch-only blocks;
+The IP is delivered as one hard macro, cell ``rectifier``, of 212.95 by 271.35 um (57,763 um2, ``rectifier.area_um2`` of ``signoff run signoff/macro.toml`` in the clean-clone ``.ci/run`` of 57fcd66; 64,667 um2 with the former short control and 43,780 um2 before the switch-only blocks;
 pins as ``make lef`` wrote them), with its LEF abstract written by Magic from the macro's GDS
 (``make lef``) and a port-only Verilog module, ``cells/rectifier.v``. The short switch lies on the
 bottom edge, and its plates there are the transducer pins. The bridge sits in a ptap guard ring
@@ -301,19 +301,19 @@ comparator above them and the bias reference on top.
      - inout
      - Metal3
      - bottom
-     - x 112.34 to 206.20
+     - x 93.55 to 187.41
      - 93.86
    * - ``inn``
      - inout
      - Metal4
      - bottom
-     - x 112.34 to 206.20
+     - x 93.55 to 187.41
      - 93.86
    * - ``vss``
      - inout, ground
      - Metal5
      - bottom
-     - x 111.04 to 207.42
+     - x 92.25 to 188.63
      - 96.38
    * - ``vout``
      - inout
@@ -325,19 +325,19 @@ comparator above them and the bias reference on top.
      - inout, power
      - Metal5
      - right
-     - y 180.52 to 181.52
+     - y 172.72 to 173.72
      - 1.0
    * - ``mode``
      - input
      - Metal5
      - right
-     - y 185.92 to 186.32
+     - y 178.12 to 178.52
      - 0.4
    * - ``shorting``
      - input
      - Metal5
      - right
-     - y 186.72 to 187.12
+     - y 178.92 to 179.32
      - 0.4
 
 ``inp``, ``inn`` and ``vss`` lie one over the other along the bottom edge and carry the short's
@@ -351,7 +351,7 @@ the macro.
 bridge's terminals fall a diode drop below ``vss``, and during a short the far terminal falls up
 to 0.18 V below it, so their body diodes inject into the substrate. The guard rings collect that
 current near the bridge and the short switch, and no n-well or substrate-sensitive circuit of the
-chip should lie next to the bottom edge between x = 105 and 232 um unless it has a guard ring of
+chip should lie next to the bottom edge between x = 86 and 213 um unless it has a guard ring of
 its own. The bias reference's and the short control's n-wells reach the left edge, so a
 neighbouring n-well on another net needs the kit's well spacing from that edge.
 
@@ -384,11 +384,10 @@ this curve is an estimate away from that point:
 .. image:: efficiency_storage.png
 
 Cold start of storage and of the switch's gate from 0 V into 100 nF, no load, V_P 2.5 V, 100 Hz.
-Extracted layout, ``cold_start`` bench of the sign-off run (``make datasheet-plots``). The plot is of
-the run of 0bf2ea2, which ran the whole 120 ms; the bench now ends 40 ms after storage passes 1.2 V,
-so curves recorded from later runs end there. In the clean-clone ``.ci/run`` of 00689f8 storage
-had reached 2.419, 2.411 and 2.390 V at that point at tt, ss_cold and ff_hot, 2.5, 3.0 and 3.6 %
-below the 2.482, 2.485 and 2.479 V of the run of 0bf2ea2 at 120 ms:
+Extracted layout, ``cold_start`` bench of the clean-clone ``.ci/run`` of 57fcd66 (``make
+datasheet-plots``). The bench ends 40 ms after storage passes 1.2 V, where storage has reached
+2.419, 2.411 and 2.390 V at tt, ss_cold and ff_hot, 2.5, 3.0 and 3.6 % below the 2.482, 2.485 and
+2.479 V that the run of 0bf2ea2, which ran the whole 120 ms, reached at its end:
 
 .. image:: cold_start.png
 
@@ -411,7 +410,7 @@ Layouts of the six drawn blocks, placed in the macro above (``make plots``):
 Open items
 ==========
 
-Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.26 % at ff_hot against the 97.5 % aim (the clean-clone ``.ci/run`` of 0bf2ea2). Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, and several characterisation runs are of the former circuit. The whole ``.ci/run`` takes longer than its 30-minute aim (72.9 minutes in the clean-clone run of 0bf2ea2, set by the slow-mode bench at ff_hot and the faults after it). The storage guard is not built, so the condition of use of the switch-only mode stands. The short control's fire gate diverged in Newton once on the macro's extraction with KLU, so the macro's switch-only deck runs on Sparse.
+Every row of the specification is met at every corner that it names. The project's own budgets and margin targets that are not yet met are listed in ``signoff/pending`` and printed by ``make pending``. The slow turn-on delay has a median of 18.1, 29.4 and 10.9 us against 10 us, and every fast turn-on exceeds 1 us on the comparator's bench. The vdd charge of a burst at ff_hot is 13.55 pC in slow mode and 14.67 pC in fast mode, over 2.5 pC per volt of storage, and fast mode at ff_hot bursts 24,000 times a second. Slow mode at 100 Hz gives 97.27 % at ff_hot against the 97.5 % aim (the clean-clone ``.ci/run`` of 57fcd66). Below the 95 % aim at the band edges: slow mode at 20 Hz at ff_hot, 93.07 %; fast mode at 200 Hz at ff_hot, 94.76 %; slow mode at 20 Hz at tt, 94.94 %. The model reads more than 0.5 points high at slow mode at 20 Hz at ff_hot, +1.09 points; fast mode at 200 Hz at ff_hot, +0.79 points; fast mode at 200 Hz at tt, +0.65 points; slow mode at 20 Hz at ss_cold, +0.60 points; fast mode at 200 Hz at ss_cold, +0.58 points. Under mismatch at ss_cold the latest of 30 seeds turns off 4.07 us (1 kHz) and 7.33 us (2 kHz) after the current reverses, against 2 us. The terminals reach 3.36 V at ff_hot, above the 3.3 V rating. Before ``ready`` rises at ff_hot the switch's gate sits up to 0.29 V below storage, with no charge returned through ``vout``. The switch leaks 3.3 nA in reverse at ff_hot. The model's storage sweep is not checked against transistors away from each corner's own storage, and several characterisation runs are of the former circuit. The whole ``.ci/run`` takes longer than its 30-minute aim (43.9 minutes in the clean-clone run of 57fcd66, set by the slow-mode bench at ff_hot and the faults after it), and whether it ends within CI's 120 minutes on a machine about half as fast has not been run. The detector's threshold under mismatch has no bench. The storage guard is not built, so the condition of use of the switch-only mode stands.
 
 Reproduction
 ============

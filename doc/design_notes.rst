@@ -488,6 +488,8 @@ Idle short control
 
    The figures in parentheses are of the clean-clone ``.ci/run`` of 00689f8 (the macro's Sparse run at ss_cold in it). The same deck on KLU with the former control and the macro of 00689f8 stopped at 10.55 ms at tt, as in the clean-clone ``.ci/run`` of 3572d00 (Macro, Newton divergence in the macro), while ss_cold and ff_hot ran through (``signoff sim``).
 
+   In the clean-clone ``.ci/run`` of 57fcd66, which has the present control, every configuration ended in SIGNOFF PASS after 43.9 minutes of wall time and 231 CPU minutes, against 74.2 and 402 for 00689f8. ``efficiency_slow`` at ff_hot took 35.6 minutes against 60.5, and the macro's spec 1,229 s against 4,125 s. Every locked row held at every corner, within 0.02 points of the former efficiencies and 0.08 ms of the former cold starts, and the quiescent current at tt came to 46.7 nA against 46.9 nA (README, CI time).
+
 Slow deck on the trapezoidal rule
    The tool notes measured a 10 ms slow-mode run at ff_hot 15 % faster with the trapezoidal rule than with gear. ``signoff sim`` of ``efficiency_slow`` with ``.option method=trap`` in the deck stopped at ff_hot on "timestep too small" at 64.4 ms, so the decks keep gear.
 

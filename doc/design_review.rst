@@ -188,14 +188,14 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - serious
      - First instant of a short at ff_hot, 3.3 V. The far terminal is held at vss by the bridge's lower NMOS (about 4 ohm), so legs sized as resistances for 40 mA draw 72 mA, while a 5 % residual within the short at ss_cold needs them six times stronger. The return also crosses the lower NMOS and the vss strap, sized for 3 mA.
      - The legs' gate is clamped near two thresholds by two diode-connected copies of the leg, so the short saturates near 32 mA at tt and ff_hot, and the legs are fully on at ss_cold, where the clamp lies above storage. The bridge's vss, inp and inn busses and the macro's drops carry 20 mA at 1 mA per um of metal counted over the layers.
-     - ``short_current`` of the short switch's configuration on the extracted block and bridge: 32.0, 16.1 and 31.7 mA into the leg, 14.5, 3.3 and 19.0 mA in the bridge's lower NMOS, 1.73, 2.34 and 2.68 us to 5 % of storage at tt, ss_cold and ff_hot. ``switch_only_fast`` in the clean-clone ``.ci/run`` of 0bf2ea2: peak terminal current 30.8, 14.8, 29.5 mA and legs' gate 1.24, 1.19, 1.12 V at tt, ss_cold and ff_hot. Covered.
+     - ``short_current`` of the short switch's configuration on the extracted block and bridge: 32.0, 16.1 and 31.7 mA into the leg, 14.5, 3.3 and 19.0 mA in the bridge's lower NMOS, 1.73, 2.34 and 2.68 us to 5 % of storage at tt, ss_cold and ff_hot. ``switch_only_fast`` in the clean-clone ``.ci/run`` of 57fcd66: peak terminal current 30.8, 14.9, 29.6 mA and legs' gate 1.24, 1.19, 1.12 V at tt, ss_cold and ff_hot (30.8, 14.8, 29.5 mA in that of 0bf2ea2, with the former short control). Covered.
    * - R25
      - minor
      - 2 kHz, fast mode. The short begins after the terminal has fallen by V_off + V_det, where the current is already about 0.2 I_P, so a 10 us short loses 2.3 to 2.8 % of the output, and the detector costs the whole fall from the last opening plus its delay times the slope.
-     - t_short at most 5 us in fast mode (3.1 to 4.4 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
-     - ``switch_only_fast`` in the same run: t_short 3.16, 4.37, 3.85 us, residual 0.071, 0.113, 0.031 % of storage, detector delay 22.5, 29.8, 22.2 us at tt, ss_cold and ff_hot; the short control's own row ``short_time`` gives 3.23, 4.35 and 3.07 us. The detector fires 20 to 30 us after its threshold, when the terminal has fallen about 100 to 140 mV. Covered for t_short; the delay is printed, with no aim of its own.
+     - t_short at most 5 us in fast mode (2.9 to 4.3 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
+     - ``switch_only_fast`` in the same run: t_short 2.86, 4.25, 3.50 us, residual 0.033, 0.107, 0.264 % of storage, detector delay 21.4, 28.2, 21.3 us at tt, ss_cold and ff_hot; the short control's own row ``short_time`` gives 2.93, 4.24 and 3.51 us (3.16, 4.37, 3.85 us and 3.23, 4.35, 3.07 us with the former short control, in the run of 0bf2ea2). The detector fires 20 to 30 us after its threshold, when the terminal has fallen about 100 to 140 mV. Covered for t_short; the delay is printed, with no aim of its own.
    * - R26
      - minor
      - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
      - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
-     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 0bf2ea2: 11,400 bursts a second, ratio 1.851, 79.25 %. ``make switch-only-corners`` of 6e4384c: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.851, 1.878 and 1.863, efficiency 79.25, 80.13 and 78.63 %, in 31.3, 17.5 and 44.8 minutes of wall time with KLU beside other runs. The whole clean-clone ``.ci/run`` of 0bf2ea2 took 72.9 minutes on 8 cores, all its rows passed, and it failed only on a planted fault's build, repaired since (README, CI time). The clean-clone ``.ci/run`` of 00689f8, the same circuit with the repaired loader, ended with every configuration in SIGNOFF PASS in 74.2 minutes, ``switch_only_slow`` at tt taking 32.3 of them (README, CI time). Covered for the bursts, the corners and CI on a machine of that speed; on a machine about half as fast the plain slow-mode deck at ff_hot alone exceeds CI's 120 minutes (``switch_only_ci``).
+     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 57fcd66: 11,400 bursts a second, ratio 1.852, 79.23 %. ``make switch-only-corners`` of 57fcd66: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.852, 1.879 and 1.864, efficiency 79.23, 80.08 and 78.62 %, in 16.8, 8.9 and 24.3 minutes of wall time with KLU beside other runs (31.3, 17.5 and 44.8 minutes with the former short control at 6e4384c). The idle short control took 42 % of the CPU of every deck, and 57fcd66 cut it from 76 to 50 MOS devices (design notes, Switch-only mode, Idle short control): the clean-clone ``.ci/run`` of 57fcd66 ended with every configuration in SIGNOFF PASS in 43.9 minutes on 8 cores, ``switch_only_slow`` at tt taking 17.3 of them, against 74.2 and 32.3 minutes for 00689f8 (README, CI time). Covered for the bursts, the corners and CI on a machine of that speed; on a machine about half as fast the whole run should take about 90 to 105 minutes, within CI's 120, but none was run there (``switch_only_ci``).

@@ -131,7 +131,9 @@ def characteristics(data, out):
                  + (f" ({statistic[corner]})" if corner in statistic else "") or "-" for corner in CORNERS]
         typical = by_corner["tt"][0] if len(by_corner["tt"]) == 1 else None
         netlists = sorted({value["netlist"] for value in found}) or ["not measured in this run"]
-        lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}: {row.get('about', '')}",
+        # a bar in the text, as in |v(inp, inn)|, would start a reStructuredText substitution
+        about = row.get("about", "").replace("|", "\\|")
+        lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}: {about}",
                   f"     - {limit(row)}", f"     - {row.get('unit', '')}", *(f"     - {cell}" for cell in cells),
                   f"     - {min(numbers):.4g}" if numbers else "     - -",
                   f"     - {typical:.4g}" if typical is not None else "     - -",
