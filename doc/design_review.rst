@@ -198,4 +198,4 @@ The switch-only mode and its storage guard were reviewed in the plan before they
      - minor
      - Switch-only slow mode at ff_hot bursts about twice as often as the plain mode, so a 70 ms bench costs about as much as 140 ms of the plain one, and three corners would add about 50 CPU minutes to CI.
      - ``switch_only_slow`` runs at tt in CI and at every corner in ``make switch-only-corners``, with its bursts printed against 20,000 a second.
-     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 57fcd66: 11,400 bursts a second, ratio 1.852, 79.23 %. ``make switch-only-corners`` of 57fcd66: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.852, 1.879 and 1.864, efficiency 79.23, 80.08 and 78.62 %, in 16.8, 8.9 and 24.3 minutes of wall time with KLU beside other runs (31.3, 17.5 and 44.8 minutes with the former short control at 6e4384c). The idle short control took 42 % of the CPU of every deck, and 57fcd66 cut it from 76 to 50 MOS devices (design notes, Switch-only mode, Idle short control): the clean-clone ``.ci/run`` of 57fcd66 ended with every configuration in SIGNOFF PASS in 43.9 minutes on 8 cores, ``switch_only_slow`` at tt taking 17.3 of them, against 74.2 and 32.3 minutes for 00689f8 (README, CI time). Covered for the bursts, the corners and CI on a machine of that speed; on a machine about half as fast the whole run should take about 90 to 105 minutes, within CI's 120, but none was run there (``switch_only_ci``).
+     - ``switch_only_slow`` at tt in the clean-clone ``.ci/run`` of 57fcd66: 11,400 bursts a second, ratio 1.852, 79.23 %. ``make switch-only-corners`` of 57fcd66: 11,400, 6,400 and 17,400 bursts a second at tt, ss_cold and ff_hot, within 20,000, ratio 1.852, 1.879 and 1.864, efficiency 79.23, 80.08 and 78.62 %, in 16.8, 8.9 and 24.3 minutes of wall time with KLU beside other runs (31.3, 17.5 and 44.8 minutes with the former short control at 6e4384c). The idle short control took 42 % of the CPU of every deck, and 57fcd66 cut it from 76 to 50 MOS devices (design notes, Switch-only mode, Idle short control): the clean-clone ``.ci/run`` of 57fcd66 ended with every configuration in SIGNOFF PASS in 43.9 minutes on 8 cores, ``switch_only_slow`` at tt taking 17.3 of them, against 74.2 and 32.3 minutes for 00689f8 (README, CI time). Covered for the bursts, the corners and CI on a machine of that speed; the clean-clone ``.ci/run`` of 47b5ec3 took 47.6 minutes for the same work; on a machine about half as fast the whole run should take about 90 to 115 minutes, within CI's 120, but none was run there (``switch_only_ci``).

@@ -122,7 +122,7 @@ The clean-clone `.ci/run` of 78f5a99, which added the macro's configuration, ran
 
 The clean-clone `.ci/run` of d9a21e7, which added the switch-only benches, was stopped after 115 minutes with `efficiency_slow` at ss_cold still running, and CI's own run of d4041b6 did not end within its 120 minutes. The long transient decks now run on ngspice's KLU solver, which gives the same figures and took `efficiency_slow` at ss_cold to 25 minutes (design notes, Simulation time). The clean-clone `.ci/run` of 0bf2ea2, alone on the machine for all but its first six minutes (one ngspice run at nice 19 beside it), with an empty HOME, took 72.9 minutes of wall time on 8 cores and 434 CPU minutes. pytest, `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's switch-only run at ss_cold, on Sparse, took 59 minutes), and every row of the rectifier's configuration passed: `efficiency_slow` at ff_hot, the longest run, finished 60.0 minutes after the rectifier's run began and `switch_only_slow` at tt, started 32 minutes in, took 27 minutes. The detector fault was caught, but the mode-leg fault's build failed, because two fault builds at once removed each other's files in the kit's PCell loader (design notes, Macro, Two fault builds at once), so the rectifier's configuration ended in SIGNOFF FAIL and the run exited 2. 4670a75 repairs the loader; on a clean clone of it, in `make layout` and `signoff run signoff/rectifier.toml --only faults`, both planted faults' builds (make layout-short_control and make layout-comparator) ran at the same time and passed; that run was stopped before the faults' runs ended. The clean-clone `.ci/run` of a91fca9, the circuit of 0bf2ea2 with the repaired loader, ran with an empty HOME, alone until `efficiency_slow` at ff_hot was stopped (in its last 35 minutes, the faults' runs, trial runs of the design notes ran beside it, the longer two at nice 19), on a machine (8 cores, AMD EPYC at 2.0 GHz) that ran the same decks about half as fast: beside the other runs `efficiency_fast` took 20, 6 and 32 minutes at tt, ss_cold and ff_hot (9.8, 3.1 and 14.5 in the run of 0bf2ea2) and `efficiency_slow` 92 minutes at tt and 60 at ss_cold (39.8 and 24.9). `efficiency_slow` at ff_hot reached its 120-minute limit and was stopped, so that row and its two companions (`function_typical` is read at tt and passed; `efficiency_slow_stretch` was not measured at ff_hot) left the rectifier's configuration in SIGNOFF FAIL, and the run exited 2 after 152.3 minutes of wall time and 856 CPU minutes. pytest (125 cases), `make layout` and `make lef` passed, the six block configurations and the macro's ended in SIGNOFF PASS (the macro's after 97.5 minutes), both of the rectifier's planted faults were caught, and every row figure in the rectifier's and the macro's `spec/values.csv` equals that of the run of 0bf2ea2 to the digit. CI's own run of d941680, the same circuit, did not end within its 120 minutes either: the macro's configuration ended in SIGNOFF PASS after 6554 s of its spec, and the rectifier's was stopped. 00689f8 ends the cold-start decks 40 and 20 ms after storage passes 1.2 V and starts `switch_only_slow` earlier (design notes, Simulation time, Cold-start decks ran past their figures). The clean-clone `.ci/run` of 00689f8, alone on the machine (8 cores, AMD EPYC at 2.6 GHz) with an empty HOME, exited 0 after 74.2 minutes of wall time and 402 CPU minutes (GNU time: 24,042 s user and 100 s system). pytest (125 cases), `make layout` and `make lef` passed, and all eight configurations ended in SIGNOFF PASS: the six blocks', the macro's (its switch-only run at ss_cold, on Sparse, took 56.6 minutes) and the rectifier's, with 21 of 21 spec items in 3635 s and both planted faults caught in 769 s after them. `efficiency_slow` finished 44.8, 29.2 and 60.5 minutes after the rectifier's run began at tt, ss_cold and ff_hot, `efficiency_fast` 11.2, 3.6 and 17.0 minutes, and `switch_only_slow` at tt, started 17.0 minutes in, took 32.3 minutes. Every row figure of the rectifier's and the macro's `spec/values.csv` (57 and 9 rows) equals that of the run of 0bf2ea2 to the digit, the cold-start figures of the shortened decks included. These are CI's minutes on a machine as fast as that one; on the machine of the run of a91fca9 the slow deck at ff_hot of that circuit alone needed more than CI's 120 minutes (`switch_only_ci` in `signoff/pending`; design notes, Simulation time, The slow deck on a slower machine).
 
-57fcd66 made the short control a third smaller, since its idle devices took 42 % of the CPU of every deck, and moved the macro's switch-only deck to KLU (design notes, Switch-only mode, Idle short control). The clean-clone `.ci/run` of 57fcd66, alone on the machine (8 cores, AMD EPYC at 2.6 GHz) with an empty HOME, exited 0 after 43.9 minutes of wall time and 230.6 CPU minutes (GNU time: 13,768 s user and 69 s system), against 74.2 and 402 for 00689f8. pytest (125 cases), `make layout` and `make lef` passed, and all eight configurations ended in SIGNOFF PASS: the macro's with 4 of 4 spec items in 1,229 s (4,125 s in the run of 00689f8), and the rectifier's with 21 of 21 spec items in 2,143 s (3,635 s) and both planted faults caught in 440 s (769 s). Counted from the start of the rectifier's run, `efficiency_slow` finished after 26.8, 17.7 and 35.6 minutes at tt, ss_cold and ff_hot (44.8, 29.2 and 60.5), `efficiency_fast` after 8.1, 2.4 and 12.3 minutes (11.2, 3.6 and 17.0), the `model` bench at tt after 33.0 minutes, and `switch_only_slow` at tt, started 12.3 minutes in, took 17.3 minutes (32.3). On the machine of the run of a91fca9, which ran the same decks 2.0 to 2.4 times as slowly, these minutes scale to about 90 to 105, within CI's 120, but no run there shows it (`switch_only_ci` in `signoff/pending`).
+57fcd66 made the short control a third smaller, since its idle devices took 42 % of the CPU of every deck, and moved the macro's switch-only deck to KLU (design notes, Switch-only mode, Idle short control). The clean-clone `.ci/run` of 57fcd66, alone on the machine (8 cores, AMD EPYC at 2.6 GHz) with an empty HOME, exited 0 after 43.9 minutes of wall time and 230.6 CPU minutes (GNU time: 13,768 s user and 69 s system), against 74.2 and 402 for 00689f8. pytest (125 cases), `make layout` and `make lef` passed, and all eight configurations ended in SIGNOFF PASS: the macro's with 4 of 4 spec items in 1,229 s (4,125 s in the run of 00689f8), and the rectifier's with 21 of 21 spec items in 2,143 s (3,635 s) and both planted faults caught in 440 s (769 s). Counted from the start of the rectifier's run, `efficiency_slow` finished after 26.8, 17.7 and 35.6 minutes at tt, ss_cold and ff_hot (44.8, 29.2 and 60.5), `efficiency_fast` after 8.1, 2.4 and 12.3 minutes (11.2, 3.6 and 17.0), the `model` bench at tt after 33.0 minutes, and `switch_only_slow` at tt, started 12.3 minutes in, took 17.3 minutes (32.3). The clean-clone `.ci/run` of 47b5ec3, which changes only documents and the datasheet's table generator, ran the same way, alone with an empty HOME: it exited 0 after 47.6 minutes and 248 CPU minutes (14,802 s user and 78 s system), every configuration ended in SIGNOFF PASS, every row figure of the rectifier's and the macro's `spec/values.csv` equals that of 57fcd66 to the digit, and `efficiency_slow` at ff_hot took 38.7 minutes, so the same work took 8 % longer in the second run. On the machine of the run of a91fca9, which ran the same decks 2.0 to 2.4 times as slowly, these minutes scale to about 90 to 115, within CI's 120 but with little to spare at the upper end, and no run there shows it (`switch_only_ci` in `signoff/pending`).
 
 Bench run times in the run of 05174f4, read from the file times of each run's folder and counted from the start of the rectifier's run (07:21:51), at the slowest corner: `efficiency_slow` finished after 58.1 minutes (ff_hot), `model` after 56.1 minutes (tt, where it runs the slow-mode transistor deck as well), `cold_start` after 15.9 minutes and `cold_start_low` after 21.9 minutes, and `efficiency_fast` after 13.4 minutes (ff_hot). The whole `.ci/run` took 67.5 minutes of wall time on 8 cores, with `make band-edges` and `make reverse-mismatch` of the same commit beside it (from the start at nice 19, and the band-edge runs at normal priority from 07:58), so these minutes are longer than on an idle machine. The burst rate roughly doubled at tt against the former circuit and the CPU time of a slow-mode run grows with it, so the CI time is over its 30-minute aim (`burst_budget` in `signoff/pending`). The `minutes` of `efficiency_slow` and `model` in `signoff/rectifier.toml` are now 120 and of `efficiency_fast` 20.
 
