@@ -29,10 +29,10 @@ xbiasoff ibias_short enb vss vss sg13_hv_nmos w=0.3u l=0.45u
 * long channel bounds the shoot-through while dsense slews at nA
 xdetp detslow dsense vdd vdd sg13_hv_pmos w=0.3u l=8u
 xdetn detslow dsense vss vss sg13_hv_nmos w=0.3u l=8u
-* two inverters square the slow edge, which at mid level let the one-shot latch ring
+* two inverters square the slow edge, which at mid level let the former one-shot latch ring
 * The logic from here to the output stage has 2 um channels. With minimum lengths, the detector's edge,
-* the one-shot latch, the short and the arming latch all switched within one time step, and Newton
-* diverged on the latch nodes.
+* the former one-shot latch, the short and the arming latch all switched within one time step, and
+* Newton diverged on the latch nodes.
 xdetbp detb detslow vdd vdd sg13_hv_pmos w=0.3u l=2u
 xdetbn detb detslow vss vss sg13_hv_nmos w=0.3u l=2u
 xdetop det detb vdd vdd sg13_hv_pmos w=0.3u l=2u
@@ -50,6 +50,7 @@ xenn2 enmid shorting vss vss sg13_hv_nmos w=0.3u l=2u
 * Without the release term, a detector still recovering from the rise of vrect fired at the closure itself.
 * armedb is not(cmp and detb, or armed); with armed low it is high, and a closure with the detector
 * released pulls it low, which sets armed
+* 0.3 um by 2 um, loaded only by the latch's other gate and 50 fF; two in series on each side
 xsetp1 setp cmp vdd vdd sg13_hv_pmos w=0.3u l=2u
 xsetp2 setp detb vdd vdd sg13_hv_pmos w=0.3u l=2u
 xsetp3 armedb armed setp vdd sg13_hv_pmos w=0.3u l=2u
@@ -66,6 +67,8 @@ xarmn2 armed timerb vss vss sg13_hv_nmos w=0.3u l=2u
 xarmn3 armed enb vss vss sg13_hv_nmos w=0.3u l=2u
 
 * fire and one-shot latch, heldorb is not(full, or armed and (det or short))
+* every pull-up path is two or three pmos deep, so each pmos is 0.6 um; the pull-downs through armed are
+* two deep at 0.6 um against full's lone 0.3 um, so that heldorb falls about as fast either way
 * Once short is high it holds itself until the timer clears the arming latch, so the short does not follow
 * the detector's output, which twitched back for a microsecond after the rise of short on the extracted block.
 xorp1 orp full vdd vdd sg13_hv_pmos w=0.6u l=2u
@@ -86,13 +89,15 @@ xoutn2 short cmp vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * timer
 * Precharged to vdd between shorts and discharged by ten sink fingers during one. The bias current rises
-* with storage over the corners, as does the swing to the trip, so the time holds near 3.5 us at each.
+* with storage over the corners, as does the swing to the trip, so the time holds within 3 to 4.3 us.
+* A ninth finger gave 4.76 us at ss_cold on the extracted block against the 5 us limit; the tenth gives
+* 2.93, 4.24 and 3.51 us at tt, ss_cold and ff_hot (short_time, clean-clone .ci/run of 57fcd66).
 xtimerset timer short vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xtimersw timer short timersrc vss sg13_hv_nmos w=1u l=2u
 xtimersink timersrc ibias_short vss vss sg13_hv_nmos w=20u l=20u ng=10
 * The strong pull-down sets the trip high at ff_hot, where storage is largest, and the weak pull-up lets
-* the output rise slowly at ss_cold, where a 1.2 V supply barely turns on the hv PMOS, so the time
-* holds between 3.2 and 3.9 us over the corners (schematic).
+* the output rise slowly at ss_cold, where a 1.2 V supply barely turns on the hv PMOS, so that corner's
+* short is not cut early.
 xtimerip timerb timer vdd vdd sg13_hv_pmos w=0.3u l=8u
 xtimerin timerb timer vss vss sg13_hv_nmos w=1u l=0.45u
 

@@ -122,7 +122,7 @@ Switch-only mode
 
 With ``shorting`` high the short control detects the end of each conduction, once ``vrect`` has
 fallen 46 mV (n Ut ln 4 at tt) below ``vout`` after a closure of the series switch, and holds
-``short`` high for 2.9 to 4.3 us. The short switch's two 560 um legs then empty the transducer
+``short`` high for 2.9 to 4.3 us (clean-clone ``.ci/run`` of 57fcd66). The short switch's two 560 um legs then empty the transducer
 capacitance into ``vss`` at a current that a two-threshold clamp on their gate holds near 32 mA at
 tt and ff_hot (16 mA at ss_cold, where the legs are fully on), so C_P restarts each half-cycle from
 zero. The short never rises while ``cmp`` is high, and the comparator holds ``cmp`` low while the

@@ -491,7 +491,7 @@ Idle short control
    In the clean-clone ``.ci/run`` of 57fcd66, which has the present control, every configuration ended in SIGNOFF PASS after 43.9 minutes of wall time and 231 CPU minutes, against 74.2 and 402 for 00689f8. ``efficiency_slow`` at ff_hot took 35.6 minutes against 60.5, and the macro's spec 1,229 s against 4,125 s. Every locked row held at every corner, within 0.02 points of the former efficiencies and 0.08 ms of the former cold starts, and the quiescent current at tt came to 46.7 nA against 46.9 nA (README, CI time).
 
 Slow deck on the trapezoidal rule
-   The tool notes measured a 10 ms slow-mode run at ff_hot 15 % faster with the trapezoidal rule than with gear. ``signoff sim`` of ``efficiency_slow`` with ``.option method=trap`` in the deck stopped at ff_hot on "timestep too small" at 64.4 ms, so the decks keep gear.
+   On an earlier circuit a 10 ms slow-mode run at ff_hot had taken 176 s of CPU on the trapezoidal rule against 208 s on gear, with the same efficiency. ``signoff sim`` of ``efficiency_slow`` with ``.option method=trap`` in a scratch copy of the deck, on the circuit of 00689f8 (the former short control), stopped at ff_hot on "timestep too small" at 64.4 ms, so the decks keep gear.
 
 Behavioural model
 -----------------

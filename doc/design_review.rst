@@ -192,7 +192,7 @@ The switch-only mode and its storage guard were reviewed in the plan before they
    * - R25
      - minor
      - 2 kHz, fast mode. The short begins after the terminal has fallen by V_off + V_det, where the current is already about 0.2 I_P, so a 10 us short loses 2.3 to 2.8 % of the output, and the detector costs the whole fall from the last opening plus its delay times the slope.
-     - t_short at most 5 us in fast mode (2.9 to 4.3 us designed, a timer on a copy of the bias current), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
+     - t_short at most 5 us in fast mode (a timer on a copy of the bias current; 2.9 to 4.3 us in the clean-clone ``.ci/run`` of 57fcd66), with the short current of R24. The switch-only benches print t_short, the residual and the detector's delay.
      - ``switch_only_fast`` in the same run: t_short 2.86, 4.25, 3.50 us, residual 0.033, 0.107, 0.264 % of storage, detector delay 21.4, 28.2, 21.3 us at tt, ss_cold and ff_hot; the short control's own row ``short_time`` gives 2.93, 4.24 and 3.51 us (3.16, 4.37, 3.85 us and 3.23, 4.35, 3.07 us with the former short control, in the run of 0bf2ea2). The detector fires 20 to 30 us after its threshold, when the terminal has fallen about 100 to 140 mV. Covered for t_short; the delay is printed, with no aim of its own.
    * - R26
      - minor

@@ -154,7 +154,7 @@ With the `shorting` pin high, the IP shorts the transducer's terminals for a few
                               shorting o-+
 ```
 
-Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 2.9 to 4.3 us while the legs empty C_P: the short holds itself until the timer clears the arming latch. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change. The quiescent bench, no input, with `shorting` high and low (`signoff sim signoff/rectifier.toml quiescent` on the extractions of 57fcd66 at each corner, the deck as it is and a scratch copy of it with `shorting` tied to storage) shows what the detector and its bias add:
+Two blocks make the mode. The short switch (`cells/short_switch.spice`) has one 560 um sg13_hv NMOS leg from each terminal to `vss`. Its gate is clamped by two diode-connected copies of the leg in series behind 100 kohm of rhigh, so the short is held near 32 mA at tt and ff_hot, and at ss_cold, where the clamp lies above storage, the legs are fully on at 16 mA (design review R24). The short control (`cells/short_control.spice`) arms on a closure of the series switch, detects the end of conduction when `vrect` falls 46 mV (n Ut ln 4 at tt) below `vout`, and then holds `short` high for a timed 2.9 to 4.3 us (t_short of `switch_only_fast` and `short_time` of the block's own row, clean-clone `.ci/run` of 57fcd66) while the legs empty C_P: the short holds itself until the timer clears the arming latch. Its timer discharges a capacitor with a copy of the bias current, which rises with storage over the corners as the swing to the trip does. `short` never rises while `cmp` is high, and the comparator holds `cmp` low while `short` is high, so the series switch and the short are never closed together. `short` pulses only while `ready` and `shorting` are high. The control's `full` input, which holds the short closed in either mode, is tied low in the macro until a storage guard drives it. The bias reference feeds the control from `ibias_short`, which is switched off while `shorting` is low, so the plain mode's quiescent draw does not change. The quiescent bench, no input, with `shorting` high and low (`signoff sim signoff/rectifier.toml quiescent` on the extractions of 57fcd66 at each corner, the deck as it is and a scratch copy of it with `shorting` tied to storage) shows what the detector and its bias add:
 
 | Corner | Slow, `shorting` low | Slow, high | Added | Fast, `shorting` low | Fast, high | Added |
 |---|---|---|---|---|---|---|
